@@ -1,0 +1,25 @@
+CONFIG := signoff/savro.toml
+JOBS ?= 8
+
+.PHONY: run test pytest signoff cases results lock
+
+run:
+	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+cases:
+	python3 tests/cases/make_cases.py
+
+results:
+	python3 -m savro.results build/signoff/savro/report.json README.md
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,0 +1,87 @@
+.subckt comp vex vss phi1 phi2 en_i enb_i eco_i ecob_i vp
+
+* SUPPLY NODE VT
+XMTE vtop enb_i vex vex sg13_hv_pmos w=2u l=0.45u ng=1    ; cuts R and SC in shutdown
+XMTD vt vt vtop vex sg13_hv_pmos w=4u l=1u ng=1    ; about 0.8 V below VEX at 2 uA
+XCT vt vss cap_cmim w=45u l=45u    ; 3 pF, holds vt through the SC charge pulse
+
+* REFERENCE RESISTOR, 1.25 Mohm
+XR1 vt r1 vss rppd w=0.5u l=245u b=0
+XR2 r1 r2 vss rppd w=0.5u l=245u b=0
+XR3 r2 r3 vss rppd w=0.5u l=245u b=0
+XR4 r3 r4 vss rppd w=0.5u l=245u b=0
+XR5 r4 r5 vss rppd w=0.5u l=245u b=0
+XR6 r5 r6 vss rppd w=0.5u l=245u b=0
+XR7 r6 r7 vss rppd w=0.5u l=245u b=0
+XR8 r7 r8 vss rppd w=0.5u l=245u b=0
+XR9 r8 r9 vss rppd w=0.5u l=245u b=0
+XR10 r9 nr vss rppd w=0.5u l=245u b=0
+
+* R BRANCH DIODE, four units
+XMR1 nr nr vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMR2 nr nr vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMR3 nr nr vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMR4 nr nr vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMRE nr enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* SWITCH DRIVE
+XMI1P phi1b phi1 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMI1N phi1b phi1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMI2P phi2b phi2 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMI2N phi2b phi2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+* economy gates: NAND(phi1, eco_i) and NOR(phi2b, ecob_i)
+XMG1 e1b phi1 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMG2 e1b eco_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMG3 e1b phi1 g3 vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMG4 g3 eco_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMG5 g6 phi2b vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
+XMG6 e2 ecob_i g6 vex sg13_hv_pmos w=0.6u l=0.45u ng=1
+XMG7 e2 phi2b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMG8 e2 ecob_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* SWITCHED CAPACITOR, one 50 fF unit
+* Minimum switches keep the junctions on node s below 1 fF.
+XMS1 s phi1b vt vt sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMS2 s phi2 nd vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XCS s vss cap_cmim w=5.77u l=5.77u
+
+* ECONOMY BANK, three more units with their own switches
+XME1 se e1b vt vt sg13_hv_pmos w=0.3u l=0.45u ng=1
+XME2 se e2 nd vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XCE1 se vss cap_cmim w=5.77u l=5.77u
+XCE2 se vss cap_cmim w=5.77u l=5.77u
+XCE3 se vss cap_cmim w=5.77u l=5.77u
+
+* SC BRANCH DIODE, four units, with its filter
+* The dumped charge follows the ripple on nd, so nd gets 3 pF (60 times the unit).
+XMD1 nd nd vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMD2 nd nd vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMD3 nd nd vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMD4 nd nd vss vss sg13_hv_nmos w=1u l=24u ng=1
+XCN nd vss cap_cmim w=45u l=45u
+XMDE nd enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* OUTPUT MIRRORS, a quarter of each branch
+XMO1 pm nd vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMO2 pm pm vex vex sg13_hv_pmos w=4u l=14u ng=1
+XMO3 vp pm vex vex sg13_hv_pmos w=4u l=14u ng=1
+XMO4 vp nr vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMOE pm en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+
+* PRESET
+* P is preset a pMOS threshold below VEX, at the VCO's cutoff, so the converter clock ramps up from zero
+* after EN and the loop meets f_ref before VDD overshoots. Parked at full speed, VDD passed f_ref to four
+* times f_ref in 0.2 us and the level shifter could not follow the ring.
+XMPS pset en_i vex vex sg13_hv_pmos w=1u l=0.45u ng=1    ; on only while EN is low
+XMPD vp vp pset vex sg13_hv_pmos w=1u l=1u ng=1    ; diode, threshold near the VCO input's
+
+* LOOP FILTER
+* Rz 510 kohm puts the crossover near 100 kHz at 100 uA, CP 8 pF puts the zero a third below it and
+* lets I_R/4 slew P by 30 mV/us during wake-up.
+XRZ1 vp z1 vss rppd w=0.5u l=196u b=0
+XRZ2 z1 z2 vss rppd w=0.5u l=196u b=0
+XRZ3 z2 z3 vss rppd w=0.5u l=196u b=0
+XRZ4 z3 z4 vss rppd w=0.5u l=196u b=0
+XRZ5 z4 z vss rppd w=0.5u l=196u b=0
+XCP z vss cap_cmim w=73u l=73u
+.ends comp

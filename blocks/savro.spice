@@ -1,0 +1,44 @@
+.subckt savro vex vdd vss en eco
+* CONTROL
+Xctrl vex vdd vss en eco en_i enb_i eco_i ecob_i en_l ctrl
+
+* FREQUENCY COMPARATOR
+Xreplica vdd vss en_l rclk rclkb replica
+Xls vex vdd vss rclk rclkb en_i rclk_hv ls
+Xscclk vex vss rclk_hv en_i phi1 phi2 scclk
+Xcomp vex vss phi1 phi2 en_i enb_i eco_i ecob_i vp comp
+
+* CONVERTER AND ITS CLOCK
+Xvco vex vss vp en_i vclk vco
+Xdrv vex vss vclk en_i g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 drv
+Xconv vex vdd vss g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 conv
+
+* WIRES BETWEEN BLOCKS
+* estimates: 0.2 fF/um on Metal2 over the planned floorplan
+Cwen_i en_i vss 20f
+Cwenb_i enb_i vss 20f
+Cweco_i eco_i vss 10f
+Cwecob_i ecob_i vss 10f
+Cwen_l en_l vss 10f
+Cwrclk rclk vss 10f
+Cwrclkb rclkb vss 10f
+Cwrclk_hv rclk_hv vss 10f
+Cwphi1 phi1 vss 10f
+Cwphi2 phi2 vss 10f
+Cwvp vp vss 10f
+Cwvclk vclk vss 20f
+Cwg1 g1 vss 40f
+Cwg2 g2 vss 40f
+Cwg3 g3 vss 40f
+Cwg4 g4 vss 40f
+Cwg5 g5 vss 40f
+Cwg6 g6 vss 40f
+Cwg7 g7 vss 40f
+Cwg8 g8 vss 40f
+Cwg9 g9 vss 40f
+Cwg10 g10 vss 40f
+Cwg11 g11 vss 40f
+Cwg12 g12 vss 40f
+Cwg13 g13 vss 40f
+Cwg14 g14 vss 40f
+.ends savro

@@ -1,0 +1,34 @@
+.subckt scclk vex vss rclk_hv en_i phi1 phi2
+
+* ENABLE
+XMEP enb en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMEN enb en_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* CLOCK INVERSION
+XMCP ckb rclk_hv vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMCN ckb rclk_hv vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* PHASE 1, NOR of ckb, phi2 and enb
+XMA1 na1 ckb vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMA2 na2 phi2 na1 vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMA3 n1 enb na2 vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMA4 n1 ckb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMA5 n1 phi2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMA6 n1 enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMA7 n1b n1 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMA8 n1b n1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMA9 phi1 n1b vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
+XMA10 phi1 n1b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* PHASE 2, NOR of rclk_hv, phi1 and enb
+XMB1 nb1 rclk_hv vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMB2 nb2 phi1 nb1 vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMB3 n2 enb nb2 vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMB4 n2 rclk_hv vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMB5 n2 phi1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMB6 n2 enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMB7 n2b n2 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMB8 n2b n2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMB9 phi2 n2b vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
+XMB10 phi2 n2b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+.ends scclk

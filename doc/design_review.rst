@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification and the plan. They
+worked concrete cases through it and reported the faults they could show. A second review of the plan added
+three more cases (R1 to R3). Each finding is kept below with its failing case, its severity, the fix, and the
+test or run that covers it. Where the run is not built yet, the finding stands in signoff/pending under the key
+given, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - At 2.9 V, 10 MHz and 200 µA with the low-end (bcs) capacitance, 250 pF of flying capacitance gives
+       R_SSL = 444 Ω before any switch resistance, so VDD ends near 0.48 V.
+     - serious
+     - About 340 pF of flying capacitance and R_on at most 100 Ω, so R_out stays under 350 Ω at every corner.
+     - convout bench, row converter_drive, every corner.
+   * - DR2
+     - At no load one converter cycle dumps about 40 mV, the burst period is 65 to 230 µs, and P sits on its
+       clamp for much of it, so the mean replica frequency runs 5 to 33% fast.
+     - serious
+     - A VDD bleed or a smaller dump at light load, CP times the P range above one period's charge, and no-load
+       runs that last at least five burst periods.
+     - regulate at iload 0 (row lock_error). The bleed and the light-load slice are not built:
+       pending key ``DR2``.
+   * - DR3
+     - Enable from VDD = 0 with en_l made through an sg13_hv gate: the replica would start only near 0.5 V and
+       could false-lock with P clamped.
+     - serious
+     - en_l pulled down by an sg13_hv nMOS on enb_i and pulled up by an sg13_lv pMOS on VDD, so the ring runs from
+       about 0.15 V. The comparator's net current must keep its sign from f_ref up to the replica frequency at
+       VDD = VEX/5.
+     - regulate wake_us (row relock_enable) and the comp_sign bench.
+   * - DR4
+     - At 20 µA the converter clock is about 0.22 MHz, so a step to 200 µA dips VDD by 80 to 190 mV while the
+       settling time alone still passes.
+     - serious
+     - Budget the loop at 20 µA for a dip of at most 60 mV, and print the undershoot beside the settling time.
+     - loadstep bench, row load_step, with undershoot_mv printed.
+   * - DR5
+     - Economy to fast: the net current toward full speed is at most I_R, about 20 mV/µs on 40 pF, far from the
+       80 mV/µs of the acquisition budget.
+     - moderate
+     - A sink boost while the replica is far slow, or the acquisition budgeted at I_R/CP, with CP and Rz taken
+       from block-bench gains.
+     - relock bench, row relock_range, every corner.
+   * - DR6
+     - The three unused economy units on the fast-range SC node add 1.4 to 1.6 fF each through bottom-plate
+       switches, 8 to 9% of C, so the balance frequency is 8 to 9% low.
+     - serious
+     - The economy bank gets its own SC switch pair with phases gated by eco_i; bottom plates on VSS, top plates
+       on the switched node.
+     - balance bench (row balance) and regulate (rows lock_error, lock_error_typical) in the fast range.
+   * - DR7
+     - At the fast corner, with R and SC fed from VEX, dV is about 2.15 V, the comparator takes about 7.6 µA and
+       the overhead reaches 15 µA, so the efficiency falls to 26%.
+     - serious
+     - Feed R and the SC from a decoupled node a pMOS diode below VEX, scale the mirrors into P to a quarter, and
+       budget the overhead at 10 µA or less including the flying capacitors' bottom plates.
+     - regulate eff_pct (row efficiency), fast corner.
+   * - DR8
+     - With one converter section, each cycle at no load steps VDD by 27 to 47 mV, and P clamps at the VCO cutoff,
+       so the mean error runs from +2 to +56%.
+     - serious
+     - Interleave the converter so one section fires a VCO cycle, put P's upper clamp beyond the VCO cutoff, and
+       measure the 0 µA lock error over at least five bursts.
+     - regulate at iload 0 in both ranges (row lock_error). The converter is one section in this cut:
+       pending key ``DR8``.
+   * - DR9
+     - The starved ring's slow edges make the first driver conduct from both rails, 3 to 6 µA on average, and
+       DC when the ring parks mid-rail.
+     - serious
+     - A regenerative VCO output stage starved from the same bias, and the ring parked at the rails when stopped.
+     - vcof bench, which prints the VCO and driver current at several frequencies; regulate ivex_ua.
+   * - DR10
+     - Acquisition needs 3.2 µA into 40 pF for 80 mV/µs, but the comparator's largest net current is 1 to 2 µA.
+     - moderate
+     - As DR5.
+     - relock bench, row relock_range.
+   * - DR11
+     - About 30 whole-loop runs of 200 to 300 devices at 4.6 s or more per simulated µs exceed CI's time.
+     - serious
+     - Time one whole-loop run before fixing run lengths, keep faults on short benches, and make long sweeps
+       make targets.
+     - The measured timing in the design notes, and CI's wall time.
+   * - DR12
+     - At no load after wake-up the rail runs to about 0.62 V and the replica alone takes hundreds of µs to pull it
+       back within 6%.
+     - serious
+     - A VDD bleed of about 20 µA only while VP sits at the VCO-stop end, and the light-load slice of DR8; the
+       0 µA phase margin from a sampled model.
+     - regulate at iload 0 (row lock_error); the model's pm_deg (row loop_stability, pending until the model
+       bench exists). The bleed is not built: pending key ``DR12``.
+   * - DR13
+     - With 250 Ω switches R_out is 456 to 514 Ω and VDD at 200 µA falls to 0.477 V; gate drive and bottom plates
+       bring the fast-corner efficiency down to 29%.
+     - serious
+     - About 340 pF, R_on at most 100 Ω at ss, 0 C, 2.9 V, switch slices enabled by VP, and gate drive, bottom
+       plates and junctions budgeted on their own lines.
+     - convout bench (row converter_drive); regulate eff_pct (row efficiency).
+   * - DR14
+     - With 20 µm² mirrors and A_VT of 7 mV·µm, σ of the balance frequency is about 4.2% and the worst of 30
+       samples about 10%.
+     - moderate
+     - nMOS mirrors with an overdrive of at least 0.3 V or an area of at least 50 µm².
+     - balance bench, row balance, 30 samples.
+   * - R1
+     - The specification holds the extracted core to the lock error and balance limits, but the loop benches run
+       the schematic. 4 fF of layout on the 50 fF SC node would make the loop lock 7% low with every row met.
+     - serious
+     - Run regulate and balance with the extracted comp and replica in the loop, at the specified corners, and
+       hold them to the same limits.
+     - Not built: no block is drawn yet. Pending key ``layout_comp`` and ``layout_replica`` until comp and replica are drawn and
+       extracted into the loop rows.
+   * - R2
+     - One converter section a VCO cycle divides the converter clock by the number of sections, so a VCO budgeted
+       at 12 MHz gives R_out of 737 Ω or more with three sections.
+     - serious
+     - Define the converter clock as each section's rate, and hold that rate to the limit in vcof and convout.
+     - This cut has one section, so the VCO rate is the section rate in vcof and convout. The rule is written
+       into the converter's description for the interleaved version (pending key ``DR8``).
+   * - R3
+     - Relock time was undefined: a finder that takes the first entry into ±5% reports about 1 µs while the true
+       lock after the start-up overshoot takes tens of µs.
+     - serious
+     - Take the last instant at which the replica frequency, averaged over a whole number of converter cycles
+       (four), lies outside ±5%, and test the finder on a waveform that overshoots through the band.
+     - savro/measure.py settle_time; tests/test_measure.py, test_wake_time_is_the_last_exit_not_the_first_entry.

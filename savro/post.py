@@ -1,0 +1,147 @@
+"""Figures of the loop benches, printed as `name = number` from the waveforms a deck wrote."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from savro import measure as m
+
+EN_RISE = 1e-6          # every loop deck raises EN here
+LOCK_WINDOW = 20e-6     # figures of the locked loop come from the last 20 us of a run
+AVERAGED_CYCLES = 4     # relock: replica frequency averaged over whole converter cycles
+RELOCK_BAND = 0.05
+LOAD_BAND = 0.030       # the ripple bound, +-30 mV about the final mean
+
+
+def parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise m.MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def waveforms(folder, bench, names):
+    return m.read_wrdata(Path(folder) / f"{bench}.txt", names)
+
+
+def reference_frequency(w, eco):
+    """1/(R*C) of the in-deck copies of the comparator's reference, C times 4 in economy."""
+    stop = EN_RISE
+    r = m.resistance(w["time"], w["v(rref)"], w["i(vrref)"], 0.1e-6, stop)
+    c = m.capacitance(w["time"], w["v(cref)"], w["i(vcref)"], 0.1e-6, stop)
+    units = 4 if eco else 1
+    return 1 / (r * c * units), r, c
+
+
+def replica_edges(w):
+    return m.rising_edges(w["time"], w["v(xdut.rclk)"], w["v(vdd)"] / 2)
+
+
+def clock_edges(w, vex):
+    return m.rising_edges(w["time"], w["v(xdut.vclk)"], vex / 2)
+
+
+def relock_time(w, vex, f_ref, since):
+    ends, averages = m.averaged_frequency(replica_edges(w), clock_edges(w, vex), AVERAGED_CYCLES)
+    return m.settle_time(ends, averages, f_ref, RELOCK_BAND, since)
+
+
+LOOP_NODES = ["v(vdd)", "v(xdut.rclk)", "v(xdut.vclk)", "v(xdut.vp)", "i(vvex)", "i(vload)",
+              "v(rref)", "i(vrref)", "v(cref)", "i(vcref)"]
+
+
+def regulate(folder):
+    vex, eco, iload = parameter("vdd"), parameter("eco"), parameter("iload")
+    w = waveforms(folder, "regulate", LOOP_NODES)
+    t = w["time"]
+    stop = t[-1]
+    start = stop - LOCK_WINDOW
+    f_ref, r, c = reference_frequency(w, eco)
+
+    f_replica = m.frequency(replica_edges(w), start, stop)
+    vdd = w["v(vdd)"]
+    mask = m.window(t, start, stop)
+
+    figures = {
+        "lock_err_pct": (f_replica / f_ref - 1) * 100,
+        "vdd_mv": m.mean(t, vdd, start, stop) * 1e3,
+        "ripple_mv": (vdd[mask].max() - vdd[mask].min()) * 1e3,
+        "ivex_ua": -m.mean(t, w["i(vvex)"], start, stop) * 1e6,
+        "fref_mhz": f_ref * 1e-6,
+        "freplica_mhz": f_replica * 1e-6,
+        "vp_v": m.mean(t, w["v(xdut.vp)"], start, stop),
+        "r_kohm": r * 1e-3,
+        "c_ff": c * 1e15,
+    }
+    if iload > 0:
+        figures["eff_pct"] = m.efficiency(t, vdd, w["i(vload)"], vex, w["i(vvex)"], start, stop) * 100
+    try:
+        figures["wake_us"] = relock_time(w, vex, f_ref, EN_RISE) * 1e6
+    except m.MeasureError as error:
+        print(f"note: no wake time: {error}")
+    return figures
+
+
+def relock(folder):
+    vex = parameter("vdd")
+    w = waveforms(folder, "relock", LOOP_NODES + ["v(eco)"])
+    t = w["time"]
+    falls = m.rising_edges(t, -w["v(eco)"], -vex / 2)
+    if len(falls) != 1:
+        raise m.MeasureError(f"{len(falls)} falls of ECO, one expected")
+    f_ref, r, c = reference_frequency(w, eco=False)
+    stop = t[-1]
+    return {
+        "relock_us": relock_time(w, vex, f_ref, falls[0]) * 1e6,
+        "lock_err_pct": (m.frequency(replica_edges(w), stop - LOCK_WINDOW / 2, stop) / f_ref - 1) * 100,
+        "vdd_mv": m.mean(t, w["v(vdd)"], stop - LOCK_WINDOW / 2, stop) * 1e3,
+    }
+
+
+def loadstep(folder):
+    w = waveforms(folder, "loadstep", ["v(vdd)", "i(vload)", "v(xdut.vp)"])
+    t, vdd, load = w["time"], w["v(vdd)"], w["i(vload)"]
+    steps = m.rising_edges(t, load, (load.min() + load.max()) / 2)
+    if len(steps) != 1:
+        raise m.MeasureError(f"{len(steps)} load steps, one expected")
+    step, stop = steps[0], t[-1]
+    before = m.mean(t, vdd, step - 5e-6, step)
+    final = m.mean(t, vdd, stop - 10e-6, stop)
+    after = m.window(t, step, stop)
+    return {
+        "settle_us": m.band_entry_time(t, vdd, final, LOAD_BAND, step) * 1e6,
+        "undershoot_mv": (before - vdd[after].min()) * 1e3,
+        "vdd_before_mv": before * 1e3,
+        "vdd_after_mv": final * 1e3,
+    }
+
+
+def shutdown(folder):
+    w = waveforms(folder, "shutdown", ["v(vdd)", "i(vvex)"])
+    t = w["time"]
+    stop = t[-1]
+    return {"ioff_na": -m.mean(t, w["i(vvex)"], stop - 10e-6, stop) * 1e9}
+
+
+BENCHES = {"regulate": regulate, "relock": relock, "loadstep": loadstep, "shutdown": shutdown}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m savro.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except m.MeasureError as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

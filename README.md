@@ -1,0 +1,63 @@
+# SAVRO
+
+SAVRO is an on-chip switched-capacitor supply in IHP SG13G2 for a near-threshold logic domain. It steps a
+2.9 to 3.3 V lithium cell (VEX) down by a 5:1 series-parallel converter to a rail VDD of about 0.30 to 0.50 V.
+The rail is not set by a voltage reference. A loop moves the converter's clock until a three-stage NAND2 replica
+ring on VDD runs at f_ref = 1/(R·C) of an on-chip rppd and cap_cmim reference, so the domain's gates get just the
+voltage they need for that speed at the present process, cell voltage and temperature. A static pin selects the
+fast range (16 MHz replica, ECO low) or economy (4 MHz, ECO high, C times 4), and EN turns it on.
+
+```
+ VEX ─┬──────────────────────────────────────────────────────────────────┐
+      │  EN, ECO ─> ctrl ─> en_i, eco_i (VEX level), en_l (VDD level)      │
+      │                                                                    │
+      │  comp: rppd R and SC C, three mirrors ─> P ─ Rz ─ CP               │
+      │          ^ phi1, phi2                  │                            │
+      │        scclk <─ ls <─ rclk <─ replica (NAND2 ring on VDD)           │
+      │                                        v                            │
+      │              vco (slower as VP rises) ─> drv ─> g1..g14 ─> conv ────┴─> VDD ── 2 nF ── load
+```
+
+| block | file | job |
+|---|---|---|
+| ctrl | blocks/ctrl.spice | buffers EN and ECO at VEX level, brings EN down to VDD for the replica |
+| replica | blocks/replica.spice | NAND2 ring on VDD, the domain's speed |
+| ls | blocks/ls.spice | level shifter, replica clock from VDD up to VEX |
+| scclk | blocks/scclk.spice | non-overlapping phases of the switched-capacitor resistor |
+| comp | blocks/comp.spice | SC resistor against rppd, mirrors, integrator node P |
+| vco | blocks/vco.spice | current-starved ring, converter clock |
+| drv | blocks/drv.spice | non-overlapping phases and drivers of the 14 switches |
+| conv | blocks/conv.spice | 5:1 series-parallel stage, sg13_hv switches, cap_cmim flying capacitors |
+| savro | blocks/savro.spice | the top level, ports vex vdd vss en eco |
+
+## Results
+
+Every figure below is from a transistor-level simulation of the schematic (no block is drawn yet), as the
+"from" column says. The model's rows have no bench yet.
+
+<!-- results: written by savro/results.py -->
+<!-- end of results -->
+
+## Use
+
+Two commands, from the project's root:
+
+- `make run` simulates the whole loop at the typical corner, fast range, 100 µA, and prints VDD (vdd_mv) and the
+  lock error (lock_err_pct) with the other figures of that run.
+- `make test` runs the measurement tests (pytest) and then `signoff run signoff/savro.toml`.
+
+The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and scipy (requirements.txt),
+and `signoff`, the sign-off command that judges the benches against the specification. Only `SIGNOFF PASS`, the
+last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, with its reason.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| blocks | one leaf cell a file, and the top level |
+| benches | ngspice decks of the signoff rows, the domain's decap and the reference copies |
+| savro | measurement code of the benches (post scripts), the results table |
+| signoff | savro.toml, the locked limits, and the pending list |
+| tests | pytest tests of the measurement code, with their waveform cases |
+| doc | design review table and design notes |
