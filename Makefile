@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results lock
+.PHONY: run test pytest signoff cases results lock design
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -23,3 +23,8 @@ results:
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+BENCH ?= replica_f
+CORNER ?= typical
+design:
+	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) -j 1

@@ -8,6 +8,8 @@ Ven en_src 0 0
 Ren en_src en 1k
 Veco eco_src 0 0
 Reco eco_src eco 1k
+Cen en 0 0.2p    ; pin and wire estimate
+Ceco eco 0 0.2p    ; pin and wire estimate
 
 * SAVRO AND ITS DOMAIN
 Xdut vex vdd 0 en eco savro

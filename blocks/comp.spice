@@ -68,6 +68,18 @@ XMO3 vp pm vex vex sg13_hv_pmos w=4u l=14u ng=1
 XMO4 vp nr vss vss sg13_hv_nmos w=1u l=24u ng=1
 XMOE pm en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 
+* SINK BOOST
+* While the replica runs below half of f_ref, I_R/2 more is pulled from P, so wake-up and the
+* economy-to-fast relock slew P three times faster than I_R/4 alone.
+XMQ1 q pm vex vex sg13_hv_pmos w=4u l=14u ng=1    ; copy of the SC side into P, I_SC/4
+XMQ2 q nr vss vss sg13_hv_nmos w=1u l=48u ng=1    ; half an R unit, I_R/8
+XMQ3 qb q vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMQ4 qb q vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMQ5 q enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; holds q while disabled
+XMB0 vp qb bst vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; boost switch, on while q is low
+XMB1 bst nr vss vss sg13_hv_nmos w=1u l=24u ng=1    ; two R units, I_R/2
+XMB2 bst nr vss vss sg13_hv_nmos w=1u l=24u ng=1
+
 * PRESET
 * P is preset a pMOS threshold below VEX, at the VCO's cutoff, so the converter clock ramps up from zero
 * after EN and the loop meets f_ref before VDD overshoots. Parked at full speed, VDD passed f_ref to four
@@ -75,13 +87,23 @@ XMOE pm en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMPS pset en_i vex vex sg13_hv_pmos w=1u l=0.45u ng=1    ; on only while EN is low
 XMPD vp vp pset vex sg13_hv_pmos w=1u l=1u ng=1    ; diode, threshold near the VCO input's
 
+* UPPER CLAMP
+* P stops about one pMOS threshold below VEX, just past the VCO's cutoff. Without it the proportional
+* step of a large overshoot (I_SC/4 through Rz) threw P a volt into the dead zone and the loop limit-cycled.
+XMC1 cg1 cg1 vex vex sg13_hv_pmos w=1u l=1u ng=1    ; two diodes set the clamp gate
+XMC2 cg cg cg1 vex sg13_hv_pmos w=1u l=1u ng=1
+XMC3 cg nr vss vss sg13_hv_nmos w=1u l=48u ng=1    ; I_R/8 through the diodes
+XMC4 vss cg vp vex sg13_hv_pmos w=1u l=1u ng=1    ; clamp, conducts once P passes VEX - V_SG
+
 * LOOP FILTER
-* Rz 510 kohm puts the crossover near 100 kHz at 100 uA, CP 8 pF puts the zero a third below it and
-* lets I_R/4 slew P by 30 mV/us during wake-up.
+* Rz 714 kohm puts the crossover near 70 kHz at 100 uA, where the VCO gives about 3 MHz/V. CP 6 pF puts
+* the zero at 37 kHz and lets I_R/4 slew P by 43 mV/us.
 XRZ1 vp z1 vss rppd w=0.5u l=196u b=0
 XRZ2 z1 z2 vss rppd w=0.5u l=196u b=0
 XRZ3 z2 z3 vss rppd w=0.5u l=196u b=0
 XRZ4 z3 z4 vss rppd w=0.5u l=196u b=0
-XRZ5 z4 z vss rppd w=0.5u l=196u b=0
-XCP z vss cap_cmim w=73u l=73u
+XRZ5 z4 z5 vss rppd w=0.5u l=196u b=0
+XRZ6 z5 z6 vss rppd w=0.5u l=196u b=0
+XRZ7 z6 z vss rppd w=0.5u l=196u b=0
+XCP z vss cap_cmim w=63.2u l=63.2u
 .ends comp

@@ -9,7 +9,7 @@ import numpy as np
 from savro import measure as m
 
 EN_RISE = 1e-6          # every loop deck raises EN here
-LOCK_WINDOW = 20e-6     # figures of the locked loop come from the last 20 us of a run
+LOCK_WINDOW = 15e-6     # figures of the locked loop come from the last 15 us of a run
 AVERAGED_CYCLES = 4     # relock: replica frequency averaged over whole converter cycles
 RELOCK_BAND = 0.05
 LOAD_BAND = 0.030       # the ripple bound, +-30 mV about the final mean

@@ -33,7 +33,10 @@ fast range (16 MHz replica, ECO low) or economy (4 MHz, ECO high, C times 4), an
 ## Results
 
 Every figure below is from a transistor-level simulation of the schematic (no block is drawn yet), as the
-"from" column says. The model's rows have no bench yet.
+"from" column says. The block rows (converter drive, VCO reach, comparator balance, shutdown current) are met.
+The whole loop is not signed off yet: its transients stop with ngspice's "timestep too small" before the lock
+window, so the loop rows are not measured and stand in signoff/pending with the reason (see doc/design_notes.md).
+The model's rows have no bench yet.
 
 <!-- results: written by savro/results.py -->
 <!-- end of results -->
@@ -50,6 +53,17 @@ The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with num
 and `signoff`, the sign-off command that judges the benches against the specification. Only `SIGNOFF PASS`, the
 last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, with its reason.
+
+## Planned work
+
+- The Python model (numpy, scipy) with its parameters from block benches at each corner, and its two rows.
+- comp and replica drawn in Magic from the kit's generators, extracted with capacitance only, and run inside the
+  loop, where regulate and balance must hold the same lock-error and balance limits as the schematic.
+- An interleaved converter: the converter clock is then each section's rate, and vcof and convout hold that rate.
+- Three planted faults, two in circuits (one moving a figure of the model) and one in the layout.
+
+Block design benches (replica_f, ctrl_t, comp_sign) carry no row and run with `make design BENCH=name
+CORNER=typical` from benches/design.toml.
 
 ## Layout of the project
 
