@@ -13,7 +13,7 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 cases:
 	python3 tests/cases/make_cases.py

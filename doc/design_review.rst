@@ -28,8 +28,8 @@ given, and the table says so.
      - serious
      - A VDD bleed or a smaller dump at light load, CP times the P range above one period's charge, and no-load
        runs that last at least five burst periods.
-     - regulate at iload 0 (row lock_error). The bleed and the light-load slice are not built:
-       pending key ``DR2``.
+     - regulate at iload 0 (row lock_error, pending while the loop transients stop early). The bleed and the
+       light-load slice are not built: pending key ``DR2``.
    * - DR3
      - Enable from VDD = 0 with en_l made through an sg13_hv gate: the replica would start only near 0.5 V and
        could false-lock with P clamped.
@@ -37,7 +37,9 @@ given, and the table says so.
      - en_l pulled down by an sg13_hv nMOS on enb_i and pulled up by an sg13_lv pMOS on VDD, so the ring runs from
        about 0.15 V. The comparator's net current must keep its sign from f_ref up to the replica frequency at
        VDD = VEX/5.
-     - regulate wake_us (row relock_enable) and the comp_sign bench.
+     - regulate wake_us (row relock_enable, pending) and the comp_sign design bench, whose net current stayed
+       positive from 1.05 f_ref to 160 MHz at typical, slow and fast on the comparator before its preset, boost
+       and clamp were added (not rerun since). The ring runs from about 0.15 V (replica_f).
    * - DR4
      - At 20 µA the converter clock is about 0.22 MHz, so a step to 200 µA dips VDD by 80 to 190 mV while the
        settling time alone still passes.
@@ -117,8 +119,8 @@ given, and the table says so.
      - serious
      - Run regulate and balance with the extracted comp and replica in the loop, at the specified corners, and
        hold them to the same limits.
-     - Not built: no block is drawn yet. Pending key ``layout_comp`` and ``layout_replica`` until comp and replica are drawn and
-       extracted into the loop rows.
+     - Not built: no block is drawn yet. The rule stands in signoff/pending under ``extracted_loop``, with
+       ``layout_comp`` and ``layout_replica``.
    * - R2
      - One converter section a VCO cycle divides the converter clock by the number of sections, so a VCO budgeted
        at 12 MHz gives R_out of 737 Ω or more with three sections.
@@ -132,4 +134,5 @@ given, and the table says so.
      - serious
      - Take the last instant at which the replica frequency, averaged over a whole number of converter cycles
        (four), lies outside ±5%, and test the finder on a waveform that overshoots through the band.
-     - savro/measure.py settle_time; tests/test_measure.py, test_wake_time_is_the_last_exit_not_the_first_entry.
+     - savro/measure.py settle_time, used for wake_us and relock_us; tests/test_measure.py,
+       test_wake_time_is_the_last_exit_not_the_first_entry.

@@ -35,10 +35,33 @@ fast range (16 MHz replica, ECO low) or economy (4 MHz, ECO high, C times 4), an
 Every figure below is from a transistor-level simulation of the schematic (no block is drawn yet), as the
 "from" column says. The block rows (converter drive, VCO reach, comparator balance, shutdown current) are met.
 The whole loop is not signed off yet: its transients stop with ngspice's "timestep too small" before the lock
-window, so the loop rows are not measured and stand in signoff/pending with the reason (see doc/design_notes.md).
+window, so the loop rows are not measured and stand in signoff/pending with the reason (see doc/design_notes.md). The
+three slow-corner runs that finished locked within -1.4 to -2.9% of 1/(R·C); fast economy limit-cycles.
 The model's rows have no bench yet.
 
 <!-- results: written by savro/results.py -->
+Figures of `make test (.ci/run on a clean clone of commit 06d1db0, 2026-12-22, CI rehearsal)` (OPEN). Worst means least margin over every corner, range, load and sample that the row names.
+
+| row | limit | worst | unit | where | from | status |
+|---|---|---|---|---|---|---|
+| lock_error | -6 to 6 | not measured | % |  |  | error |
+| lock_error_typical | -6 to 6 | not measured | % |  |  | error |
+| balance | -10 to 10 | -5.876 | % | typical sample 15 | schematic | pass |
+| relock_enable | <= 25 | not measured | us |  |  | fail |
+| relock_range | <= 25 | not measured | us |  |  | error |
+| relock_enable_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
+| relock_range_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
+| ripple | <= 60 | not measured | mV |  |  | error |
+| efficiency | >= 30 | not measured | % |  |  | error |
+| efficiency_stretch | >= 40 | not measured | % |  |  | not run (stretch) |
+| idle_current | <= 12 | not measured | uA |  |  | error |
+| shutdown_current | <= 200 | 5.554 | nA | fast | schematic | pass |
+| load_step | <= 25 | not measured | us |  |  | error |
+| headroom | <= 500 | not measured | mV |  |  | error |
+| converter_drive | >= 500 | 511.9 | mV | fast vdd=2.9 | schematic | pass |
+| vco_reach | >= 10 | 14.49 | MHz | fast | schematic | pass |
+| model_agreement | <= 15 | not measured | mV |  |  | fail |
+| loop_stability | >= 45 | not measured | deg |  |  | fail |
 <!-- end of results -->
 
 ## Use

@@ -46,6 +46,16 @@ Cutting the device count of drv (90 transistors) and vco (60) is the first lever
   rule, a 0.5 ns maximum step, a larger pin capacitance nor rshunt (1e10, 1e12) removed it. The balance bench,
   which runs the same level shifter, needed a 0.25 ns maximum step for the same symptom. No loop figure can be
   taken until this is mended, so every loop row stands in signoff/pending.
+- Where a loop run does reach its end, the loop locks. In the CI rehearsal (`.ci/run` on a clean clone,
+  schematic), three slow-corner runs finished: fast range at 200 µA locked at -2.9% (VDD 475 mV, ripple 13 mV,
+  efficiency 41%, wake 22 µs), economy at 100 µA at -1.6% (VDD 426 mV, wake 24 µs) and at 200 µA at -1.4%
+  (efficiency 44%). Every typical run stopped on the failure above, and the no-load runs were cut off at 30
+  minutes.
+- At the fast corner in economy the loop does not lock: the runs that finished (100 and 200 µA) show VDD
+  swinging by 300 mV about a 0.22 V mean and the replica at four times f_ref (+290%). The economy lock point
+  there is near 0.19 V, where one converter cycle moves VDD by about 80 mV and the replica's gain is highest, so
+  the loop as sized limit-cycles. Cause still to be confirmed; the interleaved converter (DR8) and a lower loop
+  gain in economy are the candidates.
 - `reltol=1e-4` doubled the time of a whole-loop step against the default, but the default stopped sooner on the
   failure above, so the configuration keeps Gear integration with reltol 1e-4, as the kit's tool notes advise.
 
