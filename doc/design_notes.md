@@ -14,7 +14,8 @@ expected.
 
 From that timing the loop decks run 50 µs (regulate) and 70 µs (relock, loadstep), with the locked figures taken
 over the last 15 µs, and each run is cut off at 30 minutes. The 24 loop runs of the limits file then need about
-7 to 9 CPU-hours, so a whole `signoff run` on 8 cores takes about an hour, twice the 30 minutes CI aims at.
+7 to 9 CPU-hours. The CI rehearsal on 8 cores (`.ci/run` on a clean clone of commit 06d1db0) took 83 minutes, most
+of it in loop runs that stopped late or were cut off at 30 minutes, well above the 30 minutes CI aims at.
 Cutting the device count of drv (90 transistors) and vco (60) is the first lever.
 
 ## Whole loop
