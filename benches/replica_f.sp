@@ -1,4 +1,5 @@
 SAVRO replica: ring frequency and current against VDD
+* written by benches/make_replica_f.py
 .options method=gear reltol=1e-4
 
 * SUPPLY

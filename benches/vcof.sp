@@ -1,4 +1,5 @@
 VCO frequency and current against vp
+* written by benches/make_vcof.py
 
 Vvex vex 0 {vdd}
 Vdrv vexd 0 {vdd}

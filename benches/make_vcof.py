@@ -1,0 +1,59 @@
+steps = [("0", "0", 3, 2), ("0p3", "0.3", 3, 2), ("0p6", "0.6", 3, 2), ("0p9", "0.9", 3, 2),
+         ("1p2", "1.2", 4, 3), ("1p5", "1.5", 5, 4), ("1p8", "1.8", 8, 6), ("2p1", "2.1", 20, 16),
+         ("vexm0p8", "vdd-0.8", 100, 90), ("vexm0p6", "vdd-0.6", 30, 20), ("vex", "vdd", 15, 10)]
+count = {"0": 10, "0p3": 10, "0p6": 10, "0p9": 8, "1p2": 5, "1p5": 4, "1p8": 3}
+L = []
+a = L.append
+a("VCO frequency and current against vp")
+a("* written by benches/make_vcof.py")
+a("")
+a("Vvex vex 0 {vdd}")
+a("Vdrv vexd 0 {vdd}")
+a("Ven ens 0 pulse(0 {vdd} 0.5u 20n 20n 1 2)")
+a("Ren ens en_i 10k")
+a("")
+a("* The ring starts parked, with en_i low and vp at the stop end")
+t = 1.0
+pts = [(0.0, "vdd"), (t - 0.1, "vdd")]
+edges = []
+for lab, expr, dur, win in steps:
+    pts.append((t, expr)); t += dur; pts.append((t - 0.1, expr))
+    edges.append((lab, expr, t - win, t))
+pwl = " ".join(f"{tt:.1f}u {{{e}}}" for tt, e in pts)
+a(f"Vvp vps 0 pwl({pwl})")
+a("Rvp vps vp 100k")
+a("")
+a("* The vco and drv currents are measured on Vvex and Vdrv")
+a("Xvco vex 0 vp en_i vclk vco")
+a("Xdrv vexd 0 vclk en_i g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 drv")
+a("")
+a("* Switch gate estimates, about 2.5 fF per um of sg13_hv width at l=0.45u")
+gates = {1: 72, 2: 90, 3: 150, 4: 32, 5: 20, 6: 20, 7: 20, 8: 20, 9: 20, 10: 20, 11: 16, 12: 16, 13: 16, 14: 16}
+for k, w in gates.items():
+    a(f"Cg{k} g{k} 0 {2.5 * w:.0f}f")
+a("")
+a(".options method=gear reltol=1e-4")
+a(".save v(vclk) v(vp) i(Vvex) i(Vdrv)")
+a(f".tran 2n {t:.1f}u")
+a("")
+for lab, expr, t0, t1 in edges:
+    if lab in count:
+        a(f".meas tran p_{lab} trig v(vclk) val='vdd/2' td={t0:.1f}u rise=1 targ v(vclk) val='vdd/2' td={t0:.1f}u rise={count[lab]+1}")
+    else:
+        a(f".meas tran hi_{lab} max v(vclk) from={t0:.1f}u to={t1:.1f}u")
+        a(f".meas tran lo_{lab} min v(vclk) from={t0:.1f}u to={t1:.1f}u")
+    a(f".meas tran iv_{lab} avg i(Vvex) from={t0:.1f}u to={t1:.1f}u")
+    a(f".meas tran id_{lab} avg i(Vdrv) from={t0:.1f}u to={t1:.1f}u")
+a("")
+for lab, expr, t0, t1 in edges:
+    name = "fmax_mhz" if lab == "0p3" else f"f_vp{lab}_mhz"
+    if lab in count:
+        a(f".meas tran {name} param='{count[lab]}/p_{lab}*1e-6'")
+    else:
+        a(f".meas tran vclk_pp_vp{lab}_mv param='(hi_{lab}-lo_{lab})*1e3'")
+for lab, expr, t0, t1 in edges:
+    a(f".meas tran ivex_vp{lab}_ua param='-(iv_{lab}+id_{lab})*1e6'")
+for lab, expr, t0, t1 in edges:
+    a(f".meas tran ivco_vp{lab}_ua param='-iv_{lab}*1e6'")
+a(".end")
+open("benches/vcof.sp", "w").write("\n".join(L) + "\n")
