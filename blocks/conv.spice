@@ -16,11 +16,35 @@ XC3 t3 b3 cap_cmim w=213u l=213u
 XC4 t4 b4 cap_cmim w=213u l=213u
 XC5 t5 vss cap_cmim w=213u l=213u
 
-* Bottom-plate wire estimate, Metal5 over substrate
-Cw1 b1 vss 0.3p
-Cw2 b2 vss 0.3p
-Cw3 b3 vss 0.3p
-Cw4 b4 vss 0.3p
+* PLATE AND GATE ROUTES
+* Floorplan: the five capacitors in a row at a 220 um pitch, the switches in a strip along
+* their lower edge, drv abutting the strip under C3. Each bottom plate is a 214 um square
+* of Metal5 over substrate (7.1 aF/um2 and 28 aF/um, 0.35 pF) plus about 100 um of wide route
+* to its switches. Top plates are shielded by their own bottom plate, so only their route counts.
+* Gate routes run along the strip on Metal2 at 0.2 fF/um from the middle of the strip.
+Cwb1 b1 vss 0.38p
+Cwb2 b2 vss 0.38p
+Cwb3 b3 vss 0.38p
+Cwb4 b4 vss 0.38p
+Cwt1 t1 vss 30f
+Cwt2 t2 vss 40f  ; also reaches back to b1's switch
+Cwt3 t3 vss 40f
+Cwt4 t4 vss 40f
+Cwt5 t5 vss 40f
+Cwg1 g1 vss 88f  ; under C1, 440 um
+Cwg2 g2 vss 66f  ; between C1 and C2
+Cwg3 g3 vss 22f  ; between C2 and C3
+Cwg4 g4 vss 22f
+Cwg5 g5 vss 66f
+Cwg6 g6 vss 88f
+Cwg7 g7 vss 44f
+Cwg8 g8 vss 10f
+Cwg9 g9 vss 44f
+Cwg10 g10 vss 88f
+Cwg11 g11 vss 88f
+Cwg12 g12 vss 44f
+Cwg13 g13 vss 10f
+Cwg14 g14 vss 44f
 
 * PHASE 1 SERIES CHAIN
 XM1 t1 g1 vex vex sg13_hv_pmos w=72u l=0.45u ng=12  ; node at VEX, 100 ohm at ss
