@@ -16,36 +16,6 @@ XC3 t3 b3 cap_cmim w=213u l=213u
 XC4 t4 b4 cap_cmim w=213u l=213u
 XC5 t5 vss cap_cmim w=213u l=213u
 
-* PLATE AND GATE ROUTES
-* Floorplan: the five capacitors in a row at a 220 um pitch, the switches in a strip along
-* their lower edge, drv abutting the strip under C3. Each bottom plate is a 214 um square
-* of Metal5 over substrate (7.1 aF/um2 and 28 aF/um, 0.35 pF) plus about 100 um of wide route
-* to its switches. Top plates are shielded by their own bottom plate, so only their route counts.
-* Gate routes run along the strip on Metal2 at 0.2 fF/um from the middle of the strip.
-Cwb1 b1 vss 0.38p
-Cwb2 b2 vss 0.38p
-Cwb3 b3 vss 0.38p
-Cwb4 b4 vss 0.38p
-Cwt1 t1 vss 30f
-Cwt2 t2 vss 40f  ; also reaches back to b1's switch
-Cwt3 t3 vss 40f
-Cwt4 t4 vss 40f
-Cwt5 t5 vss 40f
-Cwg1 g1 vss 88f  ; under C1, 440 um
-Cwg2 g2 vss 66f  ; between C1 and C2
-Cwg3 g3 vss 22f  ; between C2 and C3
-Cwg4 g4 vss 22f
-Cwg5 g5 vss 66f
-Cwg6 g6 vss 88f
-Cwg7 g7 vss 44f
-Cwg8 g8 vss 10f
-Cwg9 g9 vss 44f
-Cwg10 g10 vss 88f
-Cwg11 g11 vss 88f
-Cwg12 g12 vss 44f
-Cwg13 g13 vss 10f
-Cwg14 g14 vss 44f
-
 * PHASE 1 SERIES CHAIN
 XM1 t1 g1 vex vex sg13_hv_pmos w=72u l=0.45u ng=12  ; node at VEX, 100 ohm at ss
 XM2 t2 g2 b1 vex sg13_hv_pmos w=90u l=0.45u ng=15   ; node at 0.8 VEX, body effect
@@ -65,5 +35,37 @@ XM11 b1 g11 vss vss sg13_hv_nmos w=16u l=0.45u ng=4  ; full overdrive, 100 ohm a
 XM12 b2 g12 vss vss sg13_hv_nmos w=16u l=0.45u ng=4
 XM13 b3 g13 vss vss sg13_hv_nmos w=16u l=0.45u ng=4
 XM14 b4 g14 vss vss sg13_hv_nmos w=16u l=0.45u ng=4
+
+* ROUTES
+* estimates from the planned floorplan: capacitors in a row at a 220 um pitch, the switches in a
+* strip along their lower edge, drv at the middle of the strip under C3
+* A bottom plate is a 214 um square of Metal5 over substrate (0.35 pF at the kit's 7.1 aF/um2 and
+* 28 aF/um) with about 100 um of wide route to its switches. A top plate is shielded by its own
+* bottom plate, so only its route counts.
+Cwb1 b1 vss 0.38p
+Cwb2 b2 vss 0.38p
+Cwb3 b3 vss 0.38p
+Cwb4 b4 vss 0.38p
+Cwt1 t1 vss 30f
+Cwt2 t2 vss 40f  ; reaches back to b1's switch
+Cwt3 t3 vss 40f
+Cwt4 t4 vss 40f
+Cwt5 t5 vss 40f
+
+* gate routes on Metal2 at 0.2 fF/um, from the middle of the strip to each switch
+Cwg1 g1 vss 88f  ; 440 um, under C1
+Cwg2 g2 vss 66f
+Cwg3 g3 vss 22f
+Cwg4 g4 vss 22f
+Cwg5 g5 vss 66f
+Cwg6 g6 vss 88f
+Cwg7 g7 vss 44f
+Cwg8 g8 vss 10f
+Cwg9 g9 vss 44f
+Cwg10 g10 vss 88f
+Cwg11 g11 vss 88f
+Cwg12 g12 vss 44f
+Cwg13 g13 vss 10f
+Cwg14 g14 vss 44f
 
 .ends conv

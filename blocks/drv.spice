@@ -26,15 +26,16 @@ XNb2 sb1 fb1 sb2 vss sg13_hv_nmos w=1.2u l=0.45u ng=1
 XNb3 sb2 en_i vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1
 
 * DEAD TIME
-* One long-channel inverter on each feedback sets the dead time. It reads g3 and g6, the last
-* gate of each phase to fall.
+* One long-channel inverter on each feedback sets the dead time. It reads g3 (the widest
+* switch) and g6 (a longest route), whose edges are among the slowest of their phases.
 XPf1 fb1 g3 vex vex sg13_hv_pmos w=0.6u l=4u ng=1  ; long channel, sets the dead time
 XNf1 fb1 g3 vss vss sg13_hv_nmos w=0.3u l=4u ng=1
 XPf2 fb2 g6 vex vex sg13_hv_pmos w=0.6u l=4u ng=1  ; long channel, sets the dead time
 XNf2 fb2 g6 vss vss sg13_hv_nmos w=0.3u l=4u ng=1
 
 * PREDRIVERS
-* g3 to g5 hang one stage behind g1 and g2, so the nMOS switches of phase 1 close last.
+* One predriver for each phase and polarity. a3 hangs off a1, so phase 1 has the same depth as
+* phase 2 through the extra inverter p2.
 XPq1 a1 p1b vex vex sg13_hv_pmos w=3.6u l=0.45u ng=2  ; g1 g2 finals and the g3 to g5 predriver
 XNq1 a1 p1b vss vss sg13_hv_nmos w=1.8u l=0.45u ng=1
 XPq3 a3 a1 vex vex sg13_hv_pmos w=3u l=0.45u ng=2  ; g3 to g5 finals
