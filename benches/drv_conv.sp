@@ -1,6 +1,6 @@
 drv and conv on the 2 nF domain at 100 uA, clocked at 1 MHz and then at 10 MHz
 .param iload=100u
-.param cbottom=0.38p
+.param cbottom=0.38p  ; conv's bottom-plate estimate
 .param t1=20u t2=25u f1m=1e6 f10m=10e6
 
 .include benches/domain.spice
@@ -14,7 +14,7 @@ Vdrv vexd 0 {vdd}
 V1m ck1 0 pulse(0 {vdd} 0 3n 3n 497n 1u 20)
 V10m ck ck1 pulse(0 {vdd} {t1} 3n 3n 47n 100n)
 Rclk ck vclk 1k
-Cwvclk vclk 0 20f  ; wire estimate, as in savro
+Cwvclk vclk 0 20f  ; as in savro
 
 * ENABLE
 Ven ens 0 pwl(0 0 0.5u 0 0.505u {vdd})
@@ -33,7 +33,7 @@ Bload vdd 0 I={iload}*min(max(v(vdd)/0.1,0),1)
 * a time constant near 7 us.
 Ipre 0 vdd pwl(0 0 50n 0 60n 1.9m 440n 1.9m 450n 0)
 
-* Gate routes between drv and conv, as in savro
+* WIRES BETWEEN BLOCKS, AS IN SAVRO
 Cwg1 g1 0 40f
 Cwg2 g2 0 40f
 Cwg3 g3 0 40f
@@ -62,7 +62,7 @@ Cwg14 g14 0 40f
 + v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14)
 .tran 1n {t2} 0 10n
 
-* 1 MHZ
+* MEASUREMENTS AT 1 MHZ
 .meas tran vdd_1m avg v(vdd) from=15u to=20u
 .meas tran vdd_1m_a find v(vdd) at=15u
 .meas tran vdd_1m_b find v(vdd) at=20u
@@ -97,6 +97,8 @@ Cwg14 g14 0 40f
 .meas tran cjd_m13_1m avg @n.xconv.xm13.nsg13_hv_nmos[cjd] from=15u to=20u
 .meas tran cjd_m14_1m avg @n.xconv.xm14.nsg13_hv_nmos[cjd] from=15u to=20u
 
+* Dead time runs from the last gate of one phase through half VEX to the first gate of the
+* other, and edges from 10 to 90 %, each searched from 20 ns before its vclk edge.
 .meas tran off21_g6_1m when v(g6)={vdd/2} fall=1 td={18u-20n}
 .meas tran off21_g7_1m when v(g7)={vdd/2} fall=1 td={18u-20n}
 .meas tran off21_g8_1m when v(g8)={vdd/2} fall=1 td={18u-20n}
@@ -111,7 +113,6 @@ Cwg14 g14 0 40f
 .meas tran on21_g3_1m when v(g3)={vdd/2} rise=1 td={18u-20n}
 .meas tran on21_g4_1m when v(g4)={vdd/2} rise=1 td={18u-20n}
 .meas tran on21_g5_1m when v(g5)={vdd/2} rise=1 td={18u-20n}
-
 .meas tran off12_g1_1m when v(g1)={vdd/2} rise=1 td={18.5u-20n}
 .meas tran off12_g2_1m when v(g2)={vdd/2} rise=1 td={18.5u-20n}
 .meas tran off12_g3_1m when v(g3)={vdd/2} fall=1 td={18.5u-20n}
@@ -126,7 +127,6 @@ Cwg14 g14 0 40f
 .meas tran on12_g12_1m when v(g12)={vdd/2} rise=1 td={18.5u-20n}
 .meas tran on12_g13_1m when v(g13)={vdd/2} rise=1 td={18.5u-20n}
 .meas tran on12_g14_1m when v(g14)={vdd/2} rise=1 td={18.5u-20n}
-
 .meas tran edge21_g6_1m trig v(g6) val={0.9*vdd} fall=1 td={18u-20n} targ v(g6) val={0.1*vdd} fall=1 td={18u-20n}
 .meas tran edge21_g7_1m trig v(g7) val={0.9*vdd} fall=1 td={18u-20n} targ v(g7) val={0.1*vdd} fall=1 td={18u-20n}
 .meas tran edge21_g8_1m trig v(g8) val={0.9*vdd} fall=1 td={18u-20n} targ v(g8) val={0.1*vdd} fall=1 td={18u-20n}
@@ -162,13 +162,15 @@ Cwg14 g14 0 40f
 .meas tran dead12_1m_ns param='1e9*(min(min(min(min(min(min(min(min(on12_g6_1m, on12_g7_1m), on12_g8_1m), on12_g9_1m), on12_g10_1m), on12_g11_1m), on12_g12_1m), on12_g13_1m), on12_g14_1m) - max(max(max(max(off12_g1_1m, off12_g2_1m), off12_g3_1m), off12_g4_1m), off12_g5_1m))'
 .meas tran edge_1m_ns param='1e9*max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(edge21_g6_1m, edge21_g7_1m), edge21_g8_1m), edge21_g9_1m), edge21_g10_1m), edge21_g11_1m), edge21_g12_1m), edge21_g13_1m), edge21_g14_1m), edge21_g1_1m), edge21_g2_1m), edge21_g3_1m), edge21_g4_1m), edge21_g5_1m), edge12_g1_1m), edge12_g2_1m), edge12_g3_1m), edge12_g4_1m), edge12_g5_1m), edge12_g6_1m), edge12_g7_1m), edge12_g8_1m), edge12_g9_1m), edge12_g10_1m), edge12_g11_1m), edge12_g12_1m), edge12_g13_1m), edge12_g14_1m)'
 .meas tran idrv_1m_ua param='-1e6*idrv_1m'
+* Plate and junction losses are f*C*dV^2 on each swinging node, with the kit's junction
+* capacitance averaged over the window.
 .meas tran pconv_1m_uw param='-1e6*vdd*ivex_1m'
 .meas tran pout_1m_uw param='1e6*vdd_1m*iout_1m'
 .meas tran pdrv_1m_uw param='-1e6*vdd*idrv_1m'
 .meas tran pbottom_1m_uw param='1e6*f1m*cbottom*(swing_b1_1m*swing_b1_1m + swing_b2_1m*swing_b2_1m + swing_b3_1m*swing_b3_1m + swing_b4_1m*swing_b4_1m)'
 .meas tran pjunction_1m_uw param='1e6*f1m*(cjd_m1_1m*swing_t1_1m*swing_t1_1m + cjd_m2_1m*swing_t2_1m*swing_t2_1m + cjs_m2_1m*swing_b1_1m*swing_b1_1m + cjd_m3_1m*swing_b2_1m*swing_b2_1m + cjs_m3_1m*swing_t3_1m*swing_t3_1m + cjd_m4_1m*swing_b3_1m*swing_b3_1m + cjs_m4_1m*swing_t4_1m*swing_t4_1m + cjd_m5_1m*swing_b4_1m*swing_b4_1m + cjs_m5_1m*swing_t5_1m*swing_t5_1m + cjd_m6_1m*swing_t1_1m*swing_t1_1m + cjd_m7_1m*swing_t2_1m*swing_t2_1m + cjd_m8_1m*swing_t3_1m*swing_t3_1m + cjd_m9_1m*swing_t4_1m*swing_t4_1m + cjd_m10_1m*swing_t5_1m*swing_t5_1m + cjd_m11_1m*swing_b1_1m*swing_b1_1m + cjd_m12_1m*swing_b2_1m*swing_b2_1m + cjd_m13_1m*swing_b3_1m*swing_b3_1m + cjd_m14_1m*swing_b4_1m*swing_b4_1m)'
 
-* 10 MHZ
+* MEASUREMENTS AT 10 MHZ
 .meas tran vdd_10m avg v(vdd) from=23u to=25u
 .meas tran vdd_10m_a find v(vdd) at=23u
 .meas tran vdd_10m_b find v(vdd) at=25u
@@ -217,7 +219,6 @@ Cwg14 g14 0 40f
 .meas tran on21_g3_10m when v(g3)={vdd/2} rise=1 td={24u-20n}
 .meas tran on21_g4_10m when v(g4)={vdd/2} rise=1 td={24u-20n}
 .meas tran on21_g5_10m when v(g5)={vdd/2} rise=1 td={24u-20n}
-
 .meas tran off12_g1_10m when v(g1)={vdd/2} rise=1 td={24.05u-20n}
 .meas tran off12_g2_10m when v(g2)={vdd/2} rise=1 td={24.05u-20n}
 .meas tran off12_g3_10m when v(g3)={vdd/2} fall=1 td={24.05u-20n}
@@ -232,7 +233,6 @@ Cwg14 g14 0 40f
 .meas tran on12_g12_10m when v(g12)={vdd/2} rise=1 td={24.05u-20n}
 .meas tran on12_g13_10m when v(g13)={vdd/2} rise=1 td={24.05u-20n}
 .meas tran on12_g14_10m when v(g14)={vdd/2} rise=1 td={24.05u-20n}
-
 .meas tran edge21_g6_10m trig v(g6) val={0.9*vdd} fall=1 td={24u-20n} targ v(g6) val={0.1*vdd} fall=1 td={24u-20n}
 .meas tran edge21_g7_10m trig v(g7) val={0.9*vdd} fall=1 td={24u-20n} targ v(g7) val={0.1*vdd} fall=1 td={24u-20n}
 .meas tran edge21_g8_10m trig v(g8) val={0.9*vdd} fall=1 td={24u-20n} targ v(g8) val={0.1*vdd} fall=1 td={24u-20n}
