@@ -45,12 +45,28 @@ for lab, expr, t0, t1 in edges:
     a(f".meas tran iv_{lab} avg i(Vvex) from={t0:.1f}u to={t1:.1f}u")
     a(f".meas tran id_{lab} avg i(Vdrv) from={t0:.1f}u to={t1:.1f}u")
 a("")
+# vclk edges (10 to 90 %) at the highest and lowest measured rate. When the window opens inside an
+# edge, the end crossing is taken from the following edge.
+edge_windows = {"0": "hi", "1p8": "lo"}
+for lab, expr, t0, t1 in edges:
+    if lab not in edge_windows:
+        continue
+    tag = edge_windows[lab]
+    for sense, a_lvl, b_lvl in (("rise", 0.1, 0.9), ("fall", 0.9, 0.1)):
+        a(f".meas tran {sense}a_{tag} when v(vclk)='{a_lvl}*vdd' {sense}=1 td={t0:.1f}u")
+        a(f".meas tran {sense}b_{tag} when v(vclk)='{b_lvl}*vdd' {sense}=1 td={t0:.1f}u")
+        a(f".meas tran {sense}c_{tag} when v(vclk)='{b_lvl}*vdd' {sense}=2 td={t0:.1f}u")
+a("")
 for lab, expr, t0, t1 in edges:
     name = "fmax_mhz" if lab == "0p3" else f"f_vp{lab}_mhz"
     if lab in count:
         a(f".meas tran {name} param='{count[lab]}/p_{lab}*1e-6'")
     else:
         a(f".meas tran vclk_pp_vp{lab}_mv param='(hi_{lab}-lo_{lab})*1e3'")
+for tag in ("hi", "lo"):
+    for sense in ("rise", "fall"):
+        a(f".meas tran vclk_{sense}_{tag}_ns param='(({sense}b_{tag}>{sense}a_{tag} ? {sense}b_{tag} : {sense}c_{tag})"
+          f"-{sense}a_{tag})*1e9'")
 for lab, expr, t0, t1 in edges:
     a(f".meas tran ivex_vp{lab}_ua param='-(iv_{lab}+id_{lab})*1e6'")
 for lab, expr, t0, t1 in edges:

@@ -72,6 +72,19 @@ Cg14 g14 0 40f
 .meas tran iv_vex avg i(Vvex) from=185.0u to=195.0u
 .meas tran id_vex avg i(Vdrv) from=185.0u to=195.0u
 
+.meas tran risea_hi when v(vclk)='0.1*vdd' rise=1 td=2.0u
+.meas tran riseb_hi when v(vclk)='0.9*vdd' rise=1 td=2.0u
+.meas tran risec_hi when v(vclk)='0.9*vdd' rise=2 td=2.0u
+.meas tran falla_hi when v(vclk)='0.9*vdd' fall=1 td=2.0u
+.meas tran fallb_hi when v(vclk)='0.1*vdd' fall=1 td=2.0u
+.meas tran fallc_hi when v(vclk)='0.1*vdd' fall=2 td=2.0u
+.meas tran risea_lo when v(vclk)='0.1*vdd' rise=1 td=24.0u
+.meas tran riseb_lo when v(vclk)='0.9*vdd' rise=1 td=24.0u
+.meas tran risec_lo when v(vclk)='0.9*vdd' rise=2 td=24.0u
+.meas tran falla_lo when v(vclk)='0.9*vdd' fall=1 td=24.0u
+.meas tran fallb_lo when v(vclk)='0.1*vdd' fall=1 td=24.0u
+.meas tran fallc_lo when v(vclk)='0.1*vdd' fall=2 td=24.0u
+
 .meas tran f_vp0_mhz param='10/p_0*1e-6'
 .meas tran fmax_mhz param='10/p_0p3*1e-6'
 .meas tran f_vp0p6_mhz param='10/p_0p6*1e-6'
@@ -83,6 +96,10 @@ Cg14 g14 0 40f
 .meas tran vclk_pp_vpvexm0p8_mv param='(hi_vexm0p8-lo_vexm0p8)*1e3'
 .meas tran vclk_pp_vpvexm0p6_mv param='(hi_vexm0p6-lo_vexm0p6)*1e3'
 .meas tran vclk_pp_vpvex_mv param='(hi_vex-lo_vex)*1e3'
+.meas tran vclk_rise_hi_ns param='((riseb_hi>risea_hi ? riseb_hi : risec_hi)-risea_hi)*1e9'
+.meas tran vclk_fall_hi_ns param='((fallb_hi>falla_hi ? fallb_hi : fallc_hi)-falla_hi)*1e9'
+.meas tran vclk_rise_lo_ns param='((riseb_lo>risea_lo ? riseb_lo : risec_lo)-risea_lo)*1e9'
+.meas tran vclk_fall_lo_ns param='((fallb_lo>falla_lo ? fallb_lo : fallc_lo)-falla_lo)*1e9'
 .meas tran ivex_vp0_ua param='-(iv_0+id_0)*1e6'
 .meas tran ivex_vp0p3_ua param='-(iv_0p3+id_0p3)*1e6'
 .meas tran ivex_vp0p6_ua param='-(iv_0p6+id_0p6)*1e6'
