@@ -2,24 +2,14 @@ SAVRO regulate: enable from a discharged rail and lock at one range and load
 .include blocks/savro.spice
 .include benches/domain.spice
 .include benches/reference.spice
+.include benches/pins.spice
 
-* SUPPLY AND PINS
-Vvex vex 0 {vdd}
 Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
-Ren en_src en 1k
 Veco eco_src 0 {eco*vdd}
-Reco eco_src eco 1k
-Cen en 0 0.2p    ; pin and wire estimate
-Ceco eco 0 0.2p    ; pin and wire estimate
-
-* SAVRO AND ITS DOMAIN
-Xdut vex vdd 0 en eco savro
-Xdecap vdd 0 decap2n
-Vload vdd load 0
 Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 .ic v(vdd)=0
 
-.tran 1n 50u
+.tran 1n 35u 0 5n
 .save v(vdd) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 .control
 set wr_singlescale

@@ -2,25 +2,15 @@ SAVRO relock: lock in economy at 100 uA, then switch to the fast range
 .include blocks/savro.spice
 .include benches/domain.spice
 .include benches/reference.spice
-.param iload=100u tswitch=35u
+.include benches/pins.spice
+.param iload=100u tswitch=25u
 
-* SUPPLY AND PINS
-Vvex vex 0 {vdd}
 Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
-Ren en_src en 1k
 Veco eco_src 0 pwl(0 {vdd} {tswitch} {vdd} {tswitch+5n} 0)
-Reco eco_src eco 1k
-Cen en 0 0.2p    ; pin and wire estimate
-Ceco eco 0 0.2p    ; pin and wire estimate
-
-* SAVRO AND ITS DOMAIN
-Xdut vex vdd 0 en eco savro
-Xdecap vdd 0 decap2n
-Vload vdd load 0
 Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 .ic v(vdd)=0
 
-.tran 1n 70u
+.tran 1n 50u 0 5n
 .save v(vdd) v(eco) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 .control
 set wr_singlescale

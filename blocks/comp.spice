@@ -53,47 +53,51 @@ XCE2 se vss cap_cmim w=5.77u l=5.77u
 XCE3 se vss cap_cmim w=5.77u l=5.77u
 
 * SC BRANCH DIODE, four units, with its filter
-* The dumped charge follows the ripple on nd, so nd gets 3 pF (60 times the unit).
-XMD1 nd nd vss vss sg13_hv_nmos w=1u l=24u ng=1
-XMD2 nd nd vss vss sg13_hv_nmos w=1u l=24u ng=1
-XMD3 nd nd vss vss sg13_hv_nmos w=1u l=24u ng=1
-XMD4 nd nd vss vss sg13_hv_nmos w=1u l=24u ng=1
+* The units are 5 % wider than the R side's. The SC node's junctions and wire add about 5 % to the
+* plate, and the wider diode takes that extra charge at the R side's current density, so the balance
+* stays at 1/(R*C) of the plate alone. The dumped charge follows the ripple on nd, so nd gets 3 pF.
+XMD1 nd nd vss vss sg13_hv_nmos w=1.05u l=24u ng=1
+XMD2 nd nd vss vss sg13_hv_nmos w=1.05u l=24u ng=1
+XMD3 nd nd vss vss sg13_hv_nmos w=1.05u l=24u ng=1
+XMD4 nd nd vss vss sg13_hv_nmos w=1.05u l=24u ng=1
 XCN nd vss cap_cmim w=45u l=45u
 XMDE nd enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * OUTPUT MIRRORS, a quarter of each branch
 XMO1 pm nd vss vss sg13_hv_nmos w=1u l=24u ng=1
-XMO2 pm pm vex vex sg13_hv_pmos w=4u l=14u ng=1
-XMO3 vp pm vex vex sg13_hv_pmos w=4u l=14u ng=1
+XMO2 pm pm ym vex sg13_hv_pmos w=4u l=14u ng=1
+XMO3 vp pm yo vex sg13_hv_pmos w=4u l=14u ng=1
 XMO4 vp nr vss vss sg13_hv_nmos w=1u l=24u ng=1
 XMOE pm en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 
-* SINK BOOST
-* While the replica runs below half of f_ref, I_R/2 more is pulled from P, so wake-up and the
-* economy-to-fast relock slew P three times faster than I_R/4 alone.
-XMQ1 q pm vex vex sg13_hv_pmos w=4u l=14u ng=1    ; copy of the SC side into P, I_SC/4
-XMQ2 q nr vss vss sg13_hv_nmos w=1u l=48u ng=1    ; half an R unit, I_R/8
-XMQ3 qb q vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMQ4 qb q vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMQ5 q enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; holds q while disabled
-XMB0 vp qb bst vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; boost switch, on while q is low
-XMB1 bst nr vss vss sg13_hv_nmos w=1u l=24u ng=1    ; two R units, I_R/2
-XMB2 bst nr vss vss sg13_hv_nmos w=1u l=24u ng=1
+* CURRENT BOUND
+* The SC side's copy into P saturates at I_R/2, so a racing replica pushes P at no more than I_R/4 net
+* and the kick through Rz stays below 0.2 V. Unbounded, a replica at four times f_ref threw P onto its
+* clamp in one converter cycle. Both mirror pMOS have a limiter, so they see the same drop at balance.
+XMLD lb lb vex vex sg13_hv_pmos w=4u l=14u ng=1    ; limiter bias diode at I_R/2
+XMLS1 lb nr vss vss sg13_hv_nmos w=1u l=24u ng=1    ; two R units
+XMLS2 lb nr vss vss sg13_hv_nmos w=1u l=24u ng=1
+XMLE lb en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XMLM ym lb vex vex sg13_hv_pmos w=4u l=14u ng=1    ; triode at balance, about 90 mV
+XMLO yo lb vex vex sg13_hv_pmos w=4u l=14u ng=1    ; same drop as XMLM at balance
 
 * PRESET
-* P is preset a pMOS threshold below VEX, at the VCO's cutoff, so the converter clock ramps up from zero
-* after EN and the loop meets f_ref before VDD overshoots. Parked at full speed, VDD passed f_ref to four
-* times f_ref in 0.2 us and the level shifter could not follow the ring.
+* P is preset near the VCO's cutoff while EN is low. After EN the clamp below takes z to the slow end
+* of the VCO's range, and I_R/4 walks it down from there, so VDD comes up at the loop's own pace. Parked
+* at full speed, VDD passed f_ref to four times f_ref in 0.2 us and the level shifter could not follow.
 XMPS pset en_i vex vex sg13_hv_pmos w=1u l=0.45u ng=1    ; on only while EN is low
 XMPD vp vp pset vex sg13_hv_pmos w=1u l=1u ng=1    ; diode, threshold near the VCO input's
 
 * UPPER CLAMP
-* P stops about one pMOS threshold below VEX, just past the VCO's cutoff. Without it the proportional
-* step of a large overshoot (I_SC/4 through Rz) threw P a volt into the dead zone and the loop limit-cycled.
-XMC1 cg1 cg1 vex vex sg13_hv_pmos w=1u l=1u ng=1    ; two diodes set the clamp gate
-XMC2 cg cg cg1 vex sg13_hv_pmos w=1u l=1u ng=1
-XMC3 cg nr vss vss sg13_hv_nmos w=1u l=48u ng=1    ; I_R/8 through the diodes
-XMC4 vss cg vp vex sg13_hv_pmos w=1u l=1u ng=1    ; clamp, conducts once P passes VEX - V_SG
+* The integrator node z stops where the VCO still runs at about 0.5 MHz, not at its cutoff. XMC1 is a
+* copy of the VCO's input device at that rate's bias, so the clamp follows the VCO over corners. Clamped
+* at the cutoff, a restart gave its first edge only after 2 us while the load pulled VDD far below lock.
+* The clamp holds z rather than P, so the integrator never winds up past it and P still carries the
+* bounded proportional step.
+XMC1 cg1 cg1 vex vex sg13_hv_pmos w=0.3u l=36u ng=1    ; the VCO's XMPb at 20 nA, 0.5 MHz at typical
+XMC2 cg cg cg1 vex sg13_hv_pmos w=0.5u l=1u ng=1    ; level shift for the clamp device
+XMC3 cg nr vss vss sg13_hv_nmos w=0.3u l=100u ng=1    ; R unit over 14, about 20 nA
+XMC4 vss cg z vex sg13_hv_pmos w=10u l=1u ng=2    ; 20 times XMC2, sinks the bounded net current
 
 * LOOP FILTER
 * Rz 714 kohm puts the crossover near 70 kHz at 100 uA, where the VCO gives about 3 MHz/V. CP 6 pF puts
@@ -106,4 +110,43 @@ XRZ5 z4 z5 vss rppd w=0.5u l=196u b=0
 XRZ6 z5 z6 vss rppd w=0.5u l=196u b=0
 XRZ7 z6 z vss rppd w=0.5u l=196u b=0
 XCP z vss cap_cmim w=63.2u l=63.2u
+* WIRE ESTIMATES
+* From the planned floorplan, about 0.15 fF per um of Metal2. The SC node s is kept short: its
+* TopMetal1 plate sits over the two switches.
+Cwvtop vtop vss 2f
+Cwvt vt vss 10f    ; R string top, both SC switch pairs
+Cwr1 r1 vss 1f    ; rppd joints, one strip to the next
+Cwr2 r2 vss 1f
+Cwr3 r3 vss 1f
+Cwr4 r4 vss 1f
+Cwr5 r5 vss 1f
+Cwr6 r6 vss 1f
+Cwr7 r7 vss 1f
+Cwr8 r8 vss 1f
+Cwr9 r9 vss 1f
+Cwnr nr vss 10f    ; gate line across the nMOS mirror array
+Cwphi1b phi1b vss 3f
+Cwphi2b phi2b vss 3f
+Cwe1b e1b vss 3f
+Cwe2 e2 vss 3f
+Cwg3 g3 vss 1f
+Cwg6 g6 vss 1f
+Cws s vss 1f
+Cwse se vss 3f    ; three economy plates
+Cwnd nd vss 5f
+Cwpm pm vss 5f    ; gate line of the pMOS mirrors
+Cwlb lb vss 3f
+Cwym ym vss 2f
+Cwyo yo vss 2f
+Cwpset pset vss 1f
+Cwcg1 cg1 vss 2f
+Cwcg cg vss 2f
+Cwvp vp vss 5f
+Cwz1 z1 vss 1f
+Cwz2 z2 vss 1f
+Cwz3 z3 vss 1f
+Cwz4 z4 vss 1f
+Cwz5 z5 vss 1f
+Cwz6 z6 vss 1f
+Cwz z vss 5f
 .ends comp

@@ -14,7 +14,8 @@ Xdrv vex vss vclk en_i g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 drv
 Xconv vex vdd vss g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 conv
 
 * WIRES BETWEEN BLOCKS
-* estimates: 0.2 fF/um on Metal2 over the planned floorplan
+* estimates: 0.2 fF/um on Metal2 over the planned floorplan. drv abuts the switch strip, so the
+* gate nets here are short hops and their routes along the strip are counted in conv.
 Cwen_i en_i vss 20f
 Cwenb_i enb_i vss 20f
 Cweco_i eco_i vss 10f
@@ -27,18 +28,18 @@ Cwphi1 phi1 vss 10f
 Cwphi2 phi2 vss 10f
 Cwvp vp vss 10f
 Cwvclk vclk vss 20f
-Cwg1 g1 vss 40f
-Cwg2 g2 vss 40f
-Cwg3 g3 vss 40f
-Cwg4 g4 vss 40f
-Cwg5 g5 vss 40f
-Cwg6 g6 vss 40f
-Cwg7 g7 vss 40f
-Cwg8 g8 vss 40f
-Cwg9 g9 vss 40f
-Cwg10 g10 vss 40f
-Cwg11 g11 vss 40f
-Cwg12 g12 vss 40f
-Cwg13 g13 vss 40f
-Cwg14 g14 vss 40f
+Cwg1 g1 vss 5f
+Cwg2 g2 vss 5f
+Cwg3 g3 vss 5f
+Cwg4 g4 vss 5f
+Cwg5 g5 vss 5f
+Cwg6 g6 vss 5f
+Cwg7 g7 vss 5f
+Cwg8 g8 vss 5f
+Cwg9 g9 vss 5f
+Cwg10 g10 vss 5f
+Cwg11 g11 vss 5f
+Cwg12 g12 vss 5f
+Cwg13 g13 vss 5f
+Cwg14 g14 vss 5f
 .ends savro
