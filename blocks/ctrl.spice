@@ -27,4 +27,10 @@ XL4 pg en_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; drives only the gate o
 
 * XL1 is kept at minimum width because its gate-drain overlap pulls en_l below ground as enb_i
 * falls by VEX. With VDD still near zero nothing pulls en_l back, and at 1 um the dip is 90 mV.
+
+* WIRE LOADS
+* estimates: 0.15 fF/um of Metal1 or Metal2 inside the cell
+Cwena ena vss 1f
+Cwecoa ecoa vss 1f
+Cwpg pg vss 1f
 .ends ctrl

@@ -48,6 +48,13 @@ Cw3 n3 vss 1f
 Cwf1 f1 vss 1f
 Cwf2 f2 vss 1f
 Cwen en_d vss 1f
+Cwenx en_x vss 0.5f
+Cws1 s1 vss 0.5f
+Cws2 s2 vss 0.5f
+Cws3 s3 vss 0.5f
+Cwt1 t1 vss 0.5f
+Cwt2 t2 vss 0.5f
+Cwt3 t3 vss 0.5f
 
 * OUTPUT BUFFER
 * Each stage drives about twice its own input. The nMOS is as wide as the pMOS because at ss and
