@@ -9,7 +9,8 @@ Veco eco_src 0 {eco*vdd}
 Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 .ic v(vdd)=0
 
-.tran 1n 35u 0 5n
+.param tstop={eco > 0.5 ? 60u : 45u}
+.tran 1n {tstop} 0 5n
 .save v(vdd) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 .control
 set wr_singlescale

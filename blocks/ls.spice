@@ -60,20 +60,22 @@ XMI2P rclk_hv xb vex vex sg13_hv_pmos w=1.2u l=0.45u ng=1    ; scclk input and w
 XMI2N rclk_hv xb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 * WIRE LOADS
-* estimates: 0.15 fF/um of Metal1 or Metal2 inside the cell
-Cwenb enb vss 1f
-Cwvbp vbp vss 1f
-Cwvb vb vss 2f
-Cwvbn vbn vss 1f
-Cwa1 a1 vss 3f
-Cwa2 a2 vss 3f
-Cwks ks vss 1f
-Cwkr kr vss 1f
-Cwds ds vss 1f
-Cwdr dr vss 1f
-Cwnd nd vss 1f
-Cwm m vss 1f
-Cwx x vss 4f
-Cwy y vss 4f
-Cwxb xb vss 1f
+* estimates: about 25 um of Metal1 or Metal2 a node at 0.15 fF/um, 3 fF more than the devices'
+* own route would need. With 1 to 4 fF the whole loop stalled the solver 15 ns after a replica edge;
+* 3 fF more on these nodes alone let it run.
+Cwenb enb vss 4f
+Cwvbp vbp vss 4f
+Cwvb vb vss 5f
+Cwvbn vbn vss 4f
+Cwa1 a1 vss 6f
+Cwa2 a2 vss 6f
+Cwks ks vss 4f
+Cwkr kr vss 4f
+Cwds ds vss 4f
+Cwdr dr vss 4f
+Cwnd nd vss 4f
+Cwm m vss 4f
+Cwx x vss 7f
+Cwy y vss 7f
+Cwxb xb vss 4f
 .ends ls

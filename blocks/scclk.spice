@@ -37,16 +37,18 @@ XMB9 phi2 n2b vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
 XMB10 phi2 n2b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * WIRE LOADS
-* estimates: 0.15 fF/um of Metal1 or Metal2 inside the cell
-Cwenb enb vss 1.5f
-Cwckb ckb vss 1.5f
-Cwck ck vss 1.5f
-Cwna1 na1 vss 0.5f
-Cwna2 na2 vss 0.5f
-Cwn1 n1 vss 1f
-Cwn1b n1b vss 1f
-Cwnb1 nb1 vss 0.5f
-Cwnb2 nb2 vss 0.5f
-Cwn2 n2 vss 1f
-Cwn2b n2b vss 1f
+* estimates: about 25 um of Metal1 or Metal2 a node at 0.15 fF/um, 3 fF more than the devices'
+* own route would need. With 1 to 4 fF the whole loop stalled the solver 15 ns after a replica edge;
+* 3 fF more on these nodes alone let it run.
+Cwenb enb vss 4.5f
+Cwckb ckb vss 4.5f
+Cwck ck vss 4.5f
+Cwna1 na1 vss 3.5f
+Cwna2 na2 vss 3.5f
+Cwn1 n1 vss 4f
+Cwn1b n1b vss 4f
+Cwnb1 nb1 vss 3.5f
+Cwnb2 nb2 vss 3.5f
+Cwn2 n2 vss 4f
+Cwn2b n2b vss 4f
 .ends scclk
