@@ -136,3 +136,100 @@ given, and the table says so.
        (four), lies outside ±5%, and test the finder on a waveform that overshoots through the band.
      - savro/measure.py settle_time, used for wake_us and relock_us; tests/test_measure.py,
        test_wake_time_is_the_last_exit_not_the_first_entry.
+
+Review of the first landing
+---------------------------
+
+The whole loop of the first cut was read and rerun at typical, and the failing run was cut down block by
+block (findings L1 to L8). A later review of the revised plan (V1 to V5) sharpened L3 to L6 and added L8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - regulate at typical, fast range, 100 µA stops with "timestep too small" at 14.9 µs. The VCO alone with vp
+       held stops within 1.3 to 5.3 µs, scclk alone with a 20 ns input edge at 4.4 µs.
+     - serious
+     - An estimated wire load on every inner node of every block, sized from the planned floorplan, with sharp
+       edges into the latches (L2).
+     - Design benches vco_alone, scclk_edge, front_eco, front_fast and drv_conv, run at typical, slow and fast;
+       the loop decks regulate, relock and loadstep in CI.
+   * - L2
+     - vclk edges of 100 to 530 ns near 1 MHz and a slow rclk_hv at VDD near 0.33 V feed the latches of drv and
+       scclk.
+     - serious
+     - A regenerative output on the VCO and on the level shifter, edges of a few ns at every rate and VDD.
+     - Level shifter: a latch with cut branches, front_eco and front_fast print the rclk_hv edges. drv squares
+       vclk with two inverters before its phase gates. The VCO output is still a starved inverter chain (vcof
+       prints its edge times at the highest and lowest rate): pending key ``DR9``.
+   * - L3
+     - The typical fast-range wake overshoots to 0.503 V and leaves ±5% last at 28.3 µs.
+     - serious
+     - A soft start of about 20 mV/µs ended at the first lock (V1).
+     - The clamp now holds the integrator at the VCO's slow end and the sink boost is removed, so the converter
+       starts near 0.5 MHz and VDD rises at the loop's pace. regulate prints wake_us (row relock_enable).
+   * - L4
+     - Economy limit-cycles at typical (period near 7 µs, +80%) and at fast (P thrown onto its clamp past the VCO
+       stop).
+     - serious
+     - Bound the comparator's output current, and end the integrator's travel at a small running rate of the
+       VCO from a copy of its input device (V4).
+     - regulate at typical, economy, 100 µA (row lock_error_typical), and the loop-gain table in the design
+       notes. At the fast corner: row lock_error.
+   * - L5
+     - Overhead of 19 µA of 39 µA at typical, 100 µA, efficiency 31.3%.
+     - serious
+     - An overhead table from block benches at the fast corner, then cut the largest items (switch slices by VP,
+       DR13).
+     - regulate eff_pct (row efficiency); the overhead lines of drv_conv in the design notes. Slices: pending
+       key ``DR13``.
+   * - L6
+     - 20 to 34 s of CPU a simulated µs; the CI rehearsal took 83 minutes.
+     - serious
+     - CI within 30 minutes on 8 cores, with each loop run's CPU time recorded (V5).
+     - The run table in the design notes, and CI's wall time.
+   * - L7
+     - vcof loads drv with capacitor estimates instead of conv.
+     - moderate
+     - Load vcof with conv, the 2 nF domain and its load.
+     - Not done in this cut: pending key ``L7``.
+   * - L8
+     - The SC node's switches, dummies and wire lower the balance frequency by 4 to 6%, so the fast-range lock
+       error lands at -7 to -9%.
+     - serious
+     - Put the parasitic in the lock-error budget and cancel its mean by design.
+     - The SC diode units are 5% wider than the R side's (balance bench at typical, slow and fast, nominal
+       sample, in the design notes); rows balance and lock_error.
+   * - V1
+     - See L3: the approach at 80 mV/µs needs about 16 µs before settling starts.
+     - serious
+     - Soft start.
+     - As L3.
+   * - V2
+     - See L8.
+     - serious
+     - As L8.
+     - As L8.
+   * - V3
+     - At the fast corner the fast-range lock sits near 0.27 to 0.30 V, so 30% efficiency leaves 7 to 9 µA of
+       overhead.
+     - serious
+     - Budget the overhead at the fast corner.
+     - regulate eff_pct at the fast corner (row efficiency).
+   * - V4
+     - A VCO leaving its stop gives its first edge after 2.1 to 2.5 µs, so the economy limit cycle stays.
+     - serious
+     - End P's upper travel at about 0.5 MHz from a copy of the VCO's bias path.
+     - As L4.
+   * - V5
+     - 24 loop runs at 20 to 34 s a µs total about 41,000 s of CPU.
+     - serious
+     - A run table; only the 100 µA runs wake from a discharged rail.
+     - As L6. Every loop run still wakes from a discharged rail; the run table in the design notes gives each
+       run's CPU time.

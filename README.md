@@ -33,36 +33,54 @@ fast range (16 MHz replica, ECO low) or economy (4 MHz, ECO high, C times 4), an
 ## Results
 
 Every figure below is from a transistor-level simulation of the schematic (no block is drawn yet), as the
-"from" column says. The block rows (converter drive, VCO reach, comparator balance, shutdown current) are met.
-The whole loop is not signed off yet: its transients stop with ngspice's "timestep too small" before the lock
-window, so the loop rows are not measured and stand in signoff/pending with the reason (see doc/design_notes.md). The
-three slow-corner runs that finished locked within -1.4 to -2.9% of 1/(R·C); fast economy limit-cycles.
+"from" column says. The whole loop now runs through and locks at typical in both ranges at 100 µA (+1.3% fast,
++4.1% economy), so lock_error_typical is met. The block rows (converter drive, VCO reach, comparator balance,
+shutdown current) are met. What is not met stands in signoff/pending with its reason: the no-load runs (no VDD
+bleed yet), the wake time, efficiency, economy at the fast corner, and every slow-corner loop run, whose
+operating point fails before the transient starts. doc/design_notes.md gives the runs behind these figures.
 The model's rows have no bench yet.
 
 <!-- results: written by savro/results.py -->
-Figures of `make test (.ci/run on a clean clone of commit 06d1db0, 2026-12-22, CI rehearsal)` (OPEN). Worst means least margin over every corner, range, load and sample that the row names.
+Figures of `make test (.ci/run on a clean clone of commit 9ef57e8, 2026-12-23, CI rehearsal, 77 minutes)` (OPEN). Worst means least margin over every corner, range, load and sample that the row names.
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | lock_error | -6 to 6 | not measured | % |  |  | error |
-| lock_error_typical | -6 to 6 | not measured | % |  |  | error |
-| balance | -10 to 10 | -5.876 | % | typical sample 15 | schematic | pass |
+| lock_error_typical | -6 to 6 | 4.127 | % | typical eco=1 iload=0.0001 | schematic | pass |
+| balance | -10 to 10 | -8.34 | % | typical sample 29 | schematic | pass |
 | relock_enable | <= 25 | not measured | us |  |  | fail |
 | relock_range | <= 25 | not measured | us |  |  | error |
 | relock_enable_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
 | relock_range_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
 | ripple | <= 60 | not measured | mV |  |  | error |
 | efficiency | >= 30 | not measured | % |  |  | error |
-| efficiency_stretch | >= 40 | not measured | % |  |  | not run (stretch) |
+| efficiency_stretch | >= 40 | 24.81 | % | typical eco=0 iload=0.0001 | schematic | not run (stretch) |
 | idle_current | <= 12 | not measured | uA |  |  | error |
-| shutdown_current | <= 200 | 5.554 | nA | fast | schematic | pass |
+| shutdown_current | <= 200 | 3.908 | nA | fast | schematic | pass |
 | load_step | <= 25 | not measured | us |  |  | error |
 | headroom | <= 500 | not measured | mV |  |  | error |
-| converter_drive | >= 500 | 511.9 | mV | fast vdd=2.9 | schematic | pass |
-| vco_reach | >= 10 | 14.49 | MHz | fast | schematic | pass |
+| converter_drive | >= 500 | 512.3 | mV | fast vdd=2.9 | schematic | pass |
+| vco_reach | >= 10 | 16.42 | MHz | fast | schematic | pass |
 | model_agreement | <= 15 | not measured | mV |  |  | fail |
 | loop_stability | >= 45 | not measured | deg |  |  | fail |
 <!-- end of results -->
+
+signoff prints no worst figure for a row while any of its runs gave no value. The runs of that rehearsal that
+did give one (schematic, from each run's post.log):
+
+| run | lock error | VDD | ripple | efficiency | wake or relock |
+|---|---|---|---|---|---|
+| regulate typical, fast range, 100 µA | +1.3% | 384 mV | 36 mV | 24.8% | 26.4 µs |
+| regulate typical, fast range, 200 µA | +0.5% | 384 mV | 34 mV | 30.7% | 21.9 µs |
+| regulate typical, economy, 100 µA | +4.1% | 326 mV | 51 mV | 27.9% | 51.1 µs |
+| regulate typical, economy, 200 µA | +6.7% | 326 mV | 61 mV | 31.9% | 57.4 µs |
+| regulate fast, fast range, 200 µA | +7.6% | 277 mV | 60.5 mV | 21.5% | |
+| regulate fast, economy, 100 µA | +136% | 230 mV | 195 mV | 17.3% | |
+| relock typical | +0.9% | 384 mV | | | 9.7 µs |
+
+The other loop runs stopped: every slow-corner run at its operating point, the no-load runs, loadstep at typical
+and fast, relock at fast and the fast-corner fast range at 100 µA at the 30-minute cut-off, and fast economy at
+200 µA on "timestep too small" at 19.5 µs.
 
 ## Use
 
@@ -84,8 +102,11 @@ signoff/pending, with its reason.
   loop, where regulate and balance must hold the same lock-error and balance limits as the schematic.
 - An interleaved converter: the converter clock is then each section's rate, and vcof and convout hold that rate.
 - Three planted faults, two in circuits (one moving a figure of the model) and one in the layout.
+- A VDD bleed while the integrator sits at its clamp (no-load lock, idle current), a regenerative VCO output,
+  a leaner level shifter, switch slices enabled by VP, and a loop operating point that holds at the slow corner.
 
-Block design benches (replica_f, ctrl_t, comp_sign) carry no row and run with `make design BENCH=name
+Block design benches (replica_f, ctrl_t, comp_sign, drv_conv, vco_alone, scclk_edge, front_eco, front_fast,
+ls_current) carry no row and run with `make design BENCH=name
 CORNER=typical` from benches/design.toml.
 
 ## Layout of the project
