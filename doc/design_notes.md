@@ -12,7 +12,7 @@ simulator takes about 2,600 points a µs, 19 s of CPU a simulated µs; while the
 MHz it takes up to 18,000 points a µs. The plan's estimate of 2 s a µs was about ten times too low, as DR11
 expected.
 
-From that timing the loop decks run 50 µs (regulate) and 70 µs (relock, loadstep), with the locked figures taken
+From that timing the first cut's loop decks ran 50 µs (regulate) and 70 µs (relock, loadstep), with the locked figures taken
 over the last 15 µs, and each run is cut off at 30 minutes. The 24 loop runs of the limits file then need about
 7 to 9 CPU-hours. The CI rehearsal on 8 cores (`.ci/run` on a clean clone of commit 06d1db0) took 83 minutes, most
 of it in loop runs that stopped late or were cut off at 30 minutes, well above the 30 minutes CI aims at.
