@@ -82,11 +82,15 @@ XMLM ym lb vex vex sg13_hv_pmos w=4u l=14u ng=1    ; triode at balance, about 90
 XMLO yo lb vex vex sg13_hv_pmos w=4u l=14u ng=1    ; same drop as XMLM at balance
 
 * PRESET
-* P is preset near the VCO's cutoff while EN is low. After EN the clamp below takes z to the slow end
-* of the VCO's range, and I_R/4 walks it down from there, so VDD comes up at the loop's own pace. Parked
-* at full speed, VDD passed f_ref to four times f_ref in 0.2 us and the level shifter could not follow.
+* While EN is low, P rests where the VCO runs near the clamp rate, so the converter starts at once and
+* slowly, and VDD comes up at the loop's own pace. XMPD copies the VCO's input device and the two long
+* diodes set its current to about 25 nA at typical. Held only by leakage, P rested anywhere from 2.0 to
+* 3.2 V depending on the solver's shunts, and the slow corner found no operating point.
 XMPS pset en_i vex vex sg13_hv_pmos w=1u l=0.45u ng=1    ; on only while EN is low
-XMPD vp vp pset vex sg13_hv_pmos w=1u l=1u ng=1    ; diode, threshold near the VCO input's
+XMPD vp vp pset vex sg13_hv_pmos w=0.3u l=36u ng=1    ; the VCO's XMPb
+XMK1 vp vp k1 vss sg13_hv_nmos w=0.3u l=40u ng=1
+XMK2 k1 k1 k2 vss sg13_hv_nmos w=0.3u l=40u ng=1
+XMK3 k2 enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; off once EN is high
 
 * UPPER CLAMP
 * The integrator node z stops where the VCO still runs at about 0.5 MHz, not at its cutoff. XMC1 is a
@@ -139,6 +143,8 @@ Cwlb lb vss 3f
 Cwym ym vss 2f
 Cwyo yo vss 2f
 Cwpset pset vss 1f
+Cwk1 k1 vss 1f
+Cwk2 k2 vss 1f
 Cwcg1 cg1 vss 2f
 Cwcg cg vss 2f
 Cwvp vp vss 5f

@@ -9,21 +9,24 @@ XMPc2 vclkd vclkb vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
 XMNc2 vclkd vclkb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * PHASE GATES
-* p1b = NAND(vclkd, fb2, en_i) and p2b = NAND(vclkb, fb1, en_i), both low while their phase is on.
-* fb1 and fb2 are high only once the other phase's gates have fallen, so en_i low holds both
-* phases off without a gate of its own.
+* p1b = NAND(vclkd, fb2, en_i) and p2b = NOT(vclkb AND fb1 OR enb), both low while their phase is on.
+* fb1 and fb2 are high only once the other phase's gates have fallen. While EN is low, phase 2 is held
+* on, so every flying plate rests on vdd or vss. With all fourteen switches off the plates floated on
+* leakage and the loop's operating point failed at the slow corner.
 XPa1 p1b vclkd vex vex sg13_hv_pmos w=0.8u l=0.45u ng=1
 XPa2 p1b fb2 vex vex sg13_hv_pmos w=0.8u l=0.45u ng=1
 XPa3 p1b en_i vex vex sg13_hv_pmos w=0.8u l=0.45u ng=1
 XNa1 p1b vclkd sa1 vss sg13_hv_nmos w=1.2u l=0.45u ng=1  ; three in series
 XNa2 sa1 fb2 sa2 vss sg13_hv_nmos w=1.2u l=0.45u ng=1
 XNa3 sa2 en_i vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1
-XPb1 p2b vclkb vex vex sg13_hv_pmos w=0.8u l=0.45u ng=1
-XPb2 p2b fb1 vex vex sg13_hv_pmos w=0.8u l=0.45u ng=1
-XPb3 p2b en_i vex vex sg13_hv_pmos w=0.8u l=0.45u ng=1
-XNb1 p2b vclkb sb1 vss sg13_hv_nmos w=1.2u l=0.45u ng=1  ; three in series
-XNb2 sb1 fb1 sb2 vss sg13_hv_nmos w=1.2u l=0.45u ng=1
-XNb3 sb2 en_i vss vss sg13_hv_nmos w=1.2u l=0.45u ng=1
+XPb3 sb2 enb vex vex sg13_hv_pmos w=1.6u l=0.45u ng=1  ; in series with both
+XPb1 p2b vclkb sb2 vex sg13_hv_pmos w=1.6u l=0.45u ng=1
+XPb2 p2b fb1 sb2 vex sg13_hv_pmos w=1.6u l=0.45u ng=1
+XNb1 p2b vclkb sb1 vss sg13_hv_nmos w=0.8u l=0.45u ng=1
+XNb2 sb1 fb1 vss vss sg13_hv_nmos w=0.8u l=0.45u ng=1
+XNb3 p2b enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1  ; static
+XPe enb en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XNe enb en_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * DEAD TIME
 * One long-channel inverter on each feedback sets the dead time. It reads g3 (the widest
@@ -83,6 +86,7 @@ Cwsa1 sa1 vss 0.5f
 Cwsa2 sa2 vss 0.5f
 Cwsb1 sb1 vss 0.5f
 Cwsb2 sb2 vss 0.5f
+Cwenb enb vss 2f
 Cwp1b p1b vss 3f
 Cwp2b p2b vss 3f
 Cwfb1 fb1 vss 6f  ; runs from the g3 final to the p2b gate
