@@ -80,8 +80,8 @@ XNg14 g14 a6 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * WIRE LOADS
 * estimates: 0.15 fF/um of Metal1 and Metal2 in a cell of about 60 x 40 um
-Cwvclkb vclkb vss 2f
-Cwvclkd vclkd vss 4f
+Cwvclkb vclkb vss 6f  ; runs to both inverters of the clock input
+Cwvclkd vclkd vss 8f  ; spans both phase gates
 Cwsa1 sa1 vss 0.5f
 Cwsa2 sa2 vss 0.5f
 Cwsb1 sb1 vss 0.5f
