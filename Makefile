@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results lock design
+.PHONY: run test pytest signoff cases results lock design layout
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -11,7 +11,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
@@ -28,3 +28,14 @@ BENCH ?= replica_f
 CORNER ?= typical
 design:
 	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) -j 1
+
+# Drawn cells, each built by Magic from layout/CELL.tcl into build/layout/CELL.gds
+LAYOUT_CELLS = comp
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout
+	for cell in $(LAYOUT_CELLS); do \
+		rm -f build/layout/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
+	done
