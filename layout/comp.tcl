@@ -124,7 +124,6 @@ set pitch_track 1.0
 set pitch_spine 1.0
 set ports {vex vss phi1 phi2 en_i enb_i eco_i ecob_i vp}
 set risers {}    ;# band net x y kind
-set bands {}     ;# band index with its lower edge
 
 proc riser {band net x y kind} {
     lappend ::risers [list $band $net $x $y $kind]
@@ -242,26 +241,43 @@ proc mos_row {band ybase items {up *} {x0 ""}} {
 }
 
 # RESISTOR ARRAY
-# Horizontal rppd bars, right-aligned, one dummy bar at each side of the stripe. Series
-# joints are Metal1 at the bar ends; a terminal leaves its bar end along Metal1 to its
-# own riser column, so that no riser lands on another bar's contact.
+# Horizontal rppd bars, right-aligned, one dummy bar at each side of the stripe. Two
+# neighbouring bar ends on the same net are joined on Metal1. Any other end is a
+# terminal: it leaves along Metal1 to a riser column of its own, so that no riser
+# lands on another bar's contact.
 
 set bar_pitch 1.6
+set terminal_step 1.5
 
 proc res_array {band ybase xright bars} {
-    global bar_pitch
+    global bar_pitch terminal_step
     set n [llength $bars]
     set y [expr {$ybase + ($n - 1) * $bar_pitch}]
-    set ends {}
+    set i 0
     foreach bar $bars {
         lassign $bar inst l left right
         set def [device rppd w 0.5 l $l guard 0 bar 0 vias 0]
-        set x [expr {$xright - $l - 0.86}]
-        place $inst $def $x [expr {$y - 0.25}] 90
-        lappend ends [list $inst $left [pin $inst R2] $right [pin $inst R1]]
+        place $inst $def [expr {$xright - $l - 0.86}] [expr {$y - 0.25}] 90
+        set end($i,L) [list $left [pin $inst R2]]
+        set end($i,R) [list $right [pin $inst R1]]
         set y [expr {$y - $bar_pitch}]
+        incr i
     }
-    return $ends
+    foreach side {L R} sign {-1 1} {
+        set column 0
+        for {set i 0} {$i < $n} {incr i} {
+            lassign $end($i,$side) net pos
+            set next [expr {$i + 1}]
+            if {$next < $n && [lindex $end($next,$side) 0] eq $net} {
+                res_joint $pos [lindex $end($next,$side) 1]
+                set joined($next,$side) 1
+            } elseif {![info exists joined($i,$side)]} {
+                # the top bar has nothing above it and rises straight from its contact
+                res_terminal $band $net $pos [expr {$sign * $column * $terminal_step}]
+                incr column
+            }
+        }
+    }
 }
 
 # join two bar ends on Metal1
@@ -365,10 +381,9 @@ set drivers {
     {XMG6 pmos 0.6 0.45 {D e2 G ecob_i S g6} vex}
 }
 
-# SC switches, in a short row of their own right under the SC array. Each fF on s
-# moves the balance by about 2 %, so only s and se rise to the band above, the two
-# drains of s face each other across the well edge, and everything else drops to the
-# band below.
+# SC switches, in a short row of their own right under the SC array. Only s and se
+# rise to the band above, the two drains of s face each other across the well edge,
+# and everything else drops to the band below.
 set sc_switches {
     {XME1 pmos 0.3 0.45 {D vt G e1b S se} vt}
     {XMS1 pmos 0.3 0.45 {D vt G phi1b S s} vt}
@@ -389,6 +404,7 @@ proc spine_x {net} {
 # tracks in that order. Returns the band's top edge.
 array set track_y {}
 proc close_band {b y {extra {}} {first {}}} {
+    # "-" in first leaves a track empty
     set nets $extra
     foreach r $::risers {
         if {[lindex $r 0] == $b} { lappend nets [lindex $r 1] }
@@ -399,7 +415,7 @@ proc close_band {b y {extra {}} {first {}}} {
     }
     set i 0
     foreach net [concat $first $nets] {
-        set ::track_y($b,$net) [expr {$y + 1.0 + $i * $::pitch_track}]
+        if {$net ne "-"} { set ::track_y($b,$net) [expr {$y + 1.0 + $i * $::pitch_track}] }
         incr i
     }
     return [expr {$y + 1.0 + ($i - 1) * $::pitch_track + 1.0}]
@@ -408,31 +424,11 @@ proc close_band {b y {extra {}} {first {}}} {
 # BUILD ROWS
 set band 0
 set y 2.0
-set res_right [expr {$x_rows + 252.0}]
-set ends [res_array $band $y $res_right $res_bars]
+set longest 0.0
+foreach bar $res_bars { set longest [expr {max($longest, [lindex $bar 1])}] }
+set res_right [expr {$x_rows + $longest + 0.86 + 2.0}]
+res_array $band $y $res_right $res_bars
 set row_top [expr {$y + [llength $res_bars] * $bar_pitch}]
-
-array set endpos {}
-foreach e $ends {
-    lassign $e inst - lp - rp
-    set endpos($inst,L) $lp
-    set endpos($inst,R) $rp
-}
-foreach {a b side} {
-    XR1 XR2 L  XR2 XR3 R  XR3 XR4 L  XR4 XR5 R  XR5 XR6 L  XR6 XR7 R  XR7 XR8 L
-    XR8 XR9 R  XR9 XR10 L
-    XRZ1 XRZ2 L  XRZ2 XRZ3 R  XRZ3 XRZ4 L  XRZ4 XRZ5 R  XRZ5 XRZ6 L  XRZ6 XRZ7 R
-} {
-    res_joint $endpos($a,$side) $endpos($b,$side)
-}
-res_terminal $band vss $endpos(XRDA,L) 0.0
-res_terminal $band vss $endpos(XRDA,R) 0.0
-res_terminal $band vt $endpos(XR1,R) 1.5
-res_terminal $band nr $endpos(XR10,R) 3.0
-res_terminal $band vp $endpos(XRZ1,R) 4.5
-res_terminal $band vss $endpos(XRDB,R) 6.0
-res_terminal $band z $endpos(XRZ7,L) -1.5
-res_terminal $band vss $endpos(XRDB,L) -3.0
 set y [close_band $band [expr {$row_top + 1.0}]]
 
 set big_nets {vt nd z vss}
@@ -458,7 +454,15 @@ incr band
 set sc_band $band
 set row_top [mos_row $sc_band [expr {$y + 1.5}] $sc_switches {s se}]
 set x_switch_end [lindex $instbox(XME2) 2]
-set y [close_band $sc_band [expr {$row_top + 1.0}] {} {s se}]
+
+# Every fF on s moves the balance by about -1.8 %. The straps run in wide outer
+# channels, an empty track keeps se off s, and the array sits low over its band.
+set sc_tracks {s - se}
+set sc_pitch_outer 16.0
+set sc_pitch_inner 12.0
+set sc_pitch_y 7.6
+set sc_lift 0.5
+set y [close_band $sc_band [expr {$row_top + 1.0}] {} $sc_tracks]
 
 set s_drains {}
 foreach r $risers {
@@ -466,13 +470,14 @@ foreach r $risers {
 }
 set x_mid [expr {([tcl::mathfunc::min {*}$s_drains] + [tcl::mathfunc::max {*}$s_drains]) / 2.0}]
 
-set sc_pitch_x 12.0
-set sc_pitch_y 7.6
+# column offsets: the outer channels carry the s and se straps, the middle one a bridge
+set sc_col_x [list 0.0 $sc_pitch_outer [expr {$sc_pitch_outer + $sc_pitch_inner}] \
+        [expr {2 * $sc_pitch_outer + $sc_pitch_inner}]]
 set unit [device cap_cmim w 5.77 l 5.77]
 set half_plate 2.685
 set half_bottom 3.485
-set x_sc [expr {$x_mid - $half_bottom - $sc_pitch_x / 2.0}]
-set y_sc [expr {$y + 2.0}]
+set x_sc [expr {$x_mid - $half_bottom - $sc_pitch_outer / 2.0}]
+set y_sc [expr {$y + $sc_lift}]
 set sc_names {
     {XDC1 XDC2 XDC3 XDC4}
     {XDC5 XCS XCE1 XDC6}
@@ -482,8 +487,9 @@ set sc_names {
 for {set row 0} {$row < 4} {incr row} {
     for {set col 0} {$col < 4} {incr col} {
         set inst [lindex $sc_names $row $col]
-        place $inst $unit [expr {$x_sc + $col * $sc_pitch_x}] [expr {$y_sc + $row * $sc_pitch_y}]
-        set cx($row,$col) [expr {$x_sc + $col * $sc_pitch_x + $half_bottom}]
+        set x [expr {$x_sc + [lindex $sc_col_x $col]}]
+        place $inst $unit $x [expr {$y_sc + $row * $sc_pitch_y}]
+        set cx($row,$col) [expr {$x + $half_bottom}]
         set cy($row,$col) [expr {$y_sc + $row * $sc_pitch_y + $half_bottom}]
     }
 }
@@ -584,7 +590,7 @@ riser $big_band vss $x_vss $yt stack
 # Two risers of different nets in one band must not come closer than a via pad allows.
 foreach r1 $risers {
     lassign $r1 b1 n1 x1 y1 k1
-    if {$k1 ne "m2"} { continue }
+    if {![string match m2* $k1]} { continue }
     set t1 $track_y($b1,$n1)
     foreach r2 $risers {
         lassign $r2 b2 n2 x2 y2 k2
