@@ -65,8 +65,8 @@ XMDE nd enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * OUTPUT MIRRORS, a quarter of each branch
 XMO1 pm nd vss vss sg13_hv_nmos w=1u l=24u ng=1
-XMO2 pm pm ym vex sg13_hv_pmos w=4u l=14u ng=1
-XMO3 vp pm yo vex sg13_hv_pmos w=4u l=14u ng=1
+XMO2 pm pm ym vex sg13_hv_pmos w=4u l=14u ng=2
+XMO3 vp pm yo vex sg13_hv_pmos w=4u l=14u ng=2
 XMO4 vp nr vss vss sg13_hv_nmos w=1u l=24u ng=1
 XMOE pm en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 
@@ -74,12 +74,12 @@ XMOE pm en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 * The SC side's copy into P saturates at I_R/2, so a racing replica pushes P at no more than I_R/4 net
 * and the kick through Rz stays below 0.2 V. Unbounded, a replica at four times f_ref threw P onto its
 * clamp in one converter cycle. Both mirror pMOS have a limiter, so they see the same drop at balance.
-XMLD lb lb vex vex sg13_hv_pmos w=4u l=14u ng=1    ; limiter bias diode at I_R/2
+XMLD lb lb vex vex sg13_hv_pmos w=4u l=14u ng=2    ; limiter bias diode at I_R/2
 XMLS1 lb nr vss vss sg13_hv_nmos w=1u l=24u ng=1    ; two R units
 XMLS2 lb nr vss vss sg13_hv_nmos w=1u l=24u ng=1
 XMLE lb en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMLM ym lb vex vex sg13_hv_pmos w=4u l=14u ng=1    ; triode at balance, about 90 mV
-XMLO yo lb vex vex sg13_hv_pmos w=4u l=14u ng=1    ; same drop as XMLM at balance
+XMLM ym lb vex vex sg13_hv_pmos w=4u l=14u ng=2    ; triode at balance, about 90 mV
+XMLO yo lb vex vex sg13_hv_pmos w=4u l=14u ng=2    ; same drop as XMLM at balance
 
 * PRESET
 * P is preset near the VCO's cutoff while EN is low. After EN the clamp below takes z to the slow end
@@ -110,43 +110,4 @@ XRZ5 z4 z5 vss rppd w=0.5u l=196u b=0
 XRZ6 z5 z6 vss rppd w=0.5u l=196u b=0
 XRZ7 z6 z vss rppd w=0.5u l=196u b=0
 XCP z vss cap_cmim w=63.2u l=63.2u
-* WIRE ESTIMATES
-* From the planned floorplan, about 0.15 fF per um of Metal2. The SC node s is kept short: its
-* TopMetal1 plate sits over the two switches.
-Cwvtop vtop vss 2f
-Cwvt vt vss 10f    ; R string top, both SC switch pairs
-Cwr1 r1 vss 1f    ; rppd joints, one strip to the next
-Cwr2 r2 vss 1f
-Cwr3 r3 vss 1f
-Cwr4 r4 vss 1f
-Cwr5 r5 vss 1f
-Cwr6 r6 vss 1f
-Cwr7 r7 vss 1f
-Cwr8 r8 vss 1f
-Cwr9 r9 vss 1f
-Cwnr nr vss 10f    ; gate line across the nMOS mirror array
-Cwphi1b phi1b vss 3f
-Cwphi2b phi2b vss 3f
-Cwe1b e1b vss 3f
-Cwe2 e2 vss 3f
-Cwg3 g3 vss 1f
-Cwg6 g6 vss 1f
-Cws s vss 1f
-Cwse se vss 3f    ; three economy plates
-Cwnd nd vss 5f
-Cwpm pm vss 5f    ; gate line of the pMOS mirrors
-Cwlb lb vss 3f
-Cwym ym vss 2f
-Cwyo yo vss 2f
-Cwpset pset vss 1f
-Cwcg1 cg1 vss 2f
-Cwcg cg vss 2f
-Cwvp vp vss 5f
-Cwz1 z1 vss 1f
-Cwz2 z2 vss 1f
-Cwz3 z3 vss 1f
-Cwz4 z4 vss 1f
-Cwz5 z5 vss 1f
-Cwz6 z6 vss 1f
-Cwz z vss 5f
 .ends comp
