@@ -5,9 +5,10 @@ Comparator alone, balance frequency against 1/(R*C) of in-deck reference copies
 .param t1={132/f1}
 .param wa={110/f1} wb={130/f1} wc={t1+25/f2} wd={t1+45/f2}
 .param tend={t1+46/f2}
-* Each phase is high while sin(2*pi*phase) is beyond +-ov, which leaves 5 ns between the
-* phases at f1 and 6.8 ns at f2. kedge gives edges of 2 to 3 ns.
-.param ov=0.285 kedge=9
+* Each phase is high while sin(2*pi*phase) is beyond +-ov. Between the phases, at a tenth of
+* VEX as scclk_edge measures it, that leaves 5.0 ns at f1 and 6.8 ns at f2; kedge gives 10 to
+* 90% edges of 2.3 and 3.1 ns.
+.param ov=0.407 kedge=9
 
 * SUPPLIES AND CONTROLS
 Vvex vex 0 {vdd}
