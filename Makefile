@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results lock design
+.PHONY: run test pytest signoff cases results lock design layout
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -11,9 +11,17 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+# Every configuration in signoff/, the drawn cells first
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: layout
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j $(JOBS) | tee build/signoff-$$name.log; \
+	done
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "signoff: $$name did not pass"; exit 1; }; \
+	done
 
 cases:
 	python3 tests/cases/make_cases.py
@@ -28,3 +36,14 @@ BENCH ?= replica_f
 CORNER ?= typical
 design:
 	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) -j 1
+
+# Drawn cells, each built by Magic from layout/CELL.tcl into build/layout/CELL.gds
+LAYOUT_CELLS = comp
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout
+	for cell in $(LAYOUT_CELLS); do \
+		rm -f build/layout/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
+	done
