@@ -60,22 +60,22 @@ XMI2P rclk_hv xb vex vex sg13_hv_pmos w=1.2u l=0.45u ng=1    ; scclk input and w
 XMI2N rclk_hv xb vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 
 * WIRE LOADS
-* estimates: about 25 um of Metal1 or Metal2 a node at 0.15 fF/um, 3 fF more than the devices'
-* own route would need. With 1 to 4 fF the whole loop stalled the solver 15 ns after a replica edge;
-* 3 fF more on these nodes alone let it run.
-Cwenb enb vss 4f
-Cwvbp vbp vss 4f
-Cwvb vb vss 5f
-Cwvbn vbn vss 4f
-Cwa1 a1 vss 6f
-Cwa2 a2 vss 6f
-Cwks ks vss 4f
-Cwkr kr vss 4f
-Cwds ds vss 4f
-Cwdr dr vss 4f
-Cwnd nd vss 4f
-Cwm m vss 4f
-Cwx x vss 7f
-Cwy y vss 7f
-Cwxb xb vss 4f
+* estimates: about 50 um of Metal1 or Metal2 a node at 0.15 fF/um, 7 fF more than the devices'
+* own route would need. With 1 to 4 fF the whole loop stalled the solver 15 ns after a replica edge,
+* and with 3 fF more it still stalled on a 50 ns rclk edge at the slow corner in economy.
+Cwenb enb vss 8f
+Cwvbp vbp vss 8f
+Cwvb vb vss 9f
+Cwvbn vbn vss 8f
+Cwa1 a1 vss 10f
+Cwa2 a2 vss 10f
+Cwks ks vss 8f
+Cwkr kr vss 8f
+Cwds ds vss 8f
+Cwdr dr vss 8f
+Cwnd nd vss 8f
+Cwm m vss 8f
+Cwx x vss 11f
+Cwy y vss 11f
+Cwxb xb vss 8f
 .ends ls
