@@ -51,6 +51,7 @@ XME2 se e2 nd vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 XCE1 se vss cap_cmim w=5.77u l=5.77u
 XCE2 se vss cap_cmim w=5.77u l=5.77u
 XCE3 se vss cap_cmim w=5.77u l=5.77u
+XMT vss se vss vss sg13_hv_nmos w=1.6u l=1.6u ng=1    ; economy trim: se's parasitic to s's share of its plates
 
 * SC BRANCH DIODE, four units, with its filter
 * The units are 12 % wider than the R side's. The drawn SC node carries about 5 fF of junction, plate

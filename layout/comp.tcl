@@ -392,6 +392,7 @@ set sc_switches {
     {XMS1 pmos 0.3 0.45 {D vt G phi1b S s} vt}
     {XMS2 nmos 0.3 0.45 {D s G phi2 S nd}}
     {XME2 nmos 0.3 0.45 {D se G e2 S nd}}
+    {XMT nmos 1.6 1.6 {D vss G se S vss}}
 }
 
 set mos_rows [list $nmirror1 $nmirror2 $pmirror $bias $drivers]

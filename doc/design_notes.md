@@ -139,6 +139,64 @@ economy run's slow swing of VP (period near 8 µs) is consistent with that.
   standard deviation of 2.9% and a worst of -8.3% (sample 29), inside the ±10% limit. The deviation is above the
   2.5% of the matching budget (DR14), so the mirrors' area is the next lever.
 
+## Third cut: a defined shutdown state and the drawn comparator
+
+These notes come from `signoff sim` runs of the project at one corner each (scratch output folders), schematic
+unless they say extracted.
+
+### Operating point at EN low
+
+- Every slow-corner loop run failed its operating point (NaN at every node after gmin and source stepping), and
+  at typical the operating point was only found by the pseudo-transient fallback. The preset held P by
+  leakage alone: with EN low nothing but the diode XMPD and off devices touched P, so P rested at 2.0 V, 2.4 V,
+  2.7 V or 3.2 V depending on the corner and on the configuration's rshunt (3 ns runs of the regulate deck at
+  every corner and range, with and without rshunt and a nodeset on P). Fix: XMPD is now a copy of the VCO's
+  input device (0.3/36 µm), and two long nMOS diodes under it, cut by enb_i once EN is high, give it about 25 nA,
+  so P rests at 1.92, 2.02 and 2.09 V at slow, typical and fast, where the clamp holds z. Shutdown current at
+  fast went from 3.9 to 56.5 nA (shutdown, fast), inside the 200 nA limit.
+- With that alone, the slow corner still failed. All fourteen converter switches were off with EN low, so the
+  flying plates floated on leakage. Fix: drv holds phase 2 on while EN is low (p2b = NOT(vclkb AND fb1 OR enb)),
+  so every plate rests on vdd or vss. With both changes the operating point converges by gmin stepping at all
+  three corners in both ranges with rshunt=1e12, and fails at typical without it, so the configuration keeps it.
+- With P preset at the clamp, the VCO now gives its first edge about 2 µs after EN instead of 6 µs, and the
+  fast-range wake at typical went from 26.4 to 23.0 µs (regulate, typical, fast range, 100 µA).
+- The first loop run with the new preset stopped with "timestep too small" at 3.83 µs in economy at typical, on
+  the VCO's first edge (0.3 to 1.1 V in 30 ns) into drv's clock inverter. Replayed from the recorded deck, the
+  run passed with 6 and 8 fF on drv's vclkb and vclkd (their route to both phase gates), and also with only a
+  2 ns maximum step. The wire estimates were raised.
+- Economy at slow then stopped at 25.2 µs on a 50 ns falling rclk edge into the level shifter at VDD = 0.41 V.
+  Replayed, it passed with 4 fF more on every inner node of ls, and also with a 2 ns maximum step. ls now has
+  8 to 11 fF a node.
+
+### The replica starts late in the loop (new finding)
+
+- In the loop the ring does not start when VDD passes its 0.15 V minimum. en_l follows VDD only once the thin
+  pMOS pull-up XL2 conducts, about 0.3 V at typical and 0.35 V at slow, and because it then rises no faster than
+  VDD the ring moves along its own equilibrium instead of being released from a defined state. With no noise in
+  the simulator the ring leaves that point slowly (20 to 30 mV of swing growing over 1.5 µs at slow). In a bench
+  of ctrl and replica under a 63 mV/µs VDD ramp the ring first swung full at 0.29 V at typical and 0.42 V at
+  slow (five cycles by 0.35 and 0.50 V). A weaker, longer XL2 changed this by under 10 mV.
+- Until the ring runs the comparator sees no replica and keeps speeding the converter, so at slow in economy,
+  whose lock lies near 0.41 V, VDD overshoots to 0.50 V and the replica to 20 MHz. This sets much of the
+  economy wake. A sharp release of en_l once VDD is high enough for the ring (a VDD-level detector, or a
+  regenerative stage in ctrl) is the fix. It is not built yet.
+
+### Drawing the comparator
+
+- The comparator is drawn by layout/comp.tcl from the kit's Magic generators (272 x 197 µm, 54 devices after
+  the 20 shorted dummies are dropped, DRC clean, LVS match, signoff run of signoff/comp.toml). The mirrors are
+  two common-centroid nMOS rows and one pMOS row with dummies at both ends, the SC unit and the three economy
+  units a 2x2 block in a ring of twelve dummy units, and the 17 rppd bars one striped array with a dummy bar at
+  each side.
+- Extracted, the SC node s carries 5.1 fF (10% of its plate) and the economy node se 11.3 fF (7.5% of three
+  plates), against the 1 and 3 fF the schematic estimated. The fast-range balance read +1.7% from the schematic
+  and -6.2% extracted (balance_comp, typical). Fix: SC diode units 12% wider than the R side's, which read
+  +1.2% extracted.
+- With the 12% diodes the economy balance read +6.4% extracted (balance_comp in economy, scratch deck at 4 MHz),
+  and economy at typical, 100 µA locked at +6.1% with the extracted comparator. Cause: se's parasitic is a
+  smaller share of its plates than s's, so the diodes over-correct economy. Fix: an nMOS gate on se (XMT) brings
+  se's share up to s's. With 2/2 µm it read -2.1% (fast range +0.8%), with 1.6/1.6 µm +0.7%.
+
 ## Blocks
 
 ### replica and ctrl
