@@ -68,7 +68,7 @@ XQC cr 0 cap_cmim w=5.77u l=5.77u
 .meas tran c_ff param='-icr/1.3e6*1e15'
 .meas tran fbal param='f1-i1*(f2-f1)/(i2-i1)'
 .meas tran f_bal_mhz param='fbal/1e6'
-.meas tran fref_mhz param='1e6/(r_kohm*c_ff)'
+.meas tran fref_mhz param='1e6/(r_kohm*4*c_ff)'
 .meas tran fbal_err_pct param='(fbal*r_kohm*4*c_ff*1e-12-1)*100'
 .meas tran i1_na param='i1*1e9'
 .meas tran i2_na param='i2*1e9'
