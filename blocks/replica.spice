@@ -41,21 +41,6 @@ XF3b t3 vdd vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2
 XF3c f3 n3 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 XF3d f3 vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* Wire estimates
-Cw1 n1 vss 1f
-Cw2 n2 vss 1f
-Cw3 n3 vss 1f
-Cwf1 f1 vss 1f
-Cwf2 f2 vss 1f
-Cwen en_d vss 1f
-Cwenx en_x vss 0.5f
-Cws1 s1 vss 0.5f
-Cws2 s2 vss 0.5f
-Cws3 s3 vss 0.5f
-Cwt1 t1 vss 0.5f
-Cwt2 t2 vss 0.5f
-Cwt3 t3 vss 0.5f
-
 * OUTPUT BUFFER
 * Each stage drives about twice its own input. The nMOS is as wide as the pMOS because at ss and
 * 0 C it is the weaker device.
@@ -74,10 +59,4 @@ XT1p b2 vss c1 vdd sg13_lv_pmos w=1.48u l=0.13u ng=1
 XC1n rclk c1 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2    ; shifter input and wire, about 20 fF
 XC1p rclk c1 vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2
 
-* Buffer wire estimates
-Cwf3 f3 vss 0.5f
-Cwb1 b1 vss 0.5f
-Cwb2 b2 vss 1f
-Cwb3 b3 vss 0.5f
-Cwc1 c1 vss 0.5f
 .ends replica
