@@ -1,6 +1,3 @@
-# Replica ring drawn from the kit's device generators, written to build/layout/replica.gds.
-# Run from the project's root: magic -dnull -noconsole -rcfile <kit magicrc> layout/replica.tcl
-
 # GRID
 # Every device sits on one column grid. Contacts fall on whole columns and gates on half
 # columns, and two devices at minimum diffusion spacing keep the same pitch.
