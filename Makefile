@@ -38,7 +38,7 @@ design:
 	signoff sim benches/design.toml $(BENCH) --corner $(CORNER) -j 1
 
 # Drawn cells, each built by Magic from layout/CELL.tcl into build/layout/CELL.gds
-LAYOUT_CELLS = comp
+LAYOUT_CELLS = comp replica
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	mkdir -p build/layout
