@@ -26,8 +26,9 @@ signoff: layout
 cases:
 	python3 tests/cases/make_cases.py
 
+RUN ?= make test
 results:
-	python3 -m savro.results build/signoff/savro/report.json README.md
+	python3 -m savro.results README.md "$(RUN)" $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/report.json)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

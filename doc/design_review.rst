@@ -204,8 +204,8 @@ block (findings L1 to L8). A later review of the revised plan (V1 to V5) sharpen
        error lands at -7 to -9%.
      - serious
      - Put the parasitic in the lock-error budget and cancel its mean by design.
-     - The SC diode units are 5% wider than the R side's (balance bench at typical, slow and fast, nominal
-       sample, in the design notes); rows balance and lock_error.
+     - The SC diode units are 12% wider than the R side's, from the extracted SC node (T4); rows balance and
+       lock_error on the extracted comp.
    * - V1
      - See L3: the approach at 80 mV/µs needs about 16 µs before settling starts.
      - serious
@@ -233,3 +233,54 @@ block (findings L1 to L8). A later review of the revised plan (V1 to V5) sharpen
      - A run table; only the 100 µA runs wake from a discharged rail.
      - As L6. Every loop run still wakes from a discharged rail; the run table in the design notes gives each
        run's CPU time.
+
+Review of the second cut
+------------------------
+
+The second cut's loop was rerun at every corner, and its operating point, start-up and drawn core were checked
+against the recorded runs (findings T1 to T5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With EN low, P is held only by leakage through the preset diode: it rests at 2.0 to 3.2 V depending on
+       the corner and the solver's shunts, and every slow-corner loop run fails its operating point.
+     - serious
+     - The preset diode copies the VCO's input device and carries about 25 nA from two long nMOS diodes cut by
+       enb_i, so P rests at the clamp level (1.92, 2.02 and 2.09 V at slow, typical and fast).
+     - regulate, relock and loadstep at the slow corner in CI; shutdown (row shutdown_current, 56.5 nA at fast).
+   * - T2
+     - With EN low all fourteen converter switches are off, so the flying plates float on leakage and gmin
+       stepping fails at every corner.
+     - serious
+     - drv holds phase 2 on while EN is low, so every plate rests on vdd or vss.
+     - As T1. The operating point converges by gmin stepping at all three corners in both ranges.
+   * - T3
+     - In the loop en_l rises with VDD only once its thin pMOS pull-up conducts, so the ring is not released
+       from a defined state and follows its own equilibrium: it first runs at 0.29 V at typical and 0.42 V at
+       slow, near or above the economy lock, and the loop overshoots.
+     - serious
+     - A sharp release of en_l once VDD can run the ring (a VDD-level detector or a regenerative stage in ctrl).
+     - Not built: pending key ``replica_start``. regulate wake_us (row relock_enable) shows its effect.
+   * - T4
+     - Extracted, the SC node carries 10% of its plate and the economy node 7.5% of its three plates, so the
+       fast-range balance reads -6.2% and, once corrected, economy reads +6.4%.
+     - serious
+     - SC diode units 12% wider than the R side's, and an nMOS gate on the economy node that brings its share
+       up to the SC node's.
+     - comp.toml row balance on the extracted comp; balance with 30 samples in savro.toml on the same
+       extracted comp; the balance_eco design bench (+0.7% at typical, extracted).
+   * - T5
+     - The drawn replica's ring nodes carry 11 to 13 fF of route against the 1 fF estimated, so the ring is
+       about 40% slower and needs 498 mV for f_ref at slow.
+     - serious
+     - A shorter ring route (folded ring, wider track spacing) to win back margin.
+     - replica.toml row reach (ring.vdd_mv at slow, extracted, 497.95 mV against 500 mV). The shorter route is
+       not drawn.

@@ -1,6 +1,6 @@
-"""Writes the README's results table from a signoff run's values and report.
+"""Writes the README's results tables from signoff runs' values and reports, one table a configuration.
 
-python3 -m savro.results REPORT_JSON README_MD [RUN_NAME]"""
+python3 -m savro.results README_MD RUN_NAME REPORT_JSON [REPORT_JSON ...]"""
 
 import csv
 import json
@@ -13,7 +13,6 @@ from savro.measure import worst
 
 BEGIN = "<!-- results: written by savro/results.py -->"
 END = "<!-- end of results -->"
-LIMITS = Path("signoff/savro.limits.toml")
 
 
 def limit_text(spec):
@@ -23,10 +22,11 @@ def limit_text(spec):
     return f">= {low:g}" if low is not None else f"<= {high:g}"
 
 
-def table(report_path, run_name):
+def table(report_path):
     report_path = Path(report_path)
     report = json.loads(report_path.read_text())
-    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    name = report_path.parent.name
+    specs = tomllib.loads(Path(f"signoff/{name}.limits.toml").read_text())["spec"]
     status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
 
     values = defaultdict(list)
@@ -35,8 +35,7 @@ def table(report_path, run_name):
             values[row["row"]].append(row)
 
     lines = [
-        f"Figures of `{run_name}` ({report['verdict'] if 'verdict' in report else 'no verdict'}). "
-        "Worst means least margin over every corner, range, load and sample that the row names.",
+        f"signoff/{name}.toml: {report['verdict'] if 'verdict' in report else 'no verdict'}",
         "",
         "| row | limit | worst | unit | where | from | status |",
         "|---|---|---|---|---|---|---|",
@@ -59,18 +58,20 @@ def table(report_path, run_name):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
+    if len(argv) < 4:
         print(__doc__, file=sys.stderr)
         return 2
-    run_name = argv[3] if len(argv) == 4 else "signoff run signoff/savro.toml"
-    readme = Path(argv[2])
+    readme, run_name = Path(argv[1]), argv[2]
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         print(f"{readme}: no results markers", file=sys.stderr)
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(argv[1], run_name) + "\n" + END + tail)
+    intro = (f"Figures of `{run_name}`. Worst means least margin over every corner, range, load and sample "
+             "that the row names.")
+    tables = "\n\n".join(table(path) for path in argv[3:])
+    readme.write_text(head + BEGIN + "\n" + intro + "\n\n" + tables + "\n" + END + tail)
     return 0
 
 
