@@ -39,7 +39,7 @@ given, and the table says so.
        VDD = VEX/5.
      - regulate wake_us (row relock_enable, pending) and the comp_sign design bench, whose net current stayed
        positive from 1.05 f_ref to 160 MHz at typical, slow and fast on the first cut's comparator, also with
-       the new shifter (lowest 32, 57 and 25 nA). It was not rerun on the bounded comparator. The ring runs from about 0.15 V (replica_f).
+       the new shifter (lowest 32, 57 and 25 nA). It was not rerun on the bounded comparator. The ring runs from about 0.15 V (replica_f), but in the loop it is released too slowly and first runs near 0.3 V (T3).
    * - DR4
      - At 20 µA the converter clock is about 0.22 MHz, so a step to 200 µA dips VDD by 80 to 190 mV while the
        settling time alone still passes.
