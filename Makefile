@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results lock design layout
+.PHONY: run test pytest signoff cases results lock design layout mismatch
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -48,3 +48,12 @@ layout:
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
 	done
+
+# Lock error under mismatch: a few fixed seeds of regulate at typical, fast range, 100 uA, one core each
+SEEDS ?= 2 3 4 5
+mismatch: layout
+	for seed in $(SEEDS); do \
+		signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1 --seed $$seed \
+			--out build/mismatch/seed$$seed > build/mismatch-seed$$seed.log 2>&1 & \
+	done; wait
+	grep -h "^regulate" build/mismatch-seed*.log
