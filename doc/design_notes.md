@@ -175,11 +175,14 @@ unless they say extracted.
   VDD the ring moves along its own equilibrium instead of being released from a defined state. With no noise in
   the simulator the ring leaves that point slowly (20 to 30 mV of swing growing over 1.5 µs at slow). In a bench
   of ctrl and replica under a 63 mV/µs VDD ramp the ring first swung full at 0.29 V at typical and 0.42 V at
-  slow (five cycles by 0.35 and 0.50 V). A weaker, longer XL2 changed this by under 10 mV.
+  slow (five cycles by 0.35 and 0.50 V). A weaker, longer XL2 changed this by under 10 mV. Before the release
+  the ring is not in its disabled state either: at slow its nodes sat near 0.43 VDD all through the ramp,
+  because the 0.3 µm disable pull-ups carry too little current below 0.3 V to follow 63 mV/µs (in DC they hold
+  every node at VDD).
 - Until the ring runs the comparator sees no replica and keeps speeding the converter, so at slow in economy,
   whose lock lies near 0.41 V, VDD overshoots to 0.50 V and the replica to 20 MHz. This sets much of the
-  economy wake. A sharp release of en_l once VDD is high enough for the ring (a VDD-level detector, or a
-  regenerative stage in ctrl) is the fix. It is not built yet.
+  economy wake. The fix needs both a disabled state that holds during the ramp and a sharp release once VDD
+  can run the ring (a VDD-level detector in ctrl). It is not built yet.
 
 ### Drawing the comparator
 
