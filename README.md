@@ -32,13 +32,14 @@ fast range (16 MHz replica, ECO low) or economy (4 MHz, ECO high, C times 4), an
 
 ## Results
 
-Every figure below is from a transistor-level simulation of the schematic (no block is drawn yet), as the
-"from" column says. The whole loop now runs through and locks at typical in both ranges at 100 µA (+1.3% fast,
-+4.1% economy), so lock_error_typical is met. The block rows (converter drive, VCO reach, comparator balance,
-shutdown current) are met. What is not met stands in signoff/pending with its reason: the no-load runs (no VDD
-bleed yet), the wake time, efficiency, economy at the fast corner, and every slow-corner loop run, whose
-operating point fails before the transient starts. doc/design_notes.md gives the runs behind these figures.
-The model's rows have no bench yet.
+comp and replica are drawn in Magic from the kit's generators (layout/comp.tcl, layout/replica.tcl, built by
+`make layout`), pass DRC and LVS, and are simulated from their extracted netlists (capacitance only) inside the
+loop. The other blocks are schematics. The tables below give, for each configuration, the worst figure of each
+row and whether it came from the schematic or the extracted layout. The loop locks at typical and slow in both
+ranges at 100 µA (-1.2 to +1.4%), and the comparator's balance, converter drive, VCO reach, shutdown current and
+the drawn replica's reach are met. What is not met stands in signoff/pending with its reason: the no-load runs
+(no VDD bleed), the economy wake (the ring is released too slowly), efficiency, the fast corner (one converter
+section), load steps, and the model's rows. doc/design_notes.md gives the runs behind these figures.
 
 <!-- results: written by savro/results.py -->
 Figures of `make test (.ci/run on a clean clone of commit 9ef57e8, 2026-12-23, CI rehearsal, 77 minutes)` (OPEN). Worst means least margin over every corner, range, load and sample that the row names.
@@ -65,49 +66,32 @@ Figures of `make test (.ci/run on a clean clone of commit 9ef57e8, 2026-12-23, C
 | loop_stability | >= 45 | not measured | deg |  |  | fail |
 <!-- end of results -->
 
-signoff prints no worst figure for a row while any of its runs gave no value. The runs of that rehearsal that
-did give one (schematic, from each run's post.log):
-
-| run | lock error | VDD | ripple | efficiency | wake or relock |
-|---|---|---|---|---|---|
-| regulate typical, fast range, 100 µA | +1.3% | 384 mV | 36 mV | 24.8% | 26.4 µs |
-| regulate typical, fast range, 200 µA | +0.5% | 384 mV | 34 mV | 30.7% | 21.9 µs |
-| regulate typical, economy, 100 µA | +4.1% | 326 mV | 51 mV | 27.9% | 51.1 µs |
-| regulate typical, economy, 200 µA | +6.7% | 326 mV | 61 mV | 31.9% | 57.4 µs |
-| regulate fast, fast range, 200 µA | +7.6% | 277 mV | 60.5 mV | 21.5% | |
-| regulate fast, economy, 100 µA | +136% | 230 mV | 195 mV | 17.3% | |
-| relock typical | +0.9% | 384 mV | | | 9.7 µs |
-
-The other loop runs stopped: every slow-corner run at its operating point, the no-load runs, loadstep at typical
-and fast, relock at fast and the fast-corner fast range at 100 µA at the 30-minute cut-off, and fast economy at
-200 µA on "timestep too small" at 19.5 µs.
-
 ## Use
 
 Two commands, from the project's root:
 
 - `make run` simulates the whole loop at the typical corner, fast range, 100 µA, and prints VDD (vdd_mv) and the
   lock error (lock_err_pct) with the other figures of that run.
-- `make test` runs the measurement tests (pytest) and then `signoff run signoff/savro.toml`.
+- `make test` runs the measurement tests (pytest), draws comp and replica, and then runs `signoff run` on every
+  configuration in signoff/ (comp.toml, replica.toml, savro.toml).
 
-The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and scipy (requirements.txt),
+The project needs ngspice, Magic, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and scipy (requirements.txt),
 and `signoff`, the sign-off command that judges the benches against the specification. Only `SIGNOFF PASS`, the
 last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, with its reason.
 
 ## Planned work
 
-- The Python model (numpy, scipy) with its parameters from block benches at each corner, and its two rows.
-- comp and replica drawn in Magic from the kit's generators, extracted with capacitance only, and run inside the
-  loop, where regulate and balance must hold the same lock-error and balance limits as the schematic.
+- The Python model (numpy, scipy) with its parameters from block benches at each corner, its two rows and the
+  planted circuit fault that moves one of its figures.
 - An interleaved converter: the converter clock is then each section's rate, and vcof and convout hold that rate.
-- Three planted faults, two in circuits (one moving a figure of the model) and one in the layout.
-- A VDD bleed while the integrator sits at its clamp (no-load lock, idle current), a regenerative VCO output,
-  a leaner level shifter, switch slices enabled by VP, and a loop operating point that holds at the slow corner.
+- A VDD bleed while the integrator sits at its clamp (no-load lock, idle current), a VDD-level release of the
+  replica ring, a regenerative VCO output, a leaner level shifter, and switch slices enabled by VP.
 
-Block design benches (replica_f, ctrl_t, comp_sign, drv_conv, vco_alone, scclk_edge, front_eco, front_fast,
-ls_current) carry no row and run with `make design BENCH=name
-CORNER=typical` from benches/design.toml.
+`make mismatch` runs regulate at a few fixed seeds (typical, fast range, 100 µA) for the lock error's spread.
+Block design benches (replica_f, ctrl_t, comp_sign, balance_eco, drv_conv, vco_alone, scclk_edge, front_eco,
+front_fast, ls_current) carry no row and run with `make design BENCH=name CORNER=typical` from
+benches/design.toml.
 
 ## Layout of the project
 
@@ -116,6 +100,7 @@ CORNER=typical` from benches/design.toml.
 | blocks | one leaf cell a file, and the top level |
 | benches | ngspice decks of the signoff rows, the domain's decap and the reference copies |
 | savro | measurement code of the benches (post scripts), the results table |
-| signoff | savro.toml, the locked limits, and the pending list |
-| tests | pytest tests of the measurement code, with their waveform cases |
-| doc | design review table and design notes |
+| layout | Magic Tcl scripts that draw comp and replica |
+| signoff | savro.toml, comp.toml, replica.toml, the locked limits, and the pending list |
+| tests | pytest tests of the measurement code, with their waveform cases, and the planted faults |
+| doc | design review table, design notes and pictures of the drawn cells |
