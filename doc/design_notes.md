@@ -200,6 +200,45 @@ unless they say extracted.
   smaller share of its plates than s's, so the diodes over-correct economy. Fix: an nMOS gate on se (XMT) brings
   se's share up to s's. With 2/2 µm it read -2.1% (fast range +0.8%), with 1.6/1.6 µm +0.7%.
 
+### Drawing the replica
+
+- The replica is drawn by layout/replica.tcl as one row (42.5 x 8.9 µm, 40 devices, DRC clean, LVS match). The
+  three stages come from one procedure, each with its fan-out gate beside it, and n1 to n3 run the whole ring
+  on Metal3 tracks of equal length.
+- Extracted, the ring nodes carry 11.1 to 12.7 fF against the 1 fF estimated, so the ring is about 40% slower:
+  13.8 MHz at 0.50 V at slow against 24.1 MHz for the schematic. The ring bench (replica.toml) reads 497.95 mV at
+  slow against the 500 mV limit, 409.95 mV at typical and 304.92 mV at fast. A shorter ring route is the way
+  to margin (review T5).
+- Extracted, the replica has 72 devices (each finger is a device), and the typical fast-range loop run with both
+  drawn cells took over 30 minutes of wall time on a loaded machine (cut off, scratch run). 20 µs of it took
+  725 s of CPU, 52,000 of its time points in the overshoot between 9 and 14 µs. The fast-range regulate runs
+  now stop at 40 µs instead of 45 µs; the loop settles by about 26 µs.
+
+### Loop runs with the drawn core
+
+`signoff sim` runs of regulate at 100 µA, extracted comp and replica, on a loaded machine:
+
+| corner, range | lock error | VDD | ripple | efficiency | wake |
+|---|---|---|---|---|---|
+| typical, economy | -1.2% | 346 mV | 41 mV | 27.4% | 29.9 µs |
+| slow, fast range | +0.4% | 498 mV | 12 mV | 24.7% | 25.9 µs |
+| slow, economy | +0.3% | 446 mV | 19 mV | 35.2% | 33.8 µs |
+
+- With the extracted comp and the schematic replica, typical fast range read +1.4% with a 25.0 µs wake, and
+  economy +7.8%, against +0.7% for the comparator's own economy balance. The extracted replica moves the
+  economy lock to -1.2%. The cause of that gap is not found.
+- At the fast corner, fast range, 200 µA (extracted comp, schematic replica) the loop limit-cycles near 4.5 µs:
+  the converter runs at 1.3 to 2 MHz and each cycle moves VDD by 60 to 80 mV (84 mV of ripple, +27.8%). One
+  section at that clock cannot meet the ripple row; the sections of DR8 are the fix.
+- relock at fast and loadstep at typical were cut off at 30 minutes (scratch runs).
+
+### Planted faults
+
+- Layout: tests/faults/replica_passgate_short.patch runs one Metal2 strap across both contacts of the
+  replica's pass gate, the short met while drawing it. LVS fails (replica.toml, fault passgate_short).
+- Circuit: tests/faults/conv_small_flying_cap.patch draws the third flying capacitor at 21.3 µm instead of
+  213 µm. convout falls to 54.5 mV at typical (converter_drive, savro.toml fault small_flying_cap).
+
 ## Blocks
 
 ### replica and ctrl
