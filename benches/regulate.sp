@@ -9,9 +9,9 @@ Veco eco_src 0 {eco*vdd}
 Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 .ic v(vdd)=0
 
-* The fast range settles by about 26 us and costs about 30 s of CPU a us, so it stops at 40 us to stay
-* inside the 30-minute run limit with the extracted core.
-.param tstop={eco > 0.5 ? 60u : 40u}
+* With the extracted core the fast range costs about 45 s of CPU a us near lock, so it stops at 35 us
+* to stay inside the 30-minute run limit. It settles by about 22 us at typical.
+.param tstop={eco > 0.5 ? 60u : 35u}
 .tran 1n {tstop} 0 5n
 .save v(vdd) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 .control

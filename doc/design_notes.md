@@ -211,8 +211,10 @@ unless they say extracted.
   to margin (review T5).
 - Extracted, the replica has 72 devices (each finger is a device), and the typical fast-range loop run with both
   drawn cells took over 30 minutes of wall time on a loaded machine (cut off, scratch run). 20 µs of it took
-  725 s of CPU, 52,000 of its time points in the overshoot between 9 and 14 µs. The fast-range regulate runs
-  now stop at 40 µs instead of 45 µs; the loop settles by about 26 µs.
+  725 s of CPU, 52,000 of its time points in the overshoot between 9 and 14 µs, and the whole 45 µs took 1,849 s
+  of CPU on an idle core, about 45 s a µs near lock (5,000 points a µs). The fast-range regulate runs now stop at
+  35 µs. In that run the replica read +1.2% over 30 to 45 µs and +2.3% over 20 to 35 µs, so the shorter
+  window holds some settling at typical, and more at slow, where the wake is 25.9 µs.
 
 ### Loop runs with the drawn core
 
