@@ -39,28 +39,44 @@ row and whether it came from the schematic or the extracted layout. The loop loc
 ranges at 100 µA (-1.2 to +1.4%), and the comparator's balance, converter drive, VCO reach, shutdown current and
 the drawn replica's reach are met. What is not met stands in signoff/pending with its reason: the no-load runs
 (no VDD bleed), the economy wake (the ring is released too slowly), efficiency, the fast corner (one converter
-section), load steps, and the model's rows. doc/design_notes.md gives the runs behind these figures.
+section), load steps, and the model's rows. doc/design_notes.md gives the runs behind these figures. In savro.toml the
+"from" column says schematic because most blocks are; its loop runs and balance samples simulate the extracted
+comp and replica.
 
 <!-- results: written by savro/results.py -->
-Figures of `make test (.ci/run on a clean clone of commit 9ef57e8, 2026-12-23, CI rehearsal, 77 minutes)` (OPEN). Worst means least margin over every corner, range, load and sample that the row names.
+Figures of `.ci/run on a clean clone of commit a34710e, empty HOME, 2026-12-23, 91 minutes, extracted comp and replica`. Worst means least margin over every corner, range, load and sample that the row names.
+
+signoff/comp.toml: PASS
+
+| row | limit | worst | unit | where | from | status |
+|---|---|---|---|---|---|---|
+| balance | -10 to 10 | 0.9289 | % | typical | layout | pass |
+
+signoff/replica.toml: PASS
+
+| row | limit | worst | unit | where | from | status |
+|---|---|---|---|---|---|---|
+| reach | <= 500 | 497.9 | mV | slow | layout | pass |
+
+signoff/savro.toml: OPEN
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | lock_error | -6 to 6 | not measured | % |  |  | error |
-| lock_error_typical | -6 to 6 | 4.127 | % | typical eco=1 iload=0.0001 | schematic | pass |
-| balance | -10 to 10 | -8.34 | % | typical sample 29 | schematic | pass |
-| relock_enable | <= 25 | not measured | us |  |  | fail |
+| lock_error_typical | -6 to 6 | 2.288 | % | typical eco=0 iload=0.0001 | schematic | pass |
+| balance | -10 to 10 | -4.063 | % | typical sample 15 | schematic | pass |
+| relock_enable | <= 25 | 33.83 | us | slow eco=1 iload=0.0001 | schematic | fail |
 | relock_range | <= 25 | not measured | us |  |  | error |
-| relock_enable_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
+| relock_enable_stretch | <= 10 | 33.83 | us | slow eco=1 iload=0.0001 | schematic | not run (stretch) |
 | relock_range_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
-| ripple | <= 60 | not measured | mV |  |  | error |
-| efficiency | >= 30 | not measured | % |  |  | error |
-| efficiency_stretch | >= 40 | 24.81 | % | typical eco=0 iload=0.0001 | schematic | not run (stretch) |
+| ripple | <= 60 | 102.6 | mV | slow eco=0 iload=0.0002 | schematic | fail |
+| efficiency | >= 30 | 14.11 | % | fast eco=0 iload=0.0001 | schematic | fail |
+| efficiency_stretch | >= 40 | 21.08 | % | typical eco=0 iload=0.0001 | schematic | not run (stretch) |
 | idle_current | <= 12 | not measured | uA |  |  | error |
-| shutdown_current | <= 200 | 3.908 | nA | fast | schematic | pass |
+| shutdown_current | <= 200 | 56.76 | nA | fast | schematic | pass |
 | load_step | <= 25 | not measured | us |  |  | error |
-| headroom | <= 500 | not measured | mV |  |  | error |
-| converter_drive | >= 500 | 512.3 | mV | fast vdd=2.9 | schematic | pass |
+| headroom | <= 500 | 554.8 | mV | slow eco=0 iload=0 | schematic | fail |
+| converter_drive | >= 500 | 512.2 | mV | fast vdd=2.9 | schematic | pass |
 | vco_reach | >= 10 | 16.42 | MHz | fast | schematic | pass |
 | model_agreement | <= 15 | not measured | mV |  |  | fail |
 | loop_stability | >= 45 | not measured | deg |  |  | fail |

@@ -241,6 +241,33 @@ unless they say extracted.
 - Circuit: tests/faults/conv_small_flying_cap.patch draws the third flying capacitor at 21.3 µm instead of
   213 µm. convout falls to 54.5 mV at typical (converter_drive, savro.toml fault small_flying_cap).
 
+### Crossings
+
+Each block's shortest bench was run once at the three crossings of the corner ranges (benches/crossings.toml,
+outside CI): xslow_cold (ss, 0 C, 2.9 V, bcs passives), xfast_hot_low (ff, 70 C, 2.9 V, bcs) and xfast_slowref
+(ff, 70 C, 3.3 V, wcs). comp and replica are extracted, the other blocks schematic. All 36 runs finished.
+
+| bench, figure | xslow_cold | xfast_hot_low | xfast_slowref | typical |
+|---|---|---|---|---|
+| replica_f, VDD for 19.8 MHz | 516.5 mV | 306.8 mV | 306.8 mV | 421.7 mV |
+| replica_f, VDD for 4.95 MHz | 461.7 mV | 231.7 mV | 231.7 mV | 358.9 mV |
+| balance_comp, fast range | +0.5% | -0.3% | +0.6% | +0.9% |
+| balance_eco | -0.7% | -1.4% | +0.8% | +0.7% |
+| convout | 512.7 mV | 512.2 mV | 523.3 mV | 519 mV |
+| vcof, fmax | 17.5 MHz | 14.0 MHz | 16.4 MHz | 17.4 MHz |
+| ctrl_t, en_l on | 789 ns | 4.2 ns | 4.1 ns | 35 ns |
+| front_fast (0.45 V), shifter delay | 35.3 ns | 1.5 ns | 1.5 ns | |
+
+- At xslow_cold the drawn replica needs 516.5 mV for 19.8 MHz, above 0.50 V (the slow corner's own wcs
+  reference needs 498 mV). Listed in signoff/pending (headroom_crossing).
+- At xslow_cold front_eco (VDD held at 0.334 V, the typical economy lock) gets no ring edge in its window, so
+  the shifter and scclk never switch. The loop would lock near 461 mV there, which no front bench holds, and the
+  xfast economy locks (209 to 230 mV) are below any VDD the front benches run. Listed (crossing_front).
+- replica_f voids itself at ss, 0 C (no crossing at 0.20 V), and the balance benches keep their 16 and 4 MHz
+  clock windows, so at corners whose reference lies outside ±15% the balance is extrapolated, not bracketed.
+- ls_current reads 14.7 µA at 16 MHz at typical in this cut, against 5.9 µA in the second cut. This cut added
+  4 fF to every shifter node and draws the replica; which of them costs the current was not checked.
+
 ## Blocks
 
 ### replica and ctrl
