@@ -241,6 +241,25 @@ unless they say extracted.
 - Circuit: tests/faults/conv_small_flying_cap.patch draws the third flying capacitor at 21.3 µm instead of
   213 µm. convout falls to 54.5 mV at typical (converter_drive, savro.toml fault small_flying_cap).
 
+### CI run of the third cut
+
+`.ci/run` on a clean clone of commit a34710e with an empty HOME took 5,489 s (91 minutes) of wall time on 8
+cores and exited 0: comp.toml and replica.toml SIGNOFF PASS, savro.toml SIGNOFF OPEN. Loop runs simulate the
+extracted comp and replica.
+
+| run | lock error | ripple | efficiency | wake |
+|---|---|---|---|---|
+| regulate typical, fast range, 100 / 200 µA | +2.3 / -0.6% | 34 / 31 mV | 21.1 / 28.1% | 23.0 / 18.9 µs |
+| regulate typical, economy, 100 / 200 µA | -1.2 / -1.3% | 41 / 39 mV | 27.4 / 31.9% | 29.9 / 23.9 µs |
+| regulate slow, fast range, 100 / 200 µA | +9.2 / -25.8% | 30 / 103 mV | 24.2% | 25.9 µs / not settled |
+| regulate slow, economy, 100 / 200 µA | +0.3 / +0.4% | | | 33.8 µs |
+| regulate fast, fast range, 100 / 200 µA | +5.7 / +0.1% | 54 mV at 200 µA | 14.1% | 27.2 µs |
+| regulate fast, economy, 100 / 200 µA | +0.9 / -2.3% | | | 28.8 µs |
+
+The no-load runs raced (five cut off at 30 minutes, the slow one at +247%), all three relock runs and the
+typical and fast loadstep runs were cut off, and loadstep at slow settled in 16.7 µs with 255 mV of undershoot.
+The slow fast-range runs had not settled by 35 µs.
+
 ### Crossings
 
 Each block's shortest bench was run once at the three crossings of the corner ranges (benches/crossings.toml,
