@@ -35,8 +35,9 @@ fast range (16 MHz replica, ECO low) or economy (4 MHz, ECO high, C times 4), an
 comp and replica are drawn in Magic from the kit's generators (layout/comp.tcl, layout/replica.tcl, built by
 `make layout`), pass DRC and LVS, and are simulated from their extracted netlists (capacitance only) inside the
 loop. The other blocks are schematics. The tables below give, for each configuration, the worst figure of each
-row and whether it came from the schematic or the extracted layout. The loop locks at typical and slow in both
-ranges at 100 µA (-1.2 to +1.4%), and the comparator's balance, converter drive, VCO reach, shutdown current and
+row and whether it came from the schematic or the extracted layout. The loop locks at every corner in both
+ranges at 100 and 200 µA (-2.3 to +5.7%), except the slow fast-range runs, which have not settled when the
+35 µs run ends, and the comparator's balance, converter drive, VCO reach, shutdown current and
 the drawn replica's reach are met. What is not met stands in signoff/pending with its reason: the no-load runs
 (no VDD bleed), the economy wake (the ring is released too slowly), efficiency, the fast corner (one converter
 section), load steps, and the model's rows. doc/design_notes.md gives the runs behind these figures. In savro.toml the
