@@ -49,11 +49,9 @@ layout:
 		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
 	done
 
-# Lock error under mismatch: a few fixed seeds of regulate at typical, fast range, 100 uA, one core each
-SEEDS ?= 2 3 4 5
+# Lock error under mismatch: the fixed-seed samples of benches/design.toml's lock_error_mismatch row,
+# regulate at typical, fast range, 100 uA, one core each
+SAMPLES ?= 4
 mismatch: layout
-	for seed in $(SEEDS); do \
-		signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1 --seed $$seed \
-			--out build/mismatch/seed$$seed > build/mismatch-seed$$seed.log 2>&1 & \
-	done; wait
-	grep -h "^regulate" build/mismatch-seed*.log
+	signoff sim benches/design.toml regulate --corner typical --at eco=0 --at iload=1e-4 \
+		--samples $(SAMPLES) -j $(SAMPLES) --out build/mismatch | tee build/mismatch.log

@@ -1,82 +1,4 @@
 Comparator alone in economy, balance frequency against 1/(R*4C) of in-deck reference copies
-
-.param fref=4e6 f1={1.15*fref} f2={0.85*fref}
-* Windows hold whole cycles. The fast clock comes first because it charges the diode node sooner.
-.param t1={132/f1}
-.param wa={110/f1} wb={130/f1} wc={t1+25/f2} wd={t1+45/f2}
-.param tend={t1+46/f2}
-* Each phase is high while sin(2*pi*phase) is beyond +-ov. Between the phases, at a tenth of
-* VEX as scclk_edge measures it, that leaves 5.0 ns at f1 and 6.8 ns at f2; kedge gives 10 to
-* 90% edges of 2.3 and 3.1 ns.
-.param ov=0.407 kedge=9
-
-* SUPPLIES AND CONTROLS
-Vvex vex 0 {vdd}
-Ven en0 0 pwl(0 0 1u 0 1.01u {vdd})
-Venb enb0 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
-Ren en0 en_i 1k
-Renb enb0 enb_i 1k
-Reco vex eco_i 1k
-Recob 0 ecob_i 1k
-Cw3 en_i 0 5f    ; wire estimate
-Cw4 enb_i 0 5f    ; wire estimate
-Cw5 eco_i 0 5f    ; wire estimate
-Cw6 ecob_i 0 5f    ; wire estimate
-
-* PHASES, 18.4 MHz then 13.6 MHz, held low while EN is low as scclk holds them
-Bph ph 0 v = f1*time + (f2-f1)*(time-t1)*u(time-t1)
-Bp1 p10 0 v = v(en0)/2*(1+tanh(kedge*(sin(2*pi*v(ph))-ov)))
-Bp2 p20 0 v = v(en0)/2*(1+tanh(kedge*(-sin(2*pi*v(ph))-ov)))
-Rp1 p10 phi1 1k
-Rp2 p20 phi2 1k
-Cw1 phi1 0 5f    ; wire estimate
-Cw2 phi2 0 5f    ; wire estimate
-
-* COMPARATOR, P held at mid range
-Xc vex 0 phi1 phi2 en_i enb_i eco_i ecob_i vp comp
-Vp vp 0 1.5
-
-* REFERENCE COPIES
-* The R copy sits at the comparator's own end voltages.
-Ert rt 0 xc.vt 0 1
-Erb rb0 0 xc.nr 0 1
-Vrm rb rb0 0
-XQ1 rt q1 0 rppd w=0.5u l=245u b=0
-XQ2 q1 q2 0 rppd w=0.5u l=245u b=0
-XQ3 q2 q3 0 rppd w=0.5u l=245u b=0
-XQ4 q3 q4 0 rppd w=0.5u l=245u b=0
-XQ5 q4 q5 0 rppd w=0.5u l=245u b=0
-XQ6 q5 q6 0 rppd w=0.5u l=245u b=0
-XQ7 q6 q7 0 rppd w=0.5u l=245u b=0
-XQ8 q7 q8 0 rppd w=0.5u l=245u b=0
-XQ9 q8 q9 0 rppd w=0.5u l=245u b=0
-XQ10 q9 rb 0 rppd w=0.5u l=245u b=0
-* C copy under a 1.3 V/us ramp across the switched range
-Vcr cr 0 pwl(0 1 0.2u 1 1.2u 2.3 {tend} 2.3)
-XQC cr 0 cap_cmim w=5.77u l=5.77u
-
-.options method=gear reltol=1e-4
-.save i(vp) i(vrm) i(vcr) v(xc.vt) v(xc.nr) v(xc.nd) v(phi1) v(phi2) i(vvex)
-.tran 0.2n {tend} 0 0.25n
-
-.meas tran i1 avg i(vp) from={wa} to={wb}
-.meas tran i2 avg i(vp) from={wc} to={wd}
-.meas tran dv avg par('v(xc.vt)-v(xc.nr)') from={wc} to={wd}
-.meas tran ir avg i(vrm) from={wc} to={wd}
-.meas tran icr avg i(vcr) from=0.4u to=1.0u
-.meas tran r_kohm param='dv/ir/1e3'
-.meas tran c_ff param='-icr/1.3e6*1e15'
-.meas tran fbal param='f1-i1*(f2-f1)/(i2-i1)'
-.meas tran f_bal_mhz param='fbal/1e6'
-.meas tran fref_mhz param='1e6/(r_kohm*4*c_ff)'
-.meas tran fbal_err_pct param='(fbal*r_kohm*4*c_ff*1e-12-1)*100'
-.meas tran i1_na param='i1*1e9'
-.meas tran i2_na param='i2*1e9'
-.meas tran dv_v param='dv'
-.meas tran ivex avg i(vvex) from={wc} to={wd}
-.meas tran ivex_ua param='-1e6*ivex'
-
-.control
-set num_threads=1
-.endc
+.param eco=1
+.include benches/balance_comp.spice
 .end
