@@ -3,14 +3,20 @@
 # columns, and two devices at minimum diffusion spacing keep the same pitch.
 set pitch 0.51
 set x0 1.0
-set yn 2.48      ;# top gate edge of every nMOS
-set yp 5.74      ;# bottom gate edge of every pMOS
-set nvia_up 2.13
-set nvia_low 1.38
-set pvia 6.09
+# Off the ring, fingers run up to 2.96 um wide, since Magic extracts every finger as a device.
+set nmax 2.96    ;# widest nMOS finger
+set pmax 2.96    ;# widest pMOS finger
+set yn [expr {1.0 + $nmax}]       ;# top gate edge of every nMOS
+set yp [expr {$yn + 3.26}]        ;# bottom gate edge of every pMOS
+set nvia_up [expr {$yn - 0.35}]
+set nvia_low [expr {$yn - 1.1}]
+set pvia [expr {$yp + 0.35}]
 set vss_top 0.6
-set vdd_bottom 7.6
-set track_y {3.07 3.485 3.90 4.32 4.735 5.15}
+set vdd_bottom [expr {$yp + $pmax + 0.38}]
+set track_y {}
+foreach offset {0.59 1.005 1.42 1.84 2.255 2.67} {
+    lappend track_y [expr {$yn + $offset}]
+}
 
 proc on_grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
@@ -158,37 +164,38 @@ proc tie_link {linkc c y} {
 
 # CELLS
 # Ring stage: en gates the lower nMOS and the small pull-up, in drives the upper nMOS.
+# The ring devices keep two fingers on a shared drain, the smallest drain the ring node can have.
 proc stage {k o in en out} {
     set mid s$k
-    device XN${k}b n 1.48 4 $o [list vss $mid vss $mid vss]
-    device XN${k}a n 1.48 2 [expr {$o + 6}] [list $mid $out $mid]
-    device XP${k}b p 0.3 1 [expr {$o + 3}] [list vdd $out]
-    device XP${k}a p 1.12 2 [expr {$o + 6}] [list vdd $out vdd]
-    strap $::nvia_low [list [expr {$o + 1}] [expr {$o + 3}] [expr {$o + 6}] [expr {$o + 8}]]
-    strap $::nvia_up [list [expr {$o + 7}]]
-    strap $::pvia [list [expr {$o + 4}] [expr {$o + 7}]]
-    link [expr {$o + 3.5}]
-    link [expr {$o + 6.5}]
-    cross $out [expr {$o + 7}]
-    stack $en [expr {$o + 3.5}] [expr {$o + 3.5}]
-    stack $in [expr {$o + 6.5}] [expr {$o + 5}]
+    device XN${k}b n 2.96 2 $o [list vss $mid vss]
+    device XN${k}a n 1.48 2 [expr {$o + 4}] [list $mid $out $mid]
+    device XP${k}b p 0.3 1 [expr {$o + 1}] [list vdd $out]
+    device XP${k}a p 1.12 2 [expr {$o + 4}] [list vdd $out vdd]
+    strap $::nvia_low [list [expr {$o + 1}] [expr {$o + 4}] [expr {$o + 6}]]
+    strap $::nvia_up [list [expr {$o + 5}]]
+    strap $::pvia [list [expr {$o + 2}] [expr {$o + 5}]]
+    link [expr {$o + 1.5}]
+    link [expr {$o + 4.5}]
+    cross $out [expr {$o + 5}]
+    stack $en [expr {$o + 1.5}] [expr {$o + 1.5}]
+    stack $in [expr {$o + 4.5}] [expr {$o + 3}]
 }
 
-# Fan-out NAND2 of half size, its second input tied high.
+# Fan-out NAND2 of half size, its second input tied high through the free column on its left.
 proc fanout {k o in out} {
     set mid t$k
-    device XF${k}b n 1.48 2 $o [list vss $mid vss]
-    device XF${k}a n 1.48 1 [expr {$o + 3}] [list $mid $out]
-    device XF${k}d p 0.3 1 [expr {$o + 1}] [list $out vdd]
-    device XF${k}c p 1.12 1 [expr {$o + 3}] [list vdd $out]
-    strap $::nvia_low [list [expr {$o + 1}] [expr {$o + 3}]]
-    strap $::nvia_up [list [expr {$o + 4}]]
-    strap $::pvia [list [expr {$o + 1}] [expr {$o + 4}]]
-    link [expr {$o + 1.5}]
-    link [expr {$o + 3.5}]
-    tie_link [expr {$o + 1.5}] $o [lindex $::track_y end]
-    cross $out [expr {$o + 4}]
-    stack $in [expr {$o + 3.5}] [expr {$o + 2.5}]
+    device XF${k}b n 2.96 1 $o [list vss $mid]
+    device XF${k}a n 1.48 1 [expr {$o + 2}] [list $mid $out]
+    device XF${k}d p 0.3 1 $o [list $out vdd]
+    device XF${k}c p 1.12 1 [expr {$o + 2}] [list vdd $out]
+    strap $::nvia_low [list [expr {$o + 1}] [expr {$o + 2}]]
+    strap $::nvia_up [list [expr {$o + 3}]]
+    strap $::pvia [list $o [expr {$o + 3}]]
+    link [expr {$o + 0.5}]
+    link [expr {$o + 2.5}]
+    tie_link [expr {$o + 0.5}] [expr {$o - 1}] [lindex $::track_y $::tie_track]
+    cross $out [expr {$o + 3}]
+    stack $in [expr {$o + 2.5}] [expr {$o + 1.5}]
 }
 
 # Inverter of nf fingers a device, output on the odd contacts.
@@ -230,10 +237,15 @@ proc passgate {o} {
 }
 
 # TRACKS
-# Every net between cells runs on metal3 in the channel. The three ring nodes span the
-# whole ring, so n1, n2 and n3 carry the same wire.
-proc route {ring_left ring_right} {
-    set ring_nets {n1 n2 n3}
+# Every net between cells runs on metal3 in the channel. The ring nodes and the enables have
+# fixed tracks: n1 and n2 share one, n3 runs back to stage 1 two tracks above it, and the
+# static enables stay below, so no ring track has a switching neighbour. The fan-out ties
+# jog on the track between n1 and n3. Other nets take the lowest free track. Spans are placed
+# from the left, so the fixed nets, which all start in the ring, are placed before the rest.
+set fixed_track {en_l 0 en_d 1 n1 3 n2 3 n3 5}
+set tie_track 4
+
+proc route {} {
     set spans {}
     foreach net [array names ::access] {
         if {[llength $::access($net)] < 2 && !($net in {rclk rclkb})} {
@@ -249,10 +261,6 @@ proc route {ring_left ring_right} {
         if {$right - $left < 0.8} {
             set right [expr {$left + 0.8}]
         }
-        if {$net in $ring_nets} {
-            set left [expr {[col $ring_left] - 0.145}]
-            set right [expr {[col $ring_right] + 0.145}]
-        }
         lappend spans [list $net $left $right]
     }
     set spans [lsort -real -index 1 $spans]
@@ -260,7 +268,12 @@ proc route {ring_left ring_right} {
     foreach span $spans {
         lassign $span net left right
         set placed 0
-        for {set t 0} {$t < [llength $::track_y]} {incr t} {
+        if {[dict exists $::fixed_track $net]} {
+            set tracks [dict get $::fixed_track $net]
+        } else {
+            set tracks [lsearch -all $::track_y *]
+        }
+        foreach t $tracks {
             if {$left - [lindex $ends $t] >= 0.3} {
                 lset ends $t $right
                 set ::track($net) [lindex $::track_y $t]
@@ -298,33 +311,34 @@ snap internal
 
 # ring stages with their fan-out, then enable, buffer and pass gate
 stage 1 0 n3 en_l n1
-fanout 1 10 n1 f1
-stage 2 16 n1 en_d n2
-fanout 2 26 n2 f2
-stage 3 32 n2 en_d n3
-fanout 3 42 n3 f3
-inverter E1 48 0.74 1.12 1 en_l en_x
-inverter E2 51 0.74 1.12 2 en_x en_d
-inverter B1 55 1.48 1.48 1 f3 b1
-inverter B2 58 1.48 1.48 2 b1 b2
-inverter B3 62 1.48 1.48 2 b2 b3
-inverter B4 66 1.48 1.48 4 b3 rclkb
-inverter C1 72 1.48 1.48 2 c1 rclk
-passgate 76
+fanout 1 8 n1 f1
+stage 2 12 n1 en_d n2
+fanout 2 20 n2 f2
+stage 3 24 n2 en_d n3
+fanout 3 32 n3 f3
+inverter E1 37 0.74 1.12 1 en_l en_x
+inverter E2 40 1.48 2.24 1 en_x en_d
+inverter B1 43 1.48 1.48 1 f3 b1
+inverter B2 46 2.96 2.96 1 b1 b2
+inverter B3 49 2.96 2.96 1 b2 b3
+inverter B4 52 2.96 2.96 2 b3 rclkb
+inverter C1 56 2.96 2.96 1 c1 rclk
+passgate 59
 
-route 5 44.5
+route
 
 # RAILS AND TAPS
 # The substrate tap runs under the vss rail and the n-well tap, 1 um wide, under the vdd rail.
 set left 0.3
-set right [expr {[col 79.5] + 0.7}]
+set right [expr {[col 62.5] + 0.7}]
+set top [expr {$vdd_bottom + 1.3}]
 rect metal1 $left 0 $right $vss_top
 rect psd [expr {$left + 0.05}] 0.05 [expr {$right - 0.05}] 0.55
 rect psc [expr {$left + 0.12}] 0.12 [expr {$right - 0.12}] 0.48
-rect nwell [expr {$left - 0.3}] [expr {$yp - 0.31}] [expr {$right + 0.3}] 8.9
-rect metal1 $left $vdd_bottom $right 8.7
-rect nsd [expr {$left + 0.05}] 7.65 [expr {$right - 0.05}] 8.65
-rect nsc [expr {$left + 0.12}] 7.72 [expr {$right - 0.12}] 8.58
+rect nwell [expr {$left - 0.3}] [expr {$yp - 0.31}] [expr {$right + 0.3}] $top
+rect metal1 $left $vdd_bottom $right [expr {$vdd_bottom + 1.1}]
+rect nsd [expr {$left + 0.05}] [expr {$vdd_bottom + 0.05}] [expr {$right - 0.05}] [expr {$vdd_bottom + 1.05}]
+rect nsc [expr {$left + 0.12}] [expr {$vdd_bottom + 0.12}] [expr {$right - 0.12}] [expr {$vdd_bottom + 0.98}]
 
 # PORTS
 proc port_label {name layer x y index} {
@@ -333,11 +347,11 @@ proc port_label {name layer x y index} {
     label $name c $layer
     port make $index
 }
-port_label vdd metal1 [col 2] 8.15 1
+port_label vdd metal1 [col 2] [expr {$vdd_bottom + 0.55}] 1
 port_label vss metal1 [col 2] 0.3 2
-port_label en_l metal3 [col 47] $track(en_l) 3
-port_label rclk metal3 [col 73] $track(rclk) 4
-port_label rclkb metal3 [col 67] $track(rclkb) 5
+port_label en_l metal3 [col 36] $track(en_l) 3
+port_label rclk metal3 [col 57] $track(rclk) 4
+port_label rclkb metal3 [col 53] $track(rclkb) 5
 
 select top cell
 puts "replica: [box size] um"
