@@ -281,6 +281,7 @@ against the recorded runs (findings T1 to T5).
      - The drawn replica's ring nodes carry 11 to 13 fF of route against the 1 fF estimated, so the ring is
        about 40% slower and needs 498 mV for f_ref at slow.
      - serious
-     - A shorter ring route (folded ring, wider track spacing) to win back margin.
-     - replica.toml row reach (ring.vdd_mv at slow, extracted, 497.95 mV against 500 mV). The shorter route is
-       not drawn.
+     - Each ring track runs only as far as its own connections, and the static enables run away from the
+       ring: the ring nodes carry 4.3 to 5.3 fF.
+     - replica.toml row reach (ring.vdd_mv at slow, extracted): 478.9 mV. replica_f at the crossing xslow_cold:
+       495.3 mV.

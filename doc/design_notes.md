@@ -202,19 +202,22 @@ unless they say extracted.
 
 ### Drawing the replica
 
-- The replica is drawn by layout/replica.tcl as one row (42.5 x 8.9 µm, 40 devices, DRC clean, LVS match). The
-  three stages come from one procedure, each with its fan-out gate beside it, and n1 to n3 run the whole ring
-  on Metal3 tracks of equal length.
-- Extracted, the ring nodes carry 11.1 to 12.7 fF against the 1 fF estimated, so the ring is about 40% slower:
-  13.8 MHz at 0.50 V at slow against 24.1 MHz for the schematic. The ring bench (replica.toml) reads 497.95 mV at
-  slow against the 500 mV limit, 409.95 mV at typical and 304.92 mV at fast. A shorter ring route is the way
-  to margin (review T5).
-- Extracted, the replica has 72 devices (each finger is a device), and the typical fast-range loop run with both
-  drawn cells took over 30 minutes of wall time on a loaded machine (cut off, scratch run). 20 µs of it took
-  725 s of CPU, 52,000 of its time points in the overshoot between 9 and 14 µs, and the whole 45 µs took 1,849 s
-  of CPU on an idle core, about 45 s a µs near lock (5,000 points a µs). The fast-range regulate runs now stop at
-  35 µs. In that run the replica read +1.2% over 30 to 45 µs and +2.3% over 20 to 35 µs, so the shorter
-  window holds some settling at typical, and more at slow, where the wake is 25.9 µs.
+- The replica is drawn by layout/replica.tcl as one row (33.9 x 11.9 µm, DRC clean, LVS match). The three
+  stages come from one procedure, each with its fan-out gate beside it.
+- The first drawing ran n1 to n3 on Metal3 tracks across the whole ring. Extracted, the ring nodes carried 11.1
+  to 12.7 fF against the 1 fF estimated, most of it coupling between neighbouring tracks (n1 to n3 4.6 fF, en_l
+  to n2 4.5 fF), so the ring was about 40% slower (13.8 MHz at 0.50 V at slow against 24.1 MHz for the
+  schematic) and the ring bench read 497.95 mV at slow against the 500 mV limit (review T5). Fix: each ring
+  track runs only as far as its own connections, n1 and n2 share one track, n3 returns to stage 1 two tracks
+  above them, and the static enables run on the lowest tracks, away from the ring. The ring nodes now carry 4.3
+  to 5.3 fF, and the ring runs at 22.4 MHz at 0.50 V at slow. n3 carries about 1 fF more than n1 and n2,
+  because its return is longer.
+- Magic extracts every finger as a device, so the first drawing put 72 devices into the loop's netlist. Off the
+  ring the fingers now run up to 2.96 µm (W and L unchanged), for 51 devices. The ring devices keep two fingers
+  on a shared drain, so the ring nodes' drain area is unchanged.
+- Ring bench (replica.toml, extracted): 478.9 mV at slow, 392.9 mV at typical and 279.4 mV at fast. replica_f at
+  the crossing xslow_cold needs 495.3 mV for 19.8 MHz (516.5 mV with the first drawing). Both from `signoff`
+  runs of commit 6b05da8.
 
 ### Loop runs with the drawn core
 
@@ -277,8 +280,8 @@ outside CI): xslow_cold (ss, 0 C, 2.9 V, bcs passives), xfast_hot_low (ff, 70 C,
 | ctrl_t, en_l on | 789 ns | 4.2 ns | 4.1 ns | 35 ns |
 | front_fast (0.45 V), shifter delay | 35.3 ns | 1.5 ns | 1.5 ns | |
 
-- At xslow_cold the drawn replica needs 516.5 mV for 19.8 MHz, above 0.50 V (the slow corner's own wcs
-  reference needs 498 mV). Listed in signoff/pending (headroom_crossing).
+- At xslow_cold the first drawing of the replica needed 516.5 mV for 19.8 MHz, above 0.50 V. The redrawn
+  replica needs 495.3 mV there (see Drawing the replica); the other benches were not rerun at the crossings.
 - At xslow_cold front_eco (VDD held at 0.334 V, the typical economy lock) gets no ring edge in its window, so
   the shifter and scclk never switch. The loop would lock near 461 mV there, which no front bench holds, and the
   xfast economy locks (209 to 230 mV) are below any VDD the front benches run. Listed (crossing_front).
