@@ -14,21 +14,13 @@ Rvp vps vp 100k
 Xvco vex 0 vp en_i vclk vco
 Xdrv vexd 0 vclk en_i g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 drv
 
-* Switch gate estimates, about 2.5 fF per um of sg13_hv width at l=0.45u
-Cg1 g1 0 180f
-Cg2 g2 0 225f
-Cg3 g3 0 375f
-Cg4 g4 0 80f
-Cg5 g5 0 50f
-Cg6 g6 0 50f
-Cg7 g7 0 50f
-Cg8 g8 0 50f
-Cg9 g9 0 50f
-Cg10 g10 0 50f
-Cg11 g11 0 40f
-Cg12 g12 0 40f
-Cg13 g13 0 40f
-Cg14 g14 0 40f
+* drv drives the converter, which feeds the 2 nF domain and a 100 uA load
+.include benches/domain.spice
+Vconv vexc 0 {vdd}
+Xconv vexc vdd 0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 conv
+Xdecap vdd 0 decap2n
+Bload vdd 0 I=100u*min(max(v(vdd)/0.1,0),1)
+.ic v(vdd)=0
 
 .options method=gear reltol=1e-4
 .save v(vclk) v(vp) i(Vvex) i(Vdrv)

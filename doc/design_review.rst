@@ -198,7 +198,8 @@ block (findings L1 to L8). A later review of the revised plan (V1 to V5) sharpen
      - vcof loads drv with capacitor estimates instead of conv.
      - moderate
      - Load vcof with conv, the 2 nF domain and its load.
-     - Not done in this cut: pending key ``L7``.
+     - vcof (row vco_reach) now loads drv with conv, the 2 nF domain and 100 µA. fmax at typical reads 17.44 MHz,
+       as with the estimates (17.44 MHz).
    * - L8
      - The SC node's switches, dummies and wire lower the balance frequency by 4 to 6%, so the fast-range lock
        error lands at -7 to -9%.
