@@ -239,7 +239,7 @@ Review of the second cut
 ------------------------
 
 The second cut's loop was rerun at every corner, and its operating point, start-up and drawn core were checked
-against the recorded runs (findings T1 to T5).
+against the recorded runs (findings T1 to T6).
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +278,12 @@ against the recorded runs (findings T1 to T5).
        up to the SC node's.
      - comp.toml row balance on the extracted comp; balance with 30 samples in savro.toml on the same
        extracted comp; the balance_eco design bench (+0.7% at typical, extracted).
+   * - T6
+     - After enable the VCO's bias mirrors start from the rails and XMPb alone biases them, so the first
+       converter cycle comes 3.1 µs after EN at typical and the first vclk edge up to 8.4 µs after en_i at slow.
+     - serious
+     - A start-up kick at en_i that moves charge from vbp into vbn and ends at the ring's first edge.
+     - Design bench vco_start (first edge 184 to 474 ns at three corners); regulate wake_us.
    * - T5
      - The drawn replica's ring nodes carry 11 to 13 fF of route against the 1 fF estimated, so the ring is
        about 40% slower and needs 498 mV for f_ref at slow.
@@ -286,3 +292,52 @@ against the recorded runs (findings T1 to T5).
        ring: the ring nodes carry 4.3 to 5.3 fF.
      - replica.toml row reach (ring.vdd_mv at slow, extracted): 478.9 mV. replica_f at the crossing xslow_cold:
        495.3 mV.
+
+Review of a light-load change
+-----------------------------
+
+To give the no-load runs a lock, we planned a lower clamp rate (XMC1 eight times wider, about 60 kHz) and a
+VDD bleed fed by the clamp current (XMC4's drain through a new port into a 1000:1 nMOS mirror on VDD). One
+reviewer got only the specification and this change and worked it through DC sweeps of the clamp, stop detector
+and bleed at five corners, and an averaged model of the loop. The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - No load: the bleed loop rests with the VCO at 131 to 161 kHz and 2 to 17 µA of bleed, and a lock error of
+       5.3 to 7.5% (6.3% typical economy, 7.4% fast corner), because the mirror gives only 440 to 650 at those
+       currents and the clamp is soft.
+     - serious
+     - Not built. No-load lock needs the per-cycle step made small (sections, DR8) or a sink that keeps the
+       converter running, at a cost in efficiency.
+     - Pending keys ``DR12`` and ``savro:spec:lock_error``.
+   * - B2
+     - The bleed loop's two low poles (z with CP, and VDD) both lie below its crossover of 40 to 130 kHz, a
+       third to one times the converter's clock: 1 to 14 degrees of phase margin.
+     - serious
+     - As B1.
+     - As B1.
+   * - B3
+     - The planned clamp (2.5 nA in XMPb) sits on the VCO's stop threshold (1.9 to 3.2 nA over five corners), so
+       any overshoot that reaches the clamp parks the VCO through the proportional step.
+     - serious
+     - Keep the clamp at three times the worst stop threshold with the full Rz step applied.
+     - The clamp stays at 20 nA (about 0.5 MHz).
+   * - B4
+     - 100 µA economy after an overshoot to the clamp: z must slew 0.46 V instead of 0.19 V and the bleed tail
+       adds to the restart, so VDD falls to 0.16 V at typical (lock 0.35 V) in the averaged model.
+     - serious
+     - As B3.
+     - As B3.
+   * - B5
+     - With EN low the bleed's mirror node rests on leakage.
+     - minor
+     - Pull it to vss with enb_i.
+     - Not built.

@@ -290,6 +290,62 @@ outside CI): xslow_cold (ss, 0 C, 2.9 V, bcs passives), xfast_hot_low (ff, 70 C,
 - ls_current reads 14.7 µA at 16 MHz at typical in this cut, against 5.9 µA in the second cut. This cut added
   4 fF to every shifter node and draws the replica; which of them costs the current was not checked.
 
+## Fourth cut: start-up, a lighter replica and the overhead
+
+### Solver tolerance
+
+- The loop decks run Gear with reltol 1e-4, and a fast-range run takes about 5,000 time points a µs near lock
+  and 12,000 while the replica races. reltol 1e-3 and 3e-4 both stopped with "timestep too small" at 4.12 µs,
+  the first converter cycle (regulate, typical, fast range, 100 µA, scratch runs), where the flying capacitors
+  charge from zero and VEX supplies 6.5 mA peaks. reltol stays at 1e-4.
+- The runs' logs show ngspice's Sparse 1.3 solver in use. Earlier profiling put 85% of the CPU in device
+  evaluation, so the extracted device count is the lever (the replica went from 72 to 51 devices).
+
+### Overhead at the fast corner
+
+Currents from VEX of each block at the fast corner (ff, 3.3 V, 70 C), from block benches of commit 0443745:
+
+| block | condition | VEX current | bench |
+|---|---|---|---|
+| level shifter | 16 / 4 MHz | 13.7 / 3.4 µA | ls_current (schematic) |
+| scclk | 16 / 4 MHz | 6.6 / 1.7 µA | ls_current (schematic) |
+| comparator | fast range | 5.9 µA | balance_comp (extracted) |
+| drv, gate drive | 1 / 10 MHz | 8.7 / 86 µA | drv_conv (schematic) |
+| VCO | 0.5 / 2.2 MHz | 0.66 / 2.05 µA | vco_alone (schematic) |
+
+At the fast corner the fast range locks at 305 mV with the converter near 1 MHz at 100 µA. The output is then
+30.5 µW, and an ideal 5:1 stage draws 20 µA from 3.3 V, so 30% efficiency leaves 10.8 µA for everything else.
+The shifter and scclk at 16 MHz alone take 20.3 µA, and the table sums to about 36 µA at 1 MHz (the CI run of
+a34710e read 14.1%, about 45 µA of overhead with the replica and the bottom plates). The row cannot be met at
+the fast corner by trimming these blocks. It needs the shifter, scclk and SC switches clocked below the
+replica's rate (for example a divided replica clock with a larger SC unit) and gate drive that scales with the
+load (switch slices, DR13). Neither is built.
+
+### Lock error under mismatch
+
+`make mismatch` runs regulate at typical, fast range, 100 µA, on four fixed-seed mismatch samples (the design
+row lock_error_mismatch in benches/design.toml), with the extracted comp and replica of commit 0443745 (the
+first replica drawing). The samples read +1.8, +4.9, +3.2 and +0.2% against +2.3% without mismatch (sigma
+2.0%, VDD 407 to 412 mV, wake 20.4 to 24.1 µs). The 30 balance samples of the comparator alone spread about as
+much (worst -4.1%), so the comparator's mismatch sets the lock error's spread, and with the +2.3% mean a 3-sigma
+sample would lie near +8%. Four samples are a spread estimate, not a yield.
+
+### VCO start-up
+
+- After en_i rose, the VCO's first edge came 2.2 to 8.4 µs later, and at slow with vp at 1.95 V not within 16 µs
+  (vco_start, schematic). With en_i low vbn rests at vss and vbp at VEX, and XMPb alone, tens of nA, had to
+  bring first vbn and then vbp to their working points across several hundred fF of starved-source gates. In the
+  loop this put the first converter cycle 3.1 µs after EN at typical.
+- Fix: en_i couples a pulse onto a node h through 25 fF, and h lets a long nMOS move charge from vbp straight into
+  vbn, so both mirrors are biased in about 150 ns without drawing on VEX. The pulse ends at the ring's first rise
+  of u1, and a second device lifts the stop detector's run node during it. First edges now come 184 to 474 ns
+  after en_i over the three corners at vp of 1.75 to 1.95 V. The first cycle is 25 to 58% short, and the VCO
+  draws about 2% more at every rate. vcof's fmax is unchanged (17.42, 17.54 and 16.41 MHz).
+- A kick drawn from vexs through an RC timer raised the shutdown current by 2 to 8%, and pulses ended by a fixed
+  decay or by vbn either overdrove vbp or ended too early.
+- If en_i rose while vp held the VCO stopped, h would stay up and about 1.9 µA would flow through the kick device
+  until vp came back into range. The comparator's preset keeps vp in range at enable.
+
 ## Blocks
 
 ### replica and ctrl
