@@ -278,12 +278,6 @@ against the recorded runs (findings T1 to T6).
        up to the SC node's.
      - comp.toml row balance on the extracted comp; balance with 30 samples in savro.toml on the same
        extracted comp; the balance_eco design bench (+0.7% at typical, extracted).
-   * - T6
-     - After enable the VCO's bias mirrors start from the rails and XMPb alone biases them, so the first
-       converter cycle comes 3.1 µs after EN at typical and the first vclk edge up to 8.4 µs after en_i at slow.
-     - serious
-     - A start-up kick at en_i that moves charge from vbp into vbn and ends at the ring's first edge.
-     - Design bench vco_start (first edge 184 to 474 ns at three corners); regulate wake_us.
    * - T5
      - The drawn replica's ring nodes carry 11 to 13 fF of route against the 1 fF estimated, so the ring is
        about 40% slower and needs 498 mV for f_ref at slow.
@@ -292,6 +286,12 @@ against the recorded runs (findings T1 to T6).
        ring: the ring nodes carry 4.3 to 5.3 fF.
      - replica.toml row reach (ring.vdd_mv at slow, extracted): 478.9 mV. replica_f at the crossing xslow_cold:
        495.3 mV.
+   * - T6
+     - After enable the VCO's bias mirrors start from the rails and XMPb alone biases them, so the first
+       converter cycle comes 3.1 µs after EN at typical and the first vclk edge up to 8.4 µs after en_i at slow.
+     - serious
+     - A start-up kick at en_i that moves charge from vbp into vbn and ends at the ring's first edge.
+     - Design bench vco_start (first edge 184 to 474 ns at three corners); regulate wake_us.
 
 Review of a light-load change
 -----------------------------
