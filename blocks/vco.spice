@@ -16,19 +16,6 @@ XMNm vbp vbn vss vss sg13_hv_nmos w=0.6u l=2u ng=1
 XMPm vbp vbp vexs vex sg13_hv_pmos w=0.6u l=2u ng=1  ; half a ring source
 XMPe3 vbp en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1  ; cuts the pMOS mirrors
 
-* START-UP KICK
-* With en_i low vbn rests at vss and vbp at VEX, and XMPb alone needs microseconds to bring them to
-* their working points. The rising en_i lifts h through XCk, and XMNk then moves charge from vbp
-* straight into vbn, so both mirrors are biased within about 150 ns without drawing on VEX. The
-* first rise of u1 shows that the ring runs and clears h. XMNkr lifts run towards the stop
-* inverter's threshold, because at high vp XMPd alone took 400 ns to get it there at slow.
-* If en_i rises while vp holds the ring stopped, h stays up and about 2 uA flows through XMNk
-* until vp comes back into range. The comparator's preset keeps vp in range at enable.
-XCk h en_i cap_cmim w=4u l=4u  ; about 25 fF, h rises to about 2 V
-XMNk vbp h vbn vss sg13_hv_nmos w=0.3u l=16u ng=1  ; sets the kick length, shorter overdrives the first cycles
-XMNkr vexs h run vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMNh h u1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-
 * STOP DETECTOR
 * run falls once the wide copy of XMPb carries less than the long sink, a little before the
 * ring's own cutoff. The ring then parks instead of creeping on leakage.
@@ -139,5 +126,4 @@ Cwu2p u2p vss 2f
 Cwu2n u2n vss 2f
 Cwu3p u3p vss 2f
 Cwu3n u3n vss 2f
-Cwh h vss 4f  ; from the kick devices to the output stage
 .ends vco
