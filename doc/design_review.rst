@@ -291,7 +291,8 @@ against the recorded runs (findings T1 to T6).
        converter cycle comes 3.1 µs after EN at typical and the first vclk edge up to 8.4 µs after en_i at slow.
      - serious
      - A start-up kick at en_i that moves charge from vbp into vbn and ends at the ring's first edge.
-     - Design bench vco_start (first edge 184 to 474 ns at three corners); regulate wake_us.
+     - Design bench vco_start. The kick gave first edges of 184 to 474 ns but stopped the solver in the typical
+       economy loop run, so it is not in vco.spice: pending key ``T6``.
 
 Review of a light-load change
 -----------------------------

@@ -345,6 +345,13 @@ sample would lie near +8%. Four samples are a spread estimate, not a yield.
   decay or by vbn either overdrove vbp or ended too early.
 - If en_i rose while vp held the VCO stopped, h would stay up and about 1.9 µA would flow through the kick device
   until vp came back into range. The comparator's preset keeps vp in range at enable.
+- Not landed. In the whole loop (regulate, typical, economy, 100 µA, extracted comp and redrawn replica) the
+  kicked VCO locked by about 25 µs and then stopped the solver with "timestep too small" at 54.33 µs, during a
+  120 ns fall of vclk at the loop's 1 MHz rate. Gating the kick's end from vclk instead of u1 stopped at the same
+  instant. The VCO alone at the same vp (1.91 and 1.95 V, 40 µs) runs through, and the same loop run with the
+  old VCO runs through (-1.2%, 30.1 µs wake). The fast range at typical ran through with the kick (+1.7%, 22.4 µs
+  wake, against 23.0 µs without it). The kick is kept on its own branch, and vco.spice is the old VCO, so the
+  first converter cycle still comes about 3 µs after EN (pending key T6).
 
 ## Blocks
 
