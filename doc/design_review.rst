@@ -269,7 +269,9 @@ against the recorded runs (findings T1 to T6).
        slow, near or above the economy lock, and the loop overshoots.
      - serious
      - A sharp release of en_l once VDD can run the ring (a VDD-level detector or a regenerative stage in ctrl).
-     - Not built: pending key ``replica_start``. regulate wake_us (row relock_enable) shows its effect.
+     - A VDD-level release in ctrl was built on the design bench replica_start and did not move the ring's
+       first full swing, because the replica's disable pull-ups are too weak to hold the disabled state at
+       slow. Not landed: pending key ``replica_start``.
    * - T4
      - Extracted, the SC node carries 10% of its plate and the economy node 7.5% of its three plates, so the
        fast-range balance reads -6.2% and, once corrected, economy reads +6.4%.

@@ -353,6 +353,21 @@ sample would lie near +8%. Four samples are a spread estimate, not a yield.
   wake, against 23.0 µs without it). The kick is kept on its own branch, and vco.spice is the old VCO, so the
   first converter cycle still comes about 3 µs after EN (pending key T6).
 
+### A VDD-level release in ctrl (not landed)
+
+- A ctrl that holds en_l at vss until VDD passes a release level and then latches it up was built and run on
+  the design bench replica_start (ctrl and the drawn replica under 20 and 100 mV/µs ramps, schematic ctrl). Its
+  release level is about 8.5 kT/q of VDD (205 to 269 mV over the corners), en_l's edge is 0.4 to 0.6 ns, and it
+  holds through ripple, dips and a sag to 0.18 V. The old ctrl let en_l follow VDD from about 160 mV at typical
+  and from zero at fast, so at fast it never held the ring disabled.
+- It did not move the VDD at which the ring first swings full (317 and 498 mV at typical and slow at 20 mV/µs,
+  as before). Cause: with en_l low the replica's 0.3 µm disable pull-ups (XP1b to XP3b) carry about 19 pA at
+  0.2 V at slow into about 20 fF a node, so n1 to n3 reach only 35% of VDD before the release and the ring is
+  still released from near its metastable point. Stronger pull-ups (about ten times) are the next step, in the
+  drawn replica.
+- The new ctrl has 37 devices against 16 and draws 1.4 to 1.7 µA from VEX and VDD while VDD is below the
+  release. With no gain in the loop it was kept on its own branch.
+
 ## Blocks
 
 ### replica and ctrl
