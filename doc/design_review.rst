@@ -269,7 +269,7 @@ against the recorded runs (findings T1 to T6).
        slow, near or above the economy lock, and the loop overshoots.
      - serious
      - A sharp release of en_l once VDD can run the ring (a VDD-level detector or a regenerative stage in ctrl).
-     - A VDD-level release in ctrl was built on the design bench replica_start and did not move the ring's
+     - A VDD-level release in ctrl was built on a design bench and did not move the ring's
        first full swing, because the replica's disable pull-ups are too weak to hold the disabled state at
        slow. Not landed: pending key ``replica_start``.
    * - T4

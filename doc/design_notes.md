@@ -356,7 +356,8 @@ sample would lie near +8%. Four samples are a spread estimate, not a yield.
 ### A VDD-level release in ctrl (not landed)
 
 - A ctrl that holds en_l at vss until VDD passes a release level and then latches it up was built and run on
-  the design bench replica_start (ctrl and the drawn replica under 20 and 100 mV/µs ramps, schematic ctrl). Its
+  a design bench, replica_start (ctrl and the drawn replica under 20 and 100 mV/µs ramps, schematic ctrl, kept
+  with the new ctrl on its branch). Its
   release level is about 8.5 kT/q of VDD (205 to 269 mV over the corners), en_l's edge is 0.4 to 0.6 ns, and it
   holds through ripple, dips and a sag to 0.18 V. The old ctrl let en_l follow VDD from about 160 mV at typical
   and from zero at fast, so at fast it never held the ring disabled.
