@@ -369,6 +369,26 @@ sample would lie near +8%. Four samples are a spread estimate, not a yield.
 - The new ctrl has 37 devices against 16 and draws 1.4 to 1.7 µA from VEX and VDD while VDD is below the
   release. With no gain in the loop it was kept on its own branch.
 
+### Loop runs of the fourth cut
+
+`signoff sim` runs of regulate with the extracted comp and the redrawn replica (scratch runs, loaded machine):
+
+| run | VCO | lock error | VDD | ripple | efficiency | wake |
+|---|---|---|---|---|---|---|
+| typical, fast range, 100 µA | with kick | +1.7% | 387 mV | 40 mV | 22.3% | 22.4 µs |
+| typical, economy, 100 µA | without kick | -1.2% | 326 mV | 45 mV | 26.6% | 30.1 µs |
+| typical, economy, 100 µA | with kick | solver stop at 54.3 µs | | | | |
+| slow, economy, 100 µA | with kick | +0.3% | 428 mV | 22 mV | 34.8% | 35.6 µs |
+| slow, fast range, 200 µA | without kick | +9.4% (35 µs) | 467 mV | 98 mV | 33.4% | |
+
+- The faster replica lowers the typical fast-range lock from 410 to 387 mV.
+- At slow the ring does not run until VDD reaches 0.46 to 0.48 V (26 µs into the 200 µA run, 19 µs into the
+  economy run), above the economy lock of 428 mV, so the loop overshoots to 0.50 V and the economy wake is 35.6
+  µs. The fast-range run at 200 µA is still settling when it ends at 35 µs. This is the late start of the
+  ring (review T3), whose cause is the replica's weak disable pull-ups.
+- Two no-load runs at typical with a prototype of the bleed of the light-load review (B1 to B5) were cut off at
+  30 minutes and gave no figure.
+
 ## Blocks
 
 ### replica and ctrl
