@@ -389,6 +389,25 @@ sample would lie near +8%. Four samples are a spread estimate, not a yield.
 - Two no-load runs at typical with a prototype of the bleed of the light-load review (B1 to B5) were cut off at
   30 minutes and gave no figure.
 
+### Attempts on the unmet rows
+
+Each row below is still pending. Attempts are design changes that were built and run against the row; none of
+the rows is yet called out of reach.
+
+| row | attempt | run | best figure |
+|---|---|---|---|
+| lock_error, no load | VCO clamp at 0.5 MHz (second cut) | CI of a34710e | +247% at slow, the others cut off |
+| lock_error, no load | bleed fed by the clamp current (review B1 to B5) | two typical runs, cut off | none |
+| relock_enable | second cut, schematic core | CI of 9ef57e8 | 26.4 µs typical fast range, 51 µs typical economy |
+| relock_enable | P preset at the clamp rate, extracted core (third cut) | CI of a34710e | 23.0 µs typical fast range, 25.9 to 33.8 µs elsewhere |
+| relock_enable | VCO start-up kick, VDD-level release in ctrl (fourth cut) | scratch runs above | 22.4 µs typical fast range; economy stopped or 35.6 µs at slow |
+| efficiency | leaner drv, latch shifter (second cut) | CI of 9ef57e8 | 24.8% at typical |
+| efficiency | extracted core, wider ls wire loads (third cut) | CI of a34710e | 24.2% at slow, 14.1% at fast |
+| ripple | one section (every cut) | CI of a34710e, scratch run above | 98 to 103 mV at slow, 200 µA, not settled |
+
+The overhead table above shows why efficiency at the fast corner needs architecture changes rather than
+another trim, and the late ring start (T3) is behind most of the slow corner's misses.
+
 ## Blocks
 
 ### replica and ctrl
