@@ -101,14 +101,16 @@ signoff/pending, with its reason.
 
 - The Python model (numpy, scipy) with its parameters from block benches at each corner, its two rows and the
   planted circuit fault that moves one of its figures.
-- An interleaved converter: the converter clock is then each section's rate, and vcof and convout hold that rate.
-- A VDD bleed while the integrator sits at its clamp (no-load lock, idle current), a VDD-level release of the
-  replica ring, a regenerative VCO output, a leaner level shifter, and switch slices enabled by VP.
+- Stronger disable pull-ups in the replica, so the ring starts from a defined state at a low VDD at slow.
+- A start-up kick for the VCO's bias that does not stop the loop's transient solver.
+- Light-load regulation (no-load lock, idle current) and an interleaved converter, where the converter clock is
+  then each section's rate and vcof and convout hold that rate.
+- A regenerative VCO output, a divided replica clock for the shifter and scclk, and switch slices enabled by VP.
 
-`make mismatch` runs regulate at a few fixed seeds (typical, fast range, 100 µA) for the lock error's spread.
-Block design benches (replica_f, ctrl_t, comp_sign, balance_eco, drv_conv, vco_alone, scclk_edge, front_eco,
-front_fast, ls_current) carry no row and run with `make design BENCH=name CORNER=typical` from
-benches/design.toml.
+`make mismatch` runs regulate on four fixed-seed mismatch samples (typical, fast range, 100 µA) for the lock
+error's spread. Block design benches (replica_f, ctrl_t, comp_sign, balance_eco, drv_conv, vco_alone, vco_start,
+scclk_edge, front_eco, front_fast, ls_current) carry no row and run with `make design BENCH=name CORNER=typical`
+from benches/design.toml.
 
 ## Layout of the project
 
