@@ -35,48 +35,49 @@ fast range (16 MHz replica, ECO low) or economy (4 MHz, ECO high, C times 4), an
 comp and replica are drawn in Magic from the kit's generators (layout/comp.tcl, layout/replica.tcl, built by
 `make layout`), pass DRC and LVS, and are simulated from their extracted netlists (capacitance only) inside the
 loop. The other blocks are schematics. The tables below give, for each configuration, the worst figure of each
-row and whether it came from the schematic or the extracted layout. The loop locks at every corner in both
-ranges at 100 and 200 µA (-2.3 to +5.7%), except the slow fast-range runs, which have not settled when the
-35 µs run ends, and the comparator's balance, converter drive, VCO reach, shutdown current and
-the drawn replica's reach are met. What is not met stands in signoff/pending with its reason: the no-load runs
-(no VDD bleed), the economy wake (the ring is released too slowly), efficiency, the fast corner (one converter
-section), load steps, and the model's rows. doc/design_notes.md gives the runs behind these figures. In savro.toml the
+row and whether it came from the schematic or the extracted layout. Lock error at typical, the comparator's
+balance, converter drive, VCO reach, shutdown current and the drawn replica's reach are met. At typical the loop
+locks within -1.2 to +2.8% in both ranges at 100 and 200 µA, and relocks from economy to the fast range in
+10.5 µs. What is not met stands in signoff/pending with its reason: the no-load runs (no light-load
+regulation), the slow corner (the ring starts late, near 0.48 V), the fast corner (one converter section
+limit-cycles at its low lock VDD), the wake, efficiency, load steps, most relock runs (cut off at 30 minutes)
+and the model's rows. doc/design_notes.md gives the runs behind these figures. In savro.toml the
 "from" column says schematic because most blocks are; its loop runs and balance samples simulate the extracted
 comp and replica.
 
 <!-- results: written by savro/results.py -->
-Figures of `.ci/run on a clean clone of commit a34710e, empty HOME, 2026-12-23, 91 minutes, extracted comp and replica`. Worst means least margin over every corner, range, load and sample that the row names.
+Figures of `.ci/run on a clean clone of commit 9014590, empty HOME, 2026-12-23, 93 minutes, extracted comp and replica`. Worst means least margin over every corner, range, load and sample that the row names.
 
 signoff/comp.toml: PASS
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
-| balance | -10 to 10 | 0.9289 | % | typical | layout | pass |
+| balance | -10 to 10 | 0.9287 | % | typical | layout | pass |
 
 signoff/replica.toml: PASS
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
-| reach | <= 500 | 497.9 | mV | slow | layout | pass |
+| reach | <= 500 | 478.9 | mV | slow | layout | pass |
 
 signoff/savro.toml: OPEN
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | lock_error | -6 to 6 | not measured | % |  |  | error |
-| lock_error_typical | -6 to 6 | 2.288 | % | typical eco=0 iload=0.0001 | schematic | pass |
+| lock_error_typical | -6 to 6 | 2.828 | % | typical eco=0 iload=0.0001 | schematic | pass |
 | balance | -10 to 10 | -4.063 | % | typical sample 15 | schematic | pass |
-| relock_enable | <= 25 | 33.83 | us | slow eco=1 iload=0.0001 | schematic | fail |
+| relock_enable | <= 25 | not measured | us |  |  | fail |
 | relock_range | <= 25 | not measured | us |  |  | error |
-| relock_enable_stretch | <= 10 | 33.83 | us | slow eco=1 iload=0.0001 | schematic | not run (stretch) |
+| relock_enable_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
 | relock_range_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
-| ripple | <= 60 | 102.6 | mV | slow eco=0 iload=0.0002 | schematic | fail |
-| efficiency | >= 30 | 14.11 | % | fast eco=0 iload=0.0001 | schematic | fail |
-| efficiency_stretch | >= 40 | 21.08 | % | typical eco=0 iload=0.0001 | schematic | not run (stretch) |
+| ripple | <= 60 | 98.25 | mV | slow eco=0 iload=0.0002 | schematic | fail |
+| efficiency | >= 30 | 14.3 | % | fast eco=0 iload=0.0001 | schematic | fail |
+| efficiency_stretch | >= 40 | 22.14 | % | typical eco=0 iload=0.0001 | schematic | not run (stretch) |
 | idle_current | <= 12 | not measured | uA |  |  | error |
-| shutdown_current | <= 200 | 56.76 | nA | fast | schematic | pass |
+| shutdown_current | <= 200 | 54.59 | nA | fast | schematic | pass |
 | load_step | <= 25 | not measured | us |  |  | error |
-| headroom | <= 500 | 554.8 | mV | slow eco=0 iload=0 | schematic | fail |
+| headroom | <= 500 | not measured | mV |  |  | error |
 | converter_drive | >= 500 | 512.2 | mV | fast vdd=2.9 | schematic | pass |
 | vco_reach | >= 10 | 16.42 | MHz | fast | schematic | pass |
 | model_agreement | <= 15 | not measured | mV |  |  | fail |

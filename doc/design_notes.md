@@ -389,6 +389,30 @@ sample would lie near +8%. Four samples are a spread estimate, not a yield.
 - Two no-load runs at typical with a prototype of the bleed of the light-load review (B1 to B5) were cut off at
   30 minutes and gave no figure.
 
+### CI run of the fourth cut
+
+`.ci/run` on a clean clone of commit 9014590 with an empty HOME took 5,588 s (93 minutes) on 8 cores and exited
+0: comp.toml and replica.toml SIGNOFF PASS, savro.toml SIGNOFF OPEN. The VCO is the one without the kick, the
+replica the redrawn one, both drawn cells extracted.
+
+| run | lock error | ripple | efficiency | wake |
+|---|---|---|---|---|
+| regulate typical, fast range, 100 / 200 µA | +2.8 / -0.2% | 51 / 37 mV | 22.1 / 28.8% | 24.7 / 18.0 µs |
+| regulate typical, economy, 100 / 200 µA | -1.2 / -1.0% | 45 / 43 mV | 26.6 / 30.7% | 30.1 / 23.8 µs |
+| regulate slow, fast range, 100 / 200 µA | +37.2 / +9.4% | 42 / 98 mV | 23.5 / 33.4% | none / none |
+| regulate slow, economy, 100 / 200 µA | +0.4 / +1.0% | 22 / 21 mV | 35.4 / 39.1% | 36.6 / 37.6 µs |
+| regulate fast, fast range, 100 / 200 µA | +9.8 / +2.6% | 99 / 63 mV | 14.3 / 19.9% | 28.1 / 23.0 µs |
+| regulate fast, economy, 100 / 200 µA | +67.7 / +28.6% | 199 / 194 mV | 14.8 / 16.7% | none |
+| relock, typical | 10.5 µs, +0.1% after | | | |
+
+- The redrawn replica lowers every lock VDD (387 mV typical fast range against 410 mV, 210 mV fast economy
+  against 227 mV). At the fast corner the converter then steps VDD by about 70 mV a cycle, and economy
+  limit-cycles (+67.7%, against +0.9% with the first drawing). The faster ring helps the slow corner's headroom
+  and hurts the fast corner's regulation, so both need the sections of DR8.
+- The slow fast-range runs end in the overshoot that follows the late ring start (+37.2% at 100 µA).
+- Relock at typical now finishes inside the 30 minutes (10.5 µs). The relock runs at slow and fast, the three
+  loadstep runs and the six no-load runs were cut off at 30 minutes.
+
 ### Attempts on the unmet rows
 
 Each row below is still pending. Attempts are design changes that were built and run against the row; none of
