@@ -3,38 +3,8 @@ VCO alone: frequency, vclk edges and VEX current at three held values of vp
 Ven ens 0 pwl(0 0 1u 0 1.02u {vdd})
 Ren ens en_i 10k
 
-* HELD VP
-* One VCO per value, fed through 100 kohm like the comparator's output.
-Vvpa vpsa 0 0.3
-Rvpa vpsa vpa 100k
-Vvpb vpsb 0 {vdd-1.5}
-Rvpb vpsb vpb 100k
-Vvpc vpsc 0 {vdd-1}
-Rvpc vpsc vpc 100k
-
-* VCOS
-* Each VCO has its own VEX source, so its current is read apart from the load's.
-Vvexa vexa 0 {vdd}
-Vvexb vexb 0 {vdd}
-Vvexc vexc 0 {vdd}
-Vload vexl 0 {vdd}
-Xa vexa 0 vpa en_i vclka vco
-Xb vexb 0 vpb en_i vclkb vco
-Xc vexc 0 vpc en_i vclkc vco
-
-* DRV INPUT COPIES
-XMPla ina vclka vexl vexl sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMNla ina vclka 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMPlb inb vclkb vexl vexl sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMNlb inb vclkb 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMPlc inc vclkc vexl vexl sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMNlc inc vclkc 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1
-Cwa vclka 0 20f
-Cwb vclkb 0 20f
-Cwc vclkc 0 20f
-Cia ina 0 2f
-Cib inb 0 2f
-Cic inc 0 2f
+.param vhold_a=0.3 vhold_b={vdd-1.5} vhold_c={vdd-1}
+.include benches/vco_three.spice
 
 .options method=gear reltol=1e-4
 .save v(vclka) v(vclkb) v(vclkc) v(vpa) v(vpb) v(vpc) i(Vvexa) i(Vvexb) i(Vvexc)
