@@ -352,6 +352,8 @@ sample would lie near +8%. Four samples are a spread estimate, not a yield.
   old VCO runs through (-1.2%, 30.1 µs wake). The fast range at typical ran through with the kick (+1.7%, 22.4 µs
   wake, against 23.0 µs without it). The kick is kept on its own branch, and vco.spice is the old VCO, so the
   first converter cycle still comes about 3 µs after EN (pending key T6).
+- The stop was not cut down further: vco, drv and conv with vp replayed from the stopped run, and ctrl,
+  replica, ls and scclk with VDD replayed, are the next cut-down runs.
 
 ### A VDD-level release in ctrl (not landed)
 
