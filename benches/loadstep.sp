@@ -1,21 +1,23 @@
-SAVRO loadstep: fast range, load from 20 uA to 200 uA once locked
+SAVRO loadstep: fast range, locked at 20 uA, then a step to 200 uA
 .include blocks/savro.spice
 .include benches/domain.spice
 .include benches/pins.spice
-.param tstep=30u
+.param iload=20u eco=0 tstep=6u
+.include benches/locked.spice
 
-Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
+Ven en_src 0 {vdd}
 Veco eco_src 0 0
 Vstep step 0 pwl(0 0 {tstep} 0 {tstep+100n} 1)
 Bload load 0 I=(20u+180u*v(step))*min(max(v(load)/0.1,0),1)
-.ic v(vdd)=0
+.ic v(vdd)={vlock} v(xdut.vp)={vplock} v(xdut.xcomp.z)={vplock}
+.ic v(xdut.xvco.n1)={vdd} v(xdut.xreplica.n1)=0 v(xdut.xcomp.nd)={vnd}
 
-.tran 1n 55u 0 5n
-.save v(vdd) v(xdut.vp) i(vload)
+.tran 1n 30u 0 5n
+.save v(vdd) v(xdut.rclk) v(xdut.vp) i(vload)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loadstep.txt v(vdd) v(xdut.vp) i(vload)
+wrdata loadstep.txt v(vdd) v(xdut.rclk) v(xdut.vp) i(vload)
 .endc
 .end

@@ -1,17 +1,27 @@
-SAVRO regulate: enable from a discharged rail and lock at one range and load
+SAVRO regulate: lock at one range and load, waking from a discharged rail at 100 uA
 .include blocks/savro.spice
 .include benches/domain.spice
 .include benches/reference.spice
 .include benches/pins.spice
+.include benches/locked.spice
 
-Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
 Veco eco_src 0 {eco*vdd}
 Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
-.ic v(vdd)=0
 
-* With the extracted core the fast range costs about 45 s of CPU a us near lock, so it stops at 35 us
-* to stay inside the 30-minute run limit. It settles by about 22 us at typical.
-.param tstop={eco > 0.5 ? 60u : 35u}
+* WAKE OR NEAR LOCK
+* Only the 100 uA runs wake from a discharged rail. The others start locked from the corner's table with
+* EN high, so the figures come from a short window once the loop has settled.
+.if (iload > 50u && iload < 150u)
+Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
+.ic v(vdd)=0
+.param tstop=40u
+.else
+Ven en_src 0 {vdd}
+.ic v(vdd)={vlock} v(xdut.vp)={vplock} v(xdut.xcomp.z)={vplock}
+.ic v(xdut.xvco.n1)={vdd} v(xdut.xreplica.n1)=0 v(xdut.xcomp.nd)={vnd}
+.param tstop=16u
+.endif
+
 .tran 1n {tstop} 0 5n
 .save v(vdd) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 .control

@@ -4,8 +4,9 @@ Xctrl vex vdd vss en eco en_i enb_i eco_i ecob_i en_l ctrl
 
 * FREQUENCY COMPARATOR
 Xreplica vdd vss en_l rclk rclkb replica
-Xls vex vdd vss rclk rclkb en_i rclk_hv ls
-Xscclk vex vss rclk_hv en_i phi1 phi2 scclk
+Xdiv vdd vss en_l rclk rclkb dclk dclkb div
+Xls vex vdd vss dclk dclkb en_i dclk_hv ls
+Xscclk vex vss dclk_hv en_i phi1 phi2 scclk
 Xcomp vex vss phi1 phi2 en_i enb_i eco_i ecob_i vp comp
 
 * CONVERTER AND ITS CLOCK
@@ -21,9 +22,11 @@ Cwenb_i enb_i vss 20f
 Cweco_i eco_i vss 10f
 Cwecob_i ecob_i vss 10f
 Cwen_l en_l vss 10f
-Cwrclk rclk vss 10f
-Cwrclkb rclkb vss 10f
-Cwrclk_hv rclk_hv vss 10f
+Cwrclk rclk vss 5f
+Cwrclkb rclkb vss 5f
+Cwdclk dclk vss 10f
+Cwdclkb dclkb vss 10f
+Cwdclk_hv dclk_hv vss 10f
 Cwphi1 phi1 vss 10f
 Cwphi2 phi2 vss 10f
 Cwvp vp vss 10f

@@ -120,6 +120,18 @@ def band_entry_time(t, y, final, band, since):
     return t[mask][np.nonzero(outside)[0][-1] + 1] - since
 
 
+def settled(t, y, edges, start, stop, frequency_tolerance, level_tolerance):
+    """Whether the two halves of [start, stop] agree: edge frequency within a relative tolerance, mean of y
+    within an absolute one. Returns the relative frequency change and the change of the mean, second half
+    against the first, with the verdict."""
+    middle = (start + stop) / 2
+    f_first, f_second = frequency(edges, start, middle), frequency(edges, middle, stop)
+    y_first, y_second = mean(t, y, start, middle), mean(t, y, middle, stop)
+    f_change = f_second / f_first - 1
+    y_change = y_second - y_first
+    return f_change, y_change, abs(f_change) <= frequency_tolerance and abs(y_change) <= level_tolerance
+
+
 # POWER
 
 def efficiency(t, v_out, i_out, v_in, i_source, start, stop):

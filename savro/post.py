@@ -8,8 +8,11 @@ import numpy as np
 
 from savro import measure as m
 
-EN_RISE = 1e-6          # every loop deck raises EN here
-LOCK_WINDOW = 15e-6     # figures of the locked loop come from the last 15 us of a run
+EN_RISE = 1e-6          # a wake raises EN here
+LOCK_WINDOW = 15e-6     # figures of a wake come from the last 15 us of the run
+NEAR_WINDOW = 10e-6     # and those of a run started near lock from its last 10 us
+SETTLE_FREQUENCY = 0.02 # the window's two halves: replica frequency within 2 %
+SETTLE_VDD = 0.005      # and mean VDD within 5 mV
 AVERAGED_CYCLES = 4     # relock: replica frequency averaged over whole converter cycles
 RELOCK_BAND = 0.05
 LOAD_BAND = 0.030       # the ripple bound, +-30 mV about the final mean
@@ -52,13 +55,38 @@ LOOP_NODES = ["v(vdd)", "v(xdut.rclk)", "v(xdut.vclk)", "v(xdut.vp)", "i(vvex)",
               "v(rref)", "i(vrref)", "v(cref)", "i(vcref)"]
 
 
+def wakes(iload):
+    """Only the 100 uA runs wake from a discharged rail; the others start near lock (benches/regulate.sp)."""
+    return 50e-6 < iload < 150e-6
+
+
+def check_settled(w, start, stop, what):
+    """Fails a run whose window has not settled, so no figure comes from the start's own transient."""
+    f_change, v_change, ok = m.settled(w["time"], w["v(vdd)"], replica_edges(w), start, stop,
+                                       SETTLE_FREQUENCY, SETTLE_VDD)
+    if not ok:
+        raise m.MeasureError(f"{what}: the window {start * 1e6:.1f} to {stop * 1e6:.1f} us has not settled "
+                             f"(replica {f_change * 100:+.2f} %, VDD {v_change * 1e3:+.1f} mV between its halves)")
+    return f_change, v_change
+
+
 def regulate(folder):
     vex, eco, iload = parameter("vdd"), parameter("eco"), parameter("iload")
     w = waveforms(folder, "regulate", LOOP_NODES)
     t = w["time"]
     stop = t[-1]
-    start = stop - LOCK_WINDOW
+    start = stop - (LOCK_WINDOW if wakes(iload) else NEAR_WINDOW)
     f_ref, r, c = reference_frequency(w, eco)
+
+    # With no load the loop cannot regulate yet (no light-load mode), so an unsettled window there is
+    # printed with a note rather than failed: the row stays pending with that figure.
+    if wakes(iload) or iload > 0:
+        f_change, v_change = check_settled(w, start, stop, "regulate")
+    else:
+        f_change, v_change, ok = m.settled(t, w["v(vdd)"], replica_edges(w), start, stop,
+                                           SETTLE_FREQUENCY, SETTLE_VDD)
+        if not ok:
+            print("note: no-load window not settled")
 
     f_replica = m.frequency(replica_edges(w), start, stop)
     vdd = w["v(vdd)"]
@@ -74,13 +102,16 @@ def regulate(folder):
         "vp_v": m.mean(t, w["v(xdut.vp)"], start, stop),
         "r_kohm": r * 1e-3,
         "c_ff": c * 1e15,
+        "settle_pct": f_change * 100,
+        "drift_mv": v_change * 1e3,
     }
     if iload > 0:
         figures["eff_pct"] = m.efficiency(t, vdd, w["i(vload)"], vex, w["i(vvex)"], start, stop) * 100
-    try:
-        figures["wake_us"] = relock_time(w, vex, f_ref, EN_RISE) * 1e6
-    except m.MeasureError as error:
-        print(f"note: no wake time: {error}")
+    if wakes(iload):
+        try:
+            figures["wake_us"] = relock_time(w, vex, f_ref, EN_RISE) * 1e6
+        except m.MeasureError as error:
+            print(f"note: no wake time: {error}")
     return figures
 
 
@@ -93,22 +124,25 @@ def relock(folder):
         raise m.MeasureError(f"{len(falls)} falls of ECO, one expected")
     f_ref, r, c = reference_frequency(w, eco=False)
     stop = t[-1]
+    start = stop - NEAR_WINDOW
+    check_settled(w, start, stop, "relock")
     return {
         "relock_us": relock_time(w, vex, f_ref, falls[0]) * 1e6,
-        "lock_err_pct": (m.frequency(replica_edges(w), stop - LOCK_WINDOW / 2, stop) / f_ref - 1) * 100,
-        "vdd_mv": m.mean(t, w["v(vdd)"], stop - LOCK_WINDOW / 2, stop) * 1e3,
+        "lock_err_pct": (m.frequency(replica_edges(w), start, stop) / f_ref - 1) * 100,
+        "vdd_mv": m.mean(t, w["v(vdd)"], start, stop) * 1e3,
     }
 
 
 def loadstep(folder):
-    w = waveforms(folder, "loadstep", ["v(vdd)", "i(vload)", "v(xdut.vp)"])
+    w = waveforms(folder, "loadstep", ["v(vdd)", "i(vload)", "v(xdut.vp)", "v(xdut.rclk)"])
     t, vdd, load = w["time"], w["v(vdd)"], w["i(vload)"]
     steps = m.rising_edges(t, load, (load.min() + load.max()) / 2)
     if len(steps) != 1:
         raise m.MeasureError(f"{len(steps)} load steps, one expected")
     step, stop = steps[0], t[-1]
-    before = m.mean(t, vdd, step - 5e-6, step)
-    final = m.mean(t, vdd, stop - 10e-6, stop)
+    check_settled(w, stop - NEAR_WINDOW, stop, "loadstep")
+    before = m.mean(t, vdd, step - 3e-6, step)
+    final = m.mean(t, vdd, stop - NEAR_WINDOW, stop)
     after = m.window(t, step, stop)
     return {
         "settle_us": m.band_entry_time(t, vdd, final, LOAD_BAND, step) * 1e6,
@@ -125,7 +159,43 @@ def shutdown(folder):
     return {"ioff_na": -m.mean(t, w["i(vvex)"], stop - 10e-6, stop) * 1e9}
 
 
-BENCHES = {"regulate": regulate, "relock": relock, "loadstep": loadstep, "shutdown": shutdown}
+DIVIDE = 4              # the replica clock is divided by 4 before the shifter
+FRONT_START = 2e-6      # the front chain's count starts 1.5 us after its EN
+
+
+def front(folder):
+    """Edge counts along the front chain and the comparator's net current at a held VP."""
+    vex = parameter("vdd")
+    w = waveforms(folder, "front", ["v(vdd)", "v(rclk)", "v(dclk)", "v(dclk_hv)", "v(phi1)", "v(phi2)",
+                                    "i(vp)", "i(vvexl)", "i(vvexs)", "i(vvex)"])
+    t = w["time"]
+    stop = t[-1]
+    inside = lambda edges: int(np.count_nonzero((edges >= FRONT_START) & (edges <= stop)))
+    half_vdd = w["v(vdd)"] / 2
+    rises = {
+        "rclk": inside(m.rising_edges(t, w["v(rclk)"], half_vdd)),
+        "dclk": inside(m.rising_edges(t, w["v(dclk)"], half_vdd)),
+        "dclk_hv": inside(m.rising_edges(t, w["v(dclk_hv)"], vex / 2)),
+        "phi1": inside(m.rising_edges(t, w["v(phi1)"], vex / 2)),
+        "phi2": inside(m.rising_edges(t, w["v(phi2)"], vex / 2)),
+    }
+    if rises["rclk"] < 2 * DIVIDE:
+        raise m.MeasureError(f"{rises['rclk']} replica rises after {FRONT_START * 1e6:g} us: the ring does not run")
+    divided = rises["rclk"] / DIVIDE
+    figures = {f"{name}_rises": count for name, count in rises.items()}
+    # a count may differ by one from the window's phase, so only a larger difference is an edge lost or doubled
+    extra = max(abs(rises[name] - divided) for name in ["dclk", "dclk_hv", "phi1", "phi2"])
+    figures["bad_edges"] = max(0, round(extra - 1))
+    figures["freplica_mhz"] = m.frequency(m.rising_edges(t, w["v(rclk)"], half_vdd), FRONT_START, stop) * 1e-6
+    # the comparator's net current into P flows on through Rp into the held source's positive node
+    figures["inet_na"] = m.mean(t, w["i(vp)"], FRONT_START, stop) * 1e9
+    figures["ls_ua"] = -m.mean(t, w["i(vvexl)"], FRONT_START, stop) * 1e6
+    figures["scclk_ua"] = -m.mean(t, w["i(vvexs)"], FRONT_START, stop) * 1e6
+    figures["comp_ua"] = -m.mean(t, w["i(vvex)"], FRONT_START, stop) * 1e6
+    return figures
+
+
+BENCHES = {"regulate": regulate, "relock": relock, "loadstep": loadstep, "shutdown": shutdown, "front": front}
 
 
 def main(argv):

@@ -79,6 +79,44 @@ def test_band_entry_time():
     assert m.band_entry_time(t, y, 0.0, 0.05, 0) == pytest.approx(3.0, abs=0.11)
 
 
+# SETTLED WINDOW
+
+def chirp(t, f_start, f_stop, level_start, level_stop):
+    """Edges of a ring whose frequency ramps linearly across t, and a level that ramps beside it."""
+    span = t[-1] - t[0]
+    phase = f_start * t + (f_stop - f_start) * t ** 2 / (2 * span)
+    level = level_start + (level_stop - level_start) * t / span
+    return m.rising_edges(t, np.mod(phase, 1.0) < 0.5, 0.5), level
+
+
+T = np.linspace(0, 10e-6, 200001)
+
+
+def test_a_steady_window_has_settled():
+    edges, level = chirp(T, 4e6, 4e6, 0.4, 0.4)
+    f_change, v_change, ok = m.settled(T, level, edges, 0, 10e-6, 0.02, 0.005)
+    assert ok
+    assert f_change == pytest.approx(0, abs=0.005)
+
+
+def test_a_drifting_frequency_has_not_settled():
+    # 4 to 4.4 MHz: the halves average 4.1 and 4.3 MHz, 4.9 % apart
+    edges, level = chirp(T, 4e6, 4.4e6, 0.4, 0.4)
+    f_change, v_change, ok = m.settled(T, level, edges, 0, 10e-6, 0.02, 0.005)
+    assert not ok
+    assert f_change == pytest.approx(4.3 / 4.1 - 1, abs=0.005)
+
+
+def test_a_drifting_level_has_not_settled():
+    # 0.40 to 0.42 V: the halves' means lie 10 mV apart, and the sign says which way it went
+    edges, level = chirp(T, 4e6, 4e6, 0.40, 0.42)
+    f_change, v_change, ok = m.settled(T, level, edges, 0, 10e-6, 0.02, 0.005)
+    assert not ok
+    assert v_change == pytest.approx(0.010, abs=1e-4)
+    f_change, v_change, ok = m.settled(T, level[::-1], edges, 0, 10e-6, 0.02, 0.005)
+    assert v_change == pytest.approx(-0.010, abs=1e-4)
+
+
 # POWER
 
 def power():
