@@ -344,3 +344,105 @@ and bleed at five corners, and an averaged model of the loop. The change was not
      - minor
      - Pull it to vss with enb_i.
      - Not built.
+
+Review of the third cut
+-----------------------
+
+The landings with comp and replica drawn and extracted in the loop were read and rerun at all three corners, and
+short cut-down runs split the loop's cost (findings K1 to K8). A review of the third plan worked cases by hand
+through it (findings P1 to P5). The divided replica clock takes K1, K2, K6, K7, P1 and P2. The packet, light
+load, the soft start and the droop path (K3 to K5, P3 to P5) follow once the loop's model exists, and K8 is
+that model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - ls, scclk and comp behind an ideal 16 MHz clock cost 92 s of CPU a simulated µs (4,000 time points a µs)
+       against 14.6 s at 2 MHz, and at the fast corner the shifter and scclk alone take 20.3 µA of the 10.8 µA
+       that 30% efficiency leaves.
+     - serious
+     - A divider cell div on VDD divides the replica clock by N = 4 before the shifter. ls, scclk and the SC
+       run at f/4, and the SC holds four units in the fast range and sixteen in economy, so the loop still
+       holds f = 1/(R·C_unit).
+     - Design bench div_follow (lost or doubled edges from ring start to VEX/5 and through a race, three
+       corners); ls_current; the run table in the design notes.
+   * - K2
+     - Slow, fast range, 100 µA: settled at +7.9% with VP flat, because the shifter and scclk pass a second
+       2 ns pulse on every falling replica edge (112 rises for 56 periods).
+     - serious
+     - The shifter and scclk are fed by the divider's sharp VDD-level edges and cannot pass a runt (the
+       shifter's set and reset need a full input swing, and scclk's phases come from a latch).
+     - Design benches front_runt (injected runts) and front_fast and front_eco (the whole front chain at the
+       corner's locked VDD with VP held: edge counts and the comparator's net current), three corners;
+       balance_comp at three corners.
+   * - K3
+     - One converter cycle moves VDD by 60 to 80 mV at the fast corner, so economy limit-cycles there.
+     - serious
+     - Sections or width-limited packets, chosen on the model first.
+     - Not built: pending key ``DR8`` and row ``lock_error``.
+   * - K4
+     - No load cannot regulate: the clamp rate delivers about 40 µA into an unloaded rail.
+     - serious
+     - Linear regulation to 0 µA with a small bleed, or packets of at most 3 mV, chosen on the model.
+     - Not built: pending keys ``DR12`` and ``DR2``, row ``lock_error`` at 0 µA.
+   * - K5
+     - Start-up at slow: the first converter cycle comes 6 µs after EN and the ring first runs near 0.49 V,
+       then races.
+     - serious
+     - Soft start, the ring's defined disabled state and a VCO start within 1 µs, each on a short bench first.
+     - Not built: pending keys ``replica_start`` and ``T6``, row ``relock_enable``.
+   * - K6
+     - CI takes 93 minutes on 8 cores, and relock, loadstep and the no-load runs are cut off at 30 minutes, so
+       four rows have no figure.
+     - serious
+     - K1, and every loop run but the six 100 µA wakes starts near lock from a per-corner table of initial
+       conditions (benches/locked.spice) with a settling check in the post script. CI's CPU total at most
+       12,000 s.
+     - tests/test_measure.py (the settling check); the run table and CPU total in the design notes.
+   * - K7
+     - The shifter's inner nodes carry 8 to 11 fF of padding rather than layout estimates, and its current at
+       16 MHz rose from 5.9 to 14.7 µA.
+     - moderate
+     - Loads from the planned layout, once the divider's edges are sharp.
+     - blocks/ls.spice wire estimates; ls_current and front_runt at three corners.
+   * - K8
+     - The loop's architecture is being tried on 30-minute transistor runs.
+     - serious
+     - The model of the specification first, and every loop change shown on it.
+     - Not built: pending keys ``model``, ``savro:spec:model_agreement`` and ``savro:spec:loop_stability``.
+   * - P1
+     - Fast corner, economy: I_R is 1.5 µA (ΔV = VEX − 0.8 V − V_GS) against 0.9 µA at typical, and the
+       crossover lands near 0.24 MHz with the SC at 1 MHz.
+     - serious
+     - vt is held a fixed ΔV of about 0.7 V above the diode nodes by a follower on a diode stack referred to
+       vss, so I_R is about 0.6 µA at every corner.
+     - balance_comp at three corners (I_R, ΔV and the comparator's VEX current printed).
+   * - P2
+     - Fast corner, fast range, 100 µA: block currents sum to 14 to 16 µA of overhead against the 8.3 µA that
+       30% leaves.
+     - serious
+     - The overhead table rebuilt from block benches at the fast corner, and N chosen from it and from the
+       economy loop margin.
+     - The overhead table and the choice of N in the design notes; row ``efficiency``.
+   * - P3
+     - At light load the output pole falls near 3.4 kHz and the margin is 27 to 30°.
+     - serious
+     - A switched loop filter in light-load mode, shown on the sampled model.
+     - Not built: pending key ``DR12``.
+   * - P4
+     - A single 20 mV/µs soft start reaches the slow lock only at the 25 µs limit.
+     - serious
+     - Two slopes, shown on the model.
+     - Not built: row ``relock_enable``.
+   * - P5
+     - Load step at the fast corner: the rail sags 45 to 130 mV before the next cycle at 20 µA.
+     - serious
+     - A droop path or a loop shown fast enough, on the model.
+     - Not built: row ``load_step``.
