@@ -1,8 +1,17 @@
 .subckt comp vex vss phi1 phi2 en_i enb_i eco_i ecob_i vp
 
 * SUPPLY NODE VT
-XMTE vtop enb_i vex vex sg13_hv_pmos w=2u l=0.45u ng=1    ; cuts R and SC in shutdown
-XMTD vt vt vtop vex sg13_hv_pmos w=4u l=1u ng=1    ; about 0.8 V below VEX at 2 uA
+* vt is held a fixed dV above the diode nodes, whatever VEX. XMB1 copies the R diode and XMB3
+* the follower, each at its own current density, so dV is the drop of the pMOS diode XMB2.
+* The stack takes I_R/8 from the limiter bias, and XMBU starts it, because with no I_R there
+* is no stack current. XMBU cuts itself off once bt is within a threshold of VEX.
+XMBS bt lb vex vex sg13_hv_pmos w=1u l=14u ng=1    ; I_R/8 from XMLD
+XMBU vex en_i bt vss sg13_hv_nmos w=0.3u l=20u ng=1
+XMB3 bt bt b2 vss sg13_hv_nmos w=2.5u l=1u ng=1    ; XMF at a sixteenth
+XMB2 b1 b1 b2 b2 sg13_hv_pmos w=2u l=4u ng=1    ; dV, about 0.7 V
+XMB1 b1 b1 vss vss sg13_hv_nmos w=0.5u l=24u ng=1    ; half an R diode unit
+XMBE bt enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XMF vex bt vt vss sg13_hv_nmos w=40u l=1u ng=4    ; carries I_R and the SC, about 2 I_R
 XCT vt vss cap_cmim w=45u l=45u    ; 3 pF, holds vt through the SC charge pulse
 
 * REFERENCE RESISTOR, 1.25 Mohm
@@ -39,29 +48,41 @@ XMG6 e2 ecob_i g6 vex sg13_hv_pmos w=0.6u l=0.45u ng=1
 XMG7 e2 phi2b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMG8 e2 ecob_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
-* SWITCHED CAPACITOR, one 50 fF unit
-* Minimum switches keep the junctions on node s below 1 fF.
+* SWITCHED CAPACITOR, four 50 fF units at f/4
+* Minimum switches keep the junctions on node s small.
 XMS1 s phi1b vt vt sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMS2 s phi2 nd vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XCS s vss cap_cmim w=5.77u l=5.77u
+XCS1 s vss cap_cmim w=5.77u l=5.77u
+XCS2 s vss cap_cmim w=5.77u l=5.77u
+XCS3 s vss cap_cmim w=5.77u l=5.77u
+XCS4 s vss cap_cmim w=5.77u l=5.77u
 
-* ECONOMY BANK, three more units with their own switches
+* ECONOMY BANK, twelve more units with their own switches
 XME1 se e1b vt vt sg13_hv_pmos w=0.3u l=0.45u ng=1
 XME2 se e2 nd vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 XCE1 se vss cap_cmim w=5.77u l=5.77u
 XCE2 se vss cap_cmim w=5.77u l=5.77u
 XCE3 se vss cap_cmim w=5.77u l=5.77u
-XMT vss se vss vss sg13_hv_nmos w=1.6u l=1.6u ng=1    ; economy trim: se's parasitic to s's share of its plates
+XCE4 se vss cap_cmim w=5.77u l=5.77u
+XCE5 se vss cap_cmim w=5.77u l=5.77u
+XCE6 se vss cap_cmim w=5.77u l=5.77u
+XCE7 se vss cap_cmim w=5.77u l=5.77u
+XCE8 se vss cap_cmim w=5.77u l=5.77u
+XCE9 se vss cap_cmim w=5.77u l=5.77u
+XCE10 se vss cap_cmim w=5.77u l=5.77u
+XCE11 se vss cap_cmim w=5.77u l=5.77u
+XCE12 se vss cap_cmim w=5.77u l=5.77u
+XMT vss se vss vss sg13_hv_nmos w=0.6u l=0.6u ng=1    ; economy trim, the economy balance to the fast range's
 
 * SC BRANCH DIODE, four units, with its filter
-* The units are 12 % wider than the R side's. The drawn SC node carries about 5 fF of junction, plate
-* fringe and route (extracted), 12 % of the plate, and the wider diode takes that extra charge at the
-* R side's current density, so the balance stays at 1/(R*C) of the plate alone. The dumped charge
-* follows the ripple on nd, so nd gets 3 pF.
-XMD1 nd nd vss vss sg13_hv_nmos w=1.12u l=24u ng=1
-XMD2 nd nd vss vss sg13_hv_nmos w=1.12u l=24u ng=1
-XMD3 nd nd vss vss sg13_hv_nmos w=1.12u l=24u ng=1
-XMD4 nd nd vss vss sg13_hv_nmos w=1.12u l=24u ng=1
+* The units are 6 % wider than the R side's. The drawn node s carries about 10.7 fF of junction,
+* plate fringe, route and coupling to the idle se (extracted), 5.3 % of its four plates, and the wider
+* diode takes that extra charge at the R side's current density, so the balance stays at 1/(R*C) of
+* the plates alone. The dumped charge follows the ripple on nd, so nd gets 3 pF.
+XMD1 nd nd vss vss sg13_hv_nmos w=1.06u l=24u ng=1
+XMD2 nd nd vss vss sg13_hv_nmos w=1.06u l=24u ng=1
+XMD3 nd nd vss vss sg13_hv_nmos w=1.06u l=24u ng=1
+XMD4 nd nd vss vss sg13_hv_nmos w=1.06u l=24u ng=1
 XCN nd vss cap_cmim w=45u l=45u
 XMDE nd enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
@@ -80,7 +101,7 @@ XMLD lb lb vex vex sg13_hv_pmos w=4u l=14u ng=2    ; limiter bias diode at I_R/2
 XMLS1 lb nr vss vss sg13_hv_nmos w=1u l=24u ng=1    ; two R units
 XMLS2 lb nr vss vss sg13_hv_nmos w=1u l=24u ng=1
 XMLE lb en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMLM ym lb vex vex sg13_hv_pmos w=4u l=14u ng=2    ; triode at balance, about 90 mV
+XMLM ym lb vex vex sg13_hv_pmos w=4u l=14u ng=2    ; triode at balance
 XMLO yo lb vex vex sg13_hv_pmos w=4u l=14u ng=2    ; same drop as XMLM at balance
 
 * PRESET
@@ -102,18 +123,22 @@ XMK3 k2 enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; off once EN is high
 * bounded proportional step.
 XMC1 cg1 cg1 vex vex sg13_hv_pmos w=0.3u l=36u ng=1    ; the VCO's XMPb at 20 nA, 0.5 MHz at typical
 XMC2 cg cg cg1 vex sg13_hv_pmos w=0.5u l=1u ng=1    ; level shift for the clamp device
-XMC3 cg nr vss vss sg13_hv_nmos w=0.3u l=100u ng=1    ; R unit over 14, about 20 nA
+XMC3 cg nr vss vss sg13_hv_nmos w=0.3u l=54u ng=1    ; R unit over 7.5, about 20 nA at I_R = 0.6 uA
 XMC4 vss cg z vex sg13_hv_pmos w=10u l=1u ng=2    ; 20 times XMC2, sinks the bounded net current
 
 * LOOP FILTER
-* Rz 714 kohm puts the crossover near 70 kHz at 100 uA, where the VCO gives about 3 MHz/V. CP 6 pF puts
-* the zero at 37 kHz and lets I_R/4 slew P by 43 mV/us.
+* Both are set for I_R = 0.6 uA. Rz 1.02 Mohm puts the crossover near 70 kHz at 100 uA, where the VCO
+* gives about 3 MHz/V, and keeps the bounded step I_R/4*Rz at 0.15 V. CP 4.2 pF puts the zero at 37 kHz
+* and lets I_R/4 slew P by 36 mV/us.
 XRZ1 vp z1 vss rppd w=0.5u l=196u b=0
 XRZ2 z1 z2 vss rppd w=0.5u l=196u b=0
 XRZ3 z2 z3 vss rppd w=0.5u l=196u b=0
 XRZ4 z3 z4 vss rppd w=0.5u l=196u b=0
 XRZ5 z4 z5 vss rppd w=0.5u l=196u b=0
 XRZ6 z5 z6 vss rppd w=0.5u l=196u b=0
-XRZ7 z6 z vss rppd w=0.5u l=196u b=0
-XCP z vss cap_cmim w=63.2u l=63.2u
+XRZ7 z6 z7 vss rppd w=0.5u l=196u b=0
+XRZ8 z7 z8 vss rppd w=0.5u l=196u b=0
+XRZ9 z8 z9 vss rppd w=0.5u l=196u b=0
+XRZ10 z9 z vss rppd w=0.5u l=196u b=0
+XCP z vss cap_cmim w=52.9u l=52.9u
 .ends comp

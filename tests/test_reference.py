@@ -25,9 +25,11 @@ def test_reference_resistor_copy():
 
 
 def test_reference_capacitor_copy():
-    block = instances("blocks/comp.spice", "XCS", "cap_cmim")
     copy = instances("benches/reference.spice", "XCref", "cap_cmim")
-    assert sum(block.values()) == 1 and block == copy
+    assert sum(copy.values()) == 1
+    for prefix, units in [("XCS", 4), ("XCE", 12)]:
+        block = instances("blocks/comp.spice", prefix, "cap_cmim")
+        assert set(block) == set(copy) and sum(block.values()) == units
 
 
 def test_loop_decks_include_the_copies():
