@@ -3,10 +3,13 @@
 * SUPPLY NODE VT
 * vt is held a fixed dV above the diode nodes, whatever VEX. XMB1 copies the R diode and XMB3
 * the follower, each at its own current density, so dV is the drop of the pMOS diode XMB2.
-* The stack takes I_R/8 from the limiter bias, and XMBU starts it, because with no I_R there
-* is no stack current. XMBU cuts itself off once bt is within a threshold of VEX.
-XMBS bt lb vex vex sg13_hv_pmos w=1u l=14u ng=1    ; I_R/8 from XMLD
-XMBU vex en_i bt vss sg13_hv_nmos w=0.3u l=20u ng=1
+* The stack takes I_R/8 through its own small mirror. Fed from the limiter bias lb, whose gates
+* hold about 0.4 pF, it took 9 us to start at slow. XMBU starts it from the state with no I_R, in
+* which nothing else would. Once bt is up XMBU is off, except at fast where it adds about 18 nA.
+XMBN bp nr vss vss sg13_hv_nmos w=0.5u l=24u ng=1    ; half an R diode unit, I_R/8
+XMBP bp bp vex vex sg13_hv_pmos w=1u l=4u ng=1
+XMBS bt bp vex vex sg13_hv_pmos w=1u l=4u ng=1
+XMBU vex en_i bt vss sg13_hv_nmos w=0.6u l=6u ng=1
 XMB3 bt bt b2 vss sg13_hv_nmos w=2.5u l=1u ng=1    ; XMF at a sixteenth
 XMB2 b1 b1 b2 b2 sg13_hv_pmos w=2u l=4u ng=1    ; dV, about 0.7 V
 XMB1 b1 b1 vss vss sg13_hv_nmos w=0.5u l=24u ng=1    ; half an R diode unit

@@ -305,32 +305,35 @@ set res_bars {
     {XR5 245 r5 r4}    {XR6 245 r5 r6}    {XR7 245 r7 r6}    {XR8 245 r7 r8}
     {XR9 245 r9 r8}    {XR10 245 r9 nr}
     {XRZ1 196 z1 vp}   {XRZ2 196 z1 z2}   {XRZ3 196 z3 z2}   {XRZ4 196 z3 z4}
-    {XRZ5 196 z5 z4}   {XRZ6 196 z5 z6}   {XRZ7 196 z z6}
+    {XRZ5 196 z5 z4}   {XRZ6 196 z5 z6}   {XRZ7 196 z7 z6}   {XRZ8 196 z7 z8}
+    {XRZ9 196 z9 z8}   {XRZ10 196 z9 z}
     {XRDB 196 vss vss}
 }
 
+set w_sc_diode 1.06    ;# blocks/comp.spice XMD1 to XMD4
+
 # The two nMOS mirror rows share one centroid. A is the R side (diodes XMR, copies
 # XMO4 and XMLS), B the SC side (diodes XMD, copy XMO1).
-set nmirror1 {
+set nmirror1 [string map [list W_SC $w_sc_diode] {
     {XDN1 nmos 1 24 {D vss G vss S vss}}
     {XMR1 nmos 1 24 {D nr G nr S vss}}
-    {XMD1 nmos 1.12 24 {D nd G nd S vss}}
+    {XMD1 nmos W_SC 24 {D nd G nd S vss}}
     {XMLS1 nmos 1 24 {D lb G nr S vss}}
     {XMO4 nmos 1 24 {D vp G nr S vss}}
-    {XMD2 nmos 1.12 24 {D nd G nd S vss}}
+    {XMD2 nmos W_SC 24 {D nd G nd S vss}}
     {XMR2 nmos 1 24 {D nr G nr S vss}}
     {XDN2 nmos 1 24 {D vss G vss S vss}}
-}
-set nmirror2 {
+}]
+set nmirror2 [string map [list W_SC $w_sc_diode] {
     {XDN3 nmos 1 24 {D vss G vss S vss}}
-    {XMD3 nmos 1.12 24 {D nd G nd S vss}}
+    {XMD3 nmos W_SC 24 {D nd G nd S vss}}
     {XMR3 nmos 1 24 {D nr G nr S vss}}
     {XMO1 nmos 1 24 {D pm G nd S vss}}
     {XMLS2 nmos 1 24 {D lb G nr S vss}}
     {XMR4 nmos 1 24 {D nr G nr S vss}}
-    {XMD4 nmos 1.12 24 {D nd G nd S vss}}
+    {XMD4 nmos W_SC 24 {D nd G nd S vss}}
     {XDN4 nmos 1 24 {D vss G vss S vss}}
-}
+}]
 
 # pMOS mirror and limiters, each split in two fingers mirrored about the row centre
 set pmirror {
@@ -350,8 +353,8 @@ set pmirror {
 
 # supply node, enables, preset and clamp
 set bias {
-    {XMTE pmos 2 0.45 {D vtop G enb_i S vex} vex}
-    {XMTD pmos 4 1 {D vt G vt S vtop} vex}
+    {XMBP pmos 1 4 {D bp G bp S vex} vex}
+    {XMBS pmos 1 4 {D bt G bp S vex} vex}
     {XMOE pmos 0.3 0.45 {D pm G en_i S vex} vex}
     {XMLE pmos 0.3 0.45 {D lb G en_i S vex} vex}
     {XMPS pmos 1 0.45 {D pset G en_i S vex} vex}
@@ -360,9 +363,19 @@ set bias {
     {XMC2 pmos 0.5 1 {D cg G cg S cg1} vex}
     {XMC4a pmos 5 1 {D vss G cg S z} vex}
     {XMC4b pmos 5 1 {D vss G cg S z} vex}
+    {XMB2 pmos 2 4 {D b1 G b1 S b2} b2}
+    {XMBN nmos 0.5 24 {D bp G nr S vss}}
+    {XMBU nmos 0.6 6 {D vex G en_i S bt}}
+    {XMB3 nmos 2.5 1 {D bt G bt S b2}}
+    {XMB1 nmos 0.5 24 {D b1 G b1 S vss}}
+    {XMBE nmos 0.3 0.45 {D bt G enb_i S vss}}
+    {XMFa nmos 10 1 {D vex G bt S vt}}
+    {XMFb nmos 10 1 {D vex G bt S vt}}
+    {XMFc nmos 10 1 {D vex G bt S vt}}
+    {XMFd nmos 10 1 {D vex G bt S vt}}
     {XMRE nmos 0.3 0.45 {D nr G enb_i S vss}}
     {XMDE nmos 0.3 0.45 {D nd G enb_i S vss}}
-    {XMC3 nmos 0.3 100 {D cg G nr S vss}}
+    {XMC3 nmos 0.3 54 {D cg G nr S vss}}
     {XMK1 nmos 0.3 40 {D vp G vp S k1}}
     {XMK2 nmos 0.3 40 {D k1 G k1 S k2}}
     {XMK3 nmos 0.3 0.45 {D k2 G enb_i S vss}}
@@ -392,7 +405,7 @@ set sc_switches {
     {XMS1 pmos 0.3 0.45 {D vt G phi1b S s} vt}
     {XMS2 nmos 0.3 0.45 {D s G phi2 S nd}}
     {XME2 nmos 0.3 0.45 {D se G e2 S nd}}
-    {XMT nmos 1.6 1.6 {D vss G se S vss}}
+    {XMT nmos 0.6 0.6 {D vss G se S vss}}
 }
 
 set mos_rows [list $nmirror1 $nmirror2 $pmirror $bias $drivers]
@@ -438,7 +451,7 @@ set y [close_band $band [expr {$row_top + 1.0}]]
 set big_nets {vt nd z vss}
 set last [llength $mos_rows]
 # The drivers start to the right of the SC switches, whose risers drop into their band.
-set x_drivers [expr {$x_rows + 24.0}]
+set x_drivers [expr {$x_rows + 68.0}]
 foreach items $mos_rows {
     incr band
     set x0 [expr {$band == $last ? $x_drivers : ""}]
@@ -450,20 +463,22 @@ set big_band $band
 set y_big_base $y
 
 # SC ARRAY
-# The SC units sit in the middle of a ring of dummies, which keeps their edges alike.
-# Columns are spread so that a TopMetal1 strap passes between two plates with room to
-# spare, and no Metal5 lies under the straps.
+# The sixteen SC units fill the middle of a six by six array whose outer ring is dummies,
+# which keeps their edges alike. The four fast-range units take the centre and the twelve
+# economy units surround them, so both share one centroid. The s strap leaves along the
+# centre channel and the se strap along the first, so each channel that carries a
+# TopMetal1 strap is wide and has no Metal5 under it.
 
 incr band
 set sc_band $band
-set row_top [mos_row $sc_band [expr {$y + 1.5}] $sc_switches {s se}]
-set x_switch_end [lindex $instbox(XME2) 2]
+# The switches sit under the centre channel, so the array clears the spines.
+set sc_shift 44.0
+set row_top [mos_row $sc_band [expr {$y + 1.5}] $sc_switches {s se} [expr {$x_rows + $sc_shift}]]
+set x_switch_end [lindex $instbox(XMT) 2]
 
-# Every fF on s moves the balance by about -1.8 %. The straps run in wide outer
-# channels, an empty track keeps se off s, and the array sits low over its band.
+# Every fF on s moves the balance by about -0.45 %. An empty track keeps se off s, and
+# the array sits low over its band.
 set sc_tracks {s - se}
-set sc_pitch_outer 16.0
-set sc_pitch_inner 12.0
 set sc_pitch_y 7.6
 set sc_lift 0.5
 set y [close_band $sc_band [expr {$row_top + 1.0}] {} $sc_tracks]
@@ -474,22 +489,27 @@ foreach r $risers {
 }
 set x_mid [expr {([tcl::mathfunc::min {*}$s_drains] + [tcl::mathfunc::max {*}$s_drains]) / 2.0}]
 
-# column offsets: the outer channels carry the s and se straps, the middle one a bridge
-set sc_col_x [list 0.0 $sc_pitch_outer [expr {$sc_pitch_outer + $sc_pitch_inner}] \
-        [expr {2 * $sc_pitch_outer + $sc_pitch_inner}]]
+# column offsets: 16 um channels for the straps and the symmetric outer pair, 12 um elsewhere
+set sc_col_x {0.0 16.0 28.0 44.0 56.0 72.0}
 set unit [device cap_cmim w 5.77 l 5.77]
 set half_plate 2.685
 set half_bottom 3.485
-set x_sc [expr {$x_mid - $half_bottom - $sc_pitch_outer / 2.0}]
+set tab_reach [expr {$half_plate + 3.0}]
+set tab_via [expr {$half_plate + 2.3}]
+set x_sc [expr {$x_mid - $half_bottom - 36.0}]
+if {$x_sc - $tab_reach + $half_bottom < $x_rows} { error "SC array overlaps the spines" }
 set y_sc [expr {$y + $sc_lift}]
 set sc_names {
-    {XDC1 XDC2 XDC3 XDC4}
-    {XDC5 XCS XCE1 XDC6}
-    {XDC7 XCE2 XCE3 XDC8}
-    {XDC9 XDC10 XDC11 XDC12}
+    {XDC1  XDC2  XDC3  XDC4  XDC5  XDC6}
+    {XDC7  XCE1  XCE2  XCE3  XCE4  XDC8}
+    {XDC9  XCE5  XCS1  XCS2  XCE6  XDC10}
+    {XDC11 XCE7  XCS3  XCS4  XCE8  XDC12}
+    {XDC13 XCE9  XCE10 XCE11 XCE12 XDC14}
+    {XDC15 XDC16 XDC17 XDC18 XDC19 XDC20}
 }
-for {set row 0} {$row < 4} {incr row} {
-    for {set col 0} {$col < 4} {incr col} {
+set sc_rows [llength $sc_names]
+for {set row 0} {$row < $sc_rows} {incr row} {
+    for {set col 0} {$col < $sc_rows} {incr col} {
         set inst [lindex $sc_names $row $col]
         set x [expr {$x_sc + [lindex $sc_col_x $col]}]
         place $inst $unit $x [expr {$y_sc + $row * $sc_pitch_y}]
@@ -497,24 +517,21 @@ for {set row 0} {$row < 4} {incr row} {
         set cy($row,$col) [expr {$y_sc + $row * $sc_pitch_y + $half_bottom}]
     }
 }
+set top [expr {$sc_rows - 1}]
 
-# bottom plates: each column one Metal5 strip, columns bridged away from the straps
-for {set col 0} {$col < 4} {incr col} {
-    vwire m5 $cx(0,$col) $cy(0,$col) $cy(3,$col) 6.97
+# bottom plates: each column one Metal5 strip, all bridged along the top row
+for {set col 0} {$col < $sc_rows} {incr col} {
+    vwire m5 $cx(0,$col) $cy(0,$col) $cy($top,$col) 6.97
 }
-hwire m5 $cx(0,1) $cx(0,2) $cy(0,1) 2.0
-hwire m5 $cx(3,0) $cx(3,1) $cy(3,0) 2.0
-hwire m5 $cx(3,2) $cx(3,3) $cy(3,2) 2.0
+hwire m5 $cx($top,0) $cx($top,$top) $cy($top,0) 2.0
 
 # dummy top plates to their own bottom plate, each on an outward tab
-set tab_reach [expr {$half_plate + 3.0}]
-set tab_via [expr {$half_plate + 2.3}]
-for {set row 0} {$row < 4} {incr row} {
-    for {set col 0} {$col < 4} {incr col} {
+for {set row 0} {$row < $sc_rows} {incr row} {
+    for {set col 0} {$col < $sc_rows} {incr col} {
         if {![string match XDC* [lindex $sc_names $row $col]]} { continue }
         set x $cx($row,$col)
         set yc $cy($row,$col)
-        if {$row == 0 || $row == 3} {
+        if {$row == 0 || $row == $top} {
             set sign [expr {$row == 0 ? -1 : 1}]
             foreach layer {m5 m6} {
                 vwire $layer $x $yc [expr {$yc + $sign * $tab_reach}] 2.0
@@ -530,14 +547,22 @@ for {set row 0} {$row < 4} {incr row} {
     }
 }
 
-# se plates joined, then s and se leave between the columns
-vwire m6 $cx(1,2) $cy(1,2) $cy(2,2) 2.0
-hwire m6 $cx(2,1) $cx(2,2) $cy(2,2) 2.0
-set x_s [expr {($cx(1,0) + $cx(1,1)) / 2.0}]
-set x_se [expr {($cx(1,2) + $cx(1,3)) / 2.0}]
-hwire m6 [expr {$x_s - 0.85}] $cx(1,1) $cy(1,1) 1.7
-hwire m6 $cx(1,2) [expr {$x_se + 0.85}] $cy(1,2) 1.7
-foreach {net x yc} [list s $x_s $cy(1,1) se $x_se $cy(1,2)] {
+# s plates joined and led down the centre channel
+set x_s [expr {($cx(2,2) + $cx(2,3)) / 2.0}]
+hwire m6 $cx(2,2) $cx(2,3) $cy(2,2) 2.0
+hwire m6 $cx(3,2) $cx(3,3) $cy(3,2) 2.0
+vwire m6 $x_s $cy(2,2) $cy(3,2) 1.7
+
+# se plates joined in a ring that stays open under the s strap, then led down the first channel
+hwire m6 $cx(4,1) $cx(4,4) $cy(4,1) 2.0
+vwire m6 $cx(1,1) $cy(1,1) $cy(4,1) 2.0
+vwire m6 $cx(1,4) $cy(1,4) $cy(4,4) 2.0
+hwire m6 $cx(1,1) $cx(1,2) $cy(1,1) 2.0
+hwire m6 $cx(1,3) $cx(1,4) $cy(1,3) 2.0
+set x_se [expr {($cx(1,0) + $cx(1,1)) / 2.0}]
+hwire m6 [expr {$x_se - 0.85}] $cx(1,1) $cy(1,1) 1.7
+
+foreach {net x yc} [list s $x_s $cy(2,2) se $x_se $cy(1,1)] {
     set yt $track_y($sc_band,$net)
     vwire m6 $x [expr {$yc + 0.85}] $yt 1.7
     via 5 $x $yt
@@ -557,13 +582,13 @@ riser $big_band vss $cx(0,0) $yt stack
 # Their bottom plates share one vss sheet of Metal5. Top plates come down on TopMetal1
 # to a via stack on their track in the band under them.
 
-set x [expr {max($cx(3,3) + $tab_reach, $x_switch_end) + 5.0}]
+set x [expr {max($cx($top,$top) + $tab_reach, $x_switch_end) + 5.0}]
 set y_sheet [expr {$y_big_base + 3.0}]
 set x_sheet $x
 set y_big [expr {$y_sheet + 1.5}]
 set x [expr {$x + 1.5}]
 set cap_stacks {}
-foreach {inst net size} {XCT vt 45 XCN nd 45 XCP z 63.2} {
+foreach {inst net size} {XCT vt 45 XCN nd 45 XCP z 52.9} {
     set def [device cap_cmim w $size l $size lmax 70 wmax 70]
     lassign [place $inst $def $x $y_big] x1 y1 x2 y2
     lappend cap_stacks [list $net [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]

@@ -434,6 +434,77 @@ the rows is yet called out of reach.
 The overhead table above shows why efficiency at the fast corner needs architecture changes rather than
 another trim, and the late ring start (T3) is behind most of the slow corner's misses.
 
+## Fifth cut: the divided replica clock
+
+### The comparator at f/4 with a fixed dV
+
+The replica clock reaches the shifter divided by 4, so the SC switches four 50 fF units at f/4 in the fast
+range and sixteen in economy (twelve more on node se with their own switch pair). The loop still holds
+f = 1/(R*C_unit), and the reference is one drawn rppd string and one drawn C unit as before.
+
+vt is no longer a pMOS diode below VEX. An nMOS follower (XMF, 40/1 µm) holds it, and its gate bt sits on a
+stack referred to vss: a copy of the R diode (XMB1), a pMOS diode (XMB2, 2/4 µm) and a copy of the follower
+(XMB3). The two copies run at the current density of the device they copy, so dV = vt - nr is about the drop of
+XMB2. The stack takes I_R/8 through its own small mirror (XMBN, XMBP, XMBS), and XMBU starts it. Rz, CP and the
+clamp's XMC3 are re-set for the lower I_R (Rz 1.02 MΩ in ten bars, CP 4.2 pF, XMC3 0.3/54 µm), so the crossover,
+the zero and the bounded step stay where they were at typical.
+
+layout/comp.tcl draws it (395 x 200 µm, DRC clean, LVS match). The sixteen SC units sit in the middle of a
+6 x 6 array with a ring of twenty dummies, the four fast-range units at the centre. The s strap leaves along the
+centre channel, and the economy units are joined in a ring left open under it. The switches sit under the
+centre channel and the new bias devices in the bias row. doc/comp_layout.png is made by layout/picture.py.
+
+- Three hv nMOS diodes in the stack needed bt = 2.94 V at typical (balance_comp, typical, schematic), with no
+  room for the stack's current source at 2.9 V. Cause: an hv nMOS diode drops 0.9 V at these currents, and the
+  follower another 1.0 V with its body effect. Fix: the middle diode is a pMOS in its own well (0.64 V for
+  4/2 µm and 0.81 V for 1/6 µm at 75 nA, typical) and the follower is ten times wider. bt is now 2.55 V at typical and 2.74 V at slow, so the stack
+  mirror keeps about 0.15 V at 2.9 V. This headroom is the first thing to watch if VEX ever goes lower.
+- Fed from the limiter bias lb, the stack took 9 µs to start at slow (balance_comp, slow, schematic). Cause:
+  lb carries about 0.4 pF of gate, which the few tens of nA of a starting I_R move slowly, and the start-up
+  device (0.3/20 µm) left bt on a plateau near 1.8 V. Fix: a mirror of its own for the stack (two small pMOS
+  and a half R unit) and a 0.6/6 µm XMBU, after which vt is up 4 µs after enable and nd 8 µs after it at slow.
+  XMBU stays on at the fast corner, where it adds about 18 nA to the 75 nA of the stack.
+- With the old 12 % diodes the drawn SC read +6.9 % (balance_comp, typical, extracted). The drawn node s carries
+  10.5 fF (7.4 fF to vss, 2.8 fF to the idle se, junctions on top), 5.3 % of its four plates, and se 28.8 fF,
+  4.2 % of all sixteen with s. The SC diode units are now 6 % wider than the R side's (1.06 µm, the layout's
+  grid; a 1.055 µm schematic came out as 1.06 µm).
+- Economy read 1.5 % below the fast range with the old 1.6/1.6 µm trim (balance_eco, typical, extracted),
+  because se's parasitic is a smaller share than s's while the larger nd ripple of sixteen units (about
+  160 mV) lowers economy's balance. XMT is cut to 0.6/0.6 µm.
+- The decks first saved waveforms with `run` and `wrdata` inside `.control`. The first pass then failed every
+  `par()` measure for lack of its vector, and signoff took that pass's error. The committed decks have no
+  `run`.
+
+### Balance and current
+
+The balance decks run the phases at (f_ref/4)(1 ± 0.15) with a 7.2 ns gap and 2.3 ns edges, and report the
+replica rate, four times the phase rate at balance. Their first windows start 9.9 µs after enable in the fast range and
+9.4 µs in economy, once nd and vt have settled at slow, the last corner to settle.
+
+| bench | corner | view | fbal_err_pct | dV | I_R | ivex_ua | CPU |
+|---|---|---|---|---|---|---|---|
+| balance_comp | typical | schematic | +6.31 % | 0.712 V | 0.571 µA | 1.98 | 34 s |
+| balance_comp | typical | extracted | +0.43 % | 0.711 V | 0.571 µA | 2.22 | 64 s |
+| balance_comp | slow | extracted | +0.39 % | 0.785 V | 0.576 µA | 2.28 | 52 s |
+| balance_comp | fast | extracted | -0.98 % | 0.686 V | 0.607 µA | 2.35 | 54 s |
+| balance_eco | typical | extracted | -0.20 % | 0.717 V | 0.576 µA | 2.02 | 68 s |
+| balance_eco | slow | extracted | +0.02 % | 0.792 V | 0.580 µA | 2.12 | 61 s |
+| balance_eco | fast | extracted | -1.59 % | 0.691 V | 0.612 µA | 2.07 | 62 s |
+
+The schematic has no wire loads, so its balance shows the 6 % of the wider SC diodes. At the fast corner
+f_ref of the bcs passives is 19.3 MHz, above the faster phase clock, so the balance there is extrapolated
+from the two windows. I_R spreads 1.07 times over the corners, where it was 0.9 µA at typical and 1.5 µA at fast before, and
+dV follows the pMOS diode's threshold.
+
+In the fast range vt drops by about 37 mV at each phi1 pulse and nd carries about 42 mV of ripple. s ends
+phi1 within 1.3 mV of vt and phi2 within 1.7 mV of nd (slow and fast, schematic). In economy the sixteen units
+move vt by 105 mV and nd by 160 mV, and s settles to within 0.1 mV of vt (typical, schematic).
+
+ivex_ua is the comparator's whole VEX current, phase inverters and economy gates included. With EN low the
+follower's gate is held at vss and the stack mirror is off, and the whole SAVRO takes 54.6 nA (shutdown,
+fast, extracted comp, 12 s of CPU). comp_sign was not run. It steps the phases from 17.6 to 160 MHz, which at f/4 stands for a replica at 70 to 640 MHz, so its
+steps need rescaling once the divider is in its chain.
+
 ## Blocks
 
 ### replica and ctrl
