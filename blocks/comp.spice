@@ -126,7 +126,7 @@ XMK3 k2 enb_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; off once EN is high
 * bounded proportional step.
 XMC1 cg1 cg1 vex vex sg13_hv_pmos w=0.3u l=36u ng=1    ; the VCO's XMPb at 20 nA, 0.5 MHz at typical
 XMC2 cg cg cg1 vex sg13_hv_pmos w=0.5u l=1u ng=1    ; level shift for the clamp device
-XMC3 cg nr vss vss sg13_hv_nmos w=0.3u l=54u ng=1    ; R unit over 7.5, about 20 nA at I_R = 0.6 uA
+XMC3 cg nr vss vss sg13_hv_nmos w=0.3u l=54u ng=1    ; R unit over 7.5 for I_R = 0.6 uA, 16 nA at typical
 XMC4 vss cg z vex sg13_hv_pmos w=10u l=1u ng=2    ; 20 times XMC2, sinks the bounded net current
 
 * LOOP FILTER

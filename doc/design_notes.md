@@ -447,7 +447,8 @@ stack referred to vss: a copy of the R diode (XMB1), a pMOS diode (XMB2, 2/4 µm
 (XMB3). The two copies run at the current density of the device they copy, so dV = vt - nr is about the drop of
 XMB2. The stack takes I_R/8 through its own small mirror (XMBN, XMBP, XMBS), and XMBU starts it. Rz, CP and the
 clamp's XMC3 are re-set for the lower I_R (Rz 1.02 MΩ in ten bars, CP 4.2 pF, XMC3 0.3/54 µm), so the crossover,
-the zero and the bounded step stay where they were at typical.
+the zero and the bounded step stay where they were at typical. XMC3 carries 16 nA at typical and 18 nA at
+fast (schematic), the current that the old 0.3/100 µm device had by its ratio at the old I_R.
 
 layout/comp.tcl draws it (395 x 200 µm, DRC clean, LVS match). The sixteen SC units sit in the middle of a
 6 x 6 array with a ring of twenty dummies, the four fast-range units at the centre. The s strap leaves along the
