@@ -1,38 +1,51 @@
-Comparator balance frequency against 1/(R*C) of in-deck reference copies
+Comparator balance frequency through the divided front chain, against 1/(R*C) of in-deck reference copies
 
-.param vl=0.4 fref=16e6 f1={1.15*fref} f2={0.85*fref}
-* Windows hold whole cycles. The fast clock comes first because it charges the diode node sooner.
-.param t1={132/f1}
-.param wa={110/f1} wb={130/f1} wc={t1+25/f2} wd={t1+45/f2}
-.param tend={t1+46/f2}
+.param vl=0.4 ndiv=4 fref=16e6 f1={1.15*fref} f2={0.85*fref}
+* Windows hold whole phase cycles at f/N, as balance_comp's. The fast clock comes first because it charges
+* the diode node sooner.
+.param na=46 nb=58 nc=14 nd=22
+.param t1={1u+ndiv*nb/f1}
+.param wa={1u+ndiv*na/f1} wb={t1} wc={t1+ndiv*nc/f2} wd={t1+ndiv*nd/f2}
+.param tend={wd+10n}
 
 * SUPPLIES AND CONTROLS
 Vvex vex 0 {vdd}
 Vvdd vdd 0 {vl}
 Ven en0 0 pwl(0 0 1u 0 1.01u {vdd})
 Venb enb0 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+Venl enl0 0 pwl(0 0 1u 0 1.01u {vl})
 Ren en0 en_i 1k
 Renb enb0 enb_i 1k
+Renl enl0 en_l 1k
 Reco 0 eco_i 1k
 Recob vex ecob_i 1k
-Cw3 en_i 0 5f    ; wire estimate
-Cw4 enb_i 0 5f    ; wire estimate
-Cw5 eco_i 0 5f    ; wire estimate
-Cw6 ecob_i 0 5f    ; wire estimate
+Cw3 en_i 0 20f    ; wire estimate
+Cw4 enb_i 0 20f    ; wire estimate
+Cw5 eco_i 0 10f    ; wire estimate
+Cw6 ecob_i 0 10f    ; wire estimate
+Cw7 en_l 0 10f    ; wire estimate
 
-* REPLICA CLOCK, 18.4 MHz then 13.6 MHz, about 2 ns edges
-Bck ck0 0 v = {vl/2}*(1+tanh(10*sin(2*pi*(f1*time + (f2-f1)*(time-t1)*u(time-t1)))))
-Bckb ckb0 0 v = {vl/2}*(1-tanh(10*sin(2*pi*(f1*time + (f2-f1)*(time-t1)*u(time-t1)))))
+* REPLICA CLOCK, 18.4 MHz from EN on, then 13.6 MHz, about 2 ns edges
+Bph ph 0 v = f1*(time-1u)*u(time-1u) + (f2-f1)*(time-t1)*u(time-t1)
+* rclk starts low, where the phase offset of a quarter cycle leaves it before EN
+Bck ck0 0 v = {vl/2}*(1+tanh(10*sin(2*pi*(v(ph)+0.75))))
+Bckb ckb0 0 v = {vl/2}*(1-tanh(10*sin(2*pi*(v(ph)+0.75))))
 Rck ck0 rclk 1k
 Rckb ckb0 rclkb 1k
-Cw1 rclk 0 2f    ; wire estimate
-Cw2 rclkb 0 2f    ; wire estimate
+Cw1 rclk 0 5f    ; wire estimate
+Cw2 rclkb 0 5f    ; wire estimate
 
 * CHAIN, P held at mid range
-Xls vex vdd 0 rclk rclkb en_i rclk_hv ls
-Xsc vex 0 rclk_hv en_i phi1 phi2 scclk
+Xdiv vdd 0 en_l rclk rclkb dclk dclkb div
+Xls vex vdd 0 dclk dclkb en_i dclk_hv ls
+Xsc vex 0 dclk_hv en_i phi1 phi2 scclk
 Xc vex 0 phi1 phi2 en_i enb_i eco_i ecob_i vp comp
 Vp vp 0 1.5
+Cwd1 dclk 0 10f    ; wire estimate
+Cwd2 dclkb 0 10f    ; wire estimate
+Cwd3 dclk_hv 0 10f    ; wire estimate
+Cwp1 phi1 0 10f    ; wire estimate
+Cwp2 phi2 0 10f    ; wire estimate
 
 * REFERENCE COPIES
 * The R copy sits at the comparator's own end voltages.
@@ -50,12 +63,12 @@ XQ8 q7 q8 0 rppd w=0.5u l=245u b=0
 XQ9 q8 q9 0 rppd w=0.5u l=245u b=0
 XQ10 q9 rb 0 rppd w=0.5u l=245u b=0
 * C copy under a 1.3 V/us ramp across the switched range
-Vcr cr 0 pwl(0 1 0.2u 1 1.2u 2.3 {tend} 2.3)
+Vcr cr 0 pwl(0 0.4 0.2u 0.4 1.2u 1.7 {tend} 1.7)
 XQC cr 0 cap_cmim w=5.77u l=5.77u
 
 .options method=gear reltol=1e-4
-.save i(vp) i(vrm) i(vcr) v(xc.vt) v(xc.nr) v(xc.nd) v(rclk_hv) v(phi1) v(phi2) i(vvex)
-.tran 0.2n {tend} 0 0.25n
+.save i(vp) i(vrm) i(vcr) v(xc.vt) v(xc.nr) v(xc.nd) v(dclk_hv) v(phi1) v(phi2) i(vvex)
+.tran 0.2n {tend} 0 1n
 
 .meas tran i1 avg i(vp) from={wa} to={wb}
 .meas tran i2 avg i(vp) from={wc} to={wd}
@@ -73,4 +86,8 @@ XQC cr 0 cap_cmim w=5.77u l=5.77u
 .meas tran dv_v param='dv'
 .meas tran ivex avg i(vvex) from={wc} to={wd}
 .meas tran ivex_ua param='-1e6*ivex'
+
+.control
+set num_threads=1
+.endc
 .end
