@@ -15,12 +15,12 @@ Cwecob_i ecob_i 0 10f
 
 * CLOCK, 4 MHz with 20 ns edges
 Vck ck0 0 pulse(0 {vdd} 1u 20n 20n 105n 250n)
-Rck ck0 rclk_hv 1k
-Cwrclk_hv rclk_hv 0 10f
+Rck ck0 dclk_hv 1k
+Cwdclk_hv dclk_hv 0 10f
 
 * SCCLK AND ITS LOAD
 Vvexs vexs 0 {vdd}
-Xsc vexs 0 rclk_hv en_i phi1 phi2 scclk
+Xsc vexs 0 dclk_hv en_i phi1 phi2 scclk
 Xc vex 0 phi1 phi2 en_i enb_i eco_i ecob_i vp comp
 Cwphi1 phi1 0 10f
 Cwphi2 phi2 0 10f
@@ -28,7 +28,7 @@ Vp vp0 0 1.5
 Rp vp0 vp 10k
 
 .options method=gear reltol=1e-4
-.save v(rclk_hv) v(phi1) v(phi2)
+.save v(dclk_hv) v(phi1) v(phi2)
 .tran 1n 10u 0 10n
 
 * NON-OVERLAP, from one phase below 10% to the other above 10%

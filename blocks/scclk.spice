@@ -1,54 +1,68 @@
-.subckt scclk vex vss rclk_hv en_i phi1 phi2
+.subckt scclk vex vss dclk_hv en_i phi1 phi2
 
 * ENABLE
-XMEP enb en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMEN enb en_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XEP enb en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XEN enb en_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
-* CLOCK BUFFER
-* Both NOR gates take a buffered clock, so a slow edge on rclk_hv is sharpened twice before it
-* reaches the cross-coupled gates.
-XMCP ckb rclk_hv vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMCN ckb rclk_hv vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMDP ck ckb vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMDN ck ckb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+* CLOCK INPUT
+* A Schmitt stage takes dclk_hv, so a runt that stops short of either threshold never reaches the
+* phase latch. Its feedback devices draw no current once it has switched.
+XSP1 sp dclk_hv vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XSP2 ckb dclk_hv sp vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XSN2 ckb dclk_hv sn vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XSN1 sn dclk_hv vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XSP3 sp ckb vss vex sg13_hv_pmos w=0.3u l=1.5u ng=1    ; weak feedback, so a slow edge does not snap the stage in one step
+XSN3 sn ckb vex vss sg13_hv_nmos w=0.3u l=1.5u ng=1
+XCP ck ckb vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XCN ck ckb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
-* PHASE 1, NOR of ckb, phi2 and enb
-XMA1 na1 ckb vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMA2 na2 phi2 na1 vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMA3 n1 enb na2 vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMA4 n1 ckb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMA5 n1 phi2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMA6 n1 enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMA7 n1b n1 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMA8 n1b n1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMA9 phi1 n1b vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMA10 phi1 n1b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+* PHASE LATCH
+* n1b = NAND(ck, e2) and n2b = NAND(ckb, e1). e1 and e2 rise only some time after their phase
+* has fallen, which sets the non-overlap.
+XA1 n1b ck vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XA2 n1b e2 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XA3 n1b ck na vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XA4 na e2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XB1 n2b ckb vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XB2 n2b e1 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XB3 n2b ckb nb vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XB4 nb e1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
-* PHASE 2, NOR of ck, phi1 and enb
-XMB1 nb1 ck vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMB2 nb2 phi1 nb1 vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMB3 n2 enb nb2 vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMB4 n2 ck vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMB5 n2 phi1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMB6 n2 enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMB7 n2b n2 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
-XMB8 n2b n2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMB9 phi2 n2b vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMB10 phi2 n2b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+* DRIVERS
+XD1P phi1 n1b vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
+XD1N phi1 n1b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XD2P phi2 n2b vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
+XD2N phi2 n2b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+* NON-OVERLAP
+* Each feedback reads its phase at the driver output, so the other phase waits for this one to
+* have fallen at the load. The long pMOS below the switch limits the rise of e1 and e2, and has
+* its gate on the static enb, so it adds no switched load to the phases. Placed above the switch,
+* its drain node charged to VEX between edges and dumped onto e1 at once, which cut the
+* non-overlap to 0.5 ns. While en_i is low, enb turns it
+* off and pulls e1 and e2 low, which holds both phases low.
+XF1P f1 phi1 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XF1L e1 enb f1 vex sg13_hv_pmos w=0.3u l=7u ng=1    ; sets the non-overlap
+XF1N e1 phi1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XF1E e1 enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XF2P f2 phi2 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
+XF2L e2 enb f2 vex sg13_hv_pmos w=0.3u l=7u ng=1    ; sets the non-overlap
+XF2N e2 phi2 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+XF2E e2 enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * WIRE LOADS
-* estimates: about 25 um of Metal1 or Metal2 a node at 0.15 fF/um, 3 fF more than the devices'
-* own route would need. With 1 to 4 fF the whole loop stalled the solver 15 ns after a replica edge;
-* 3 fF more on these nodes alone let it run.
-Cwenb enb vss 4.5f
-Cwckb ckb vss 4.5f
-Cwck ck vss 4.5f
-Cwna1 na1 vss 3.5f
-Cwna2 na2 vss 3.5f
-Cwn1 n1 vss 4f
-Cwn1b n1b vss 4f
-Cwnb1 nb1 vss 3.5f
-Cwnb2 nb2 vss 3.5f
-Cwn2 n2 vss 4f
-Cwn2b n2b vss 4f
+* Planned layout: one row of about 25 um, 10 to 20 um of Metal1 or Metal2 a node at 0.15 fF/um.
+Cwenb enb vss 3f    ; runs to both feedbacks
+Cwsp sp vss 1.5f
+Cwsn sn vss 1.5f
+Cwckb ckb vss 2.5f    ; Schmitt feedback, inverter and phase 2 gate
+Cwck ck vss 2f
+Cwn1b n1b vss 2f
+Cwna na vss 1.5f
+Cwn2b n2b vss 2f
+Cwnb nb vss 1.5f
+Cwe1 e1 vss 2f
+Cwe2 e2 vss 2f
+Cwf1 f1 vss 1.5f
+Cwf2 f2 vss 1.5f
 .ends scclk

@@ -434,6 +434,113 @@ the rows is yet called out of reach.
 The overhead table above shows why efficiency at the fast corner needs architecture changes rather than
 another trim, and the late ring start (T3) is behind most of the slow corner's misses.
 
+## Fifth cut: the divided replica clock
+
+### Level shifter and scclk at f/N
+
+The shifter and scclk now run at the divided clock (dclk, dclkb from div). The shifter's inputs go to a
+NAND latch on VDD, whose outputs q and qb drive the sg13_lv input pair of the current-mirror core kept
+from the second cut. qb can only fall while dclk and q are both high, and q only while dclkb and qb are
+both high, so a runt that takes both inputs to half of VDD cannot flip it. Each input of the cell
+carries one 1 µm pMOS and one 1 µm nMOS gate at 0.13 µm (about 5 fF by hand). scclk squares dclk_hv in
+a Schmitt stage, and its phases come from a NAND latch whose feedback is read at each phase's driver output through a
+current-limited pull-up, which sets the non-overlap. enb holds both feedback nodes low while en_i is
+low, so both phases are low. The padding of the third cut is gone, and every inner node carries 1.5 to
+3 fF, 10 to 20 µm of route at 0.15 fF/µm from the planned layout.
+
+| net | before | now |
+|---|---|---|
+| ls inputs | rclk, rclkb | dclk, dclkb |
+| ls output, scclk input | rclk_hv | dclk_hv |
+
+What went wrong on the way, with each fix:
+
+- The sg13_lv devices are weak near threshold. With |V_GS| = |V_DS| and
+  1/0.13 µm, the nMOS carries 8 nA at 0.25 V and 585 nA at 0.40 V at typical, 0.2 nA and 42 nA at slow,
+  and 135 nA and 3.6 µA at fast (scratch DC deck on the corner headers, schematic). A 5 fF input and any
+  VDD-level node therefore take tens of ns to move at 0.40 V at slow and microseconds at 0.25 V. The
+  shifter cannot follow 1 MHz at 0.25 V at typical or slow, and at 0.40 V at slow it follows 1 MHz
+  with a delay of 285 ns (scratch chain).
+- A NOR latch on VDD (series pMOS) took 60 to 100 ns at 0.40 V at typical, and its slow edges into the
+  hv core stopped the solver at 1.43 µs (scratch chain at 4 MHz). A ratioed latch with cross-coupled pMOS
+  was no faster, because its rising side is the weak pMOS. Fix: the NAND latch, whose rising side is a
+  parallel pMOS on the input.
+- Inverters between the latch and the input pair kept the two inputs from overlapping, but doubled the
+  delay (52 against 21 ns at 0.40 V at typical, 78 against 32 ns at 0.48 V at slow, scratch chain). They
+  were removed, and at each flip the new side wins through its mirror gain.
+- A mirror gain of 10 on both sides raised the charge per cycle from 443 to 673 fC at 0.40 V at typical,
+  because the keepers and the reset mirror fight longer. A second nMOS mirror to pull y down (440 fC),
+  weaker keepers (L = 2 µm) and stronger ones (0.6 µm) gave nothing either. What helped was a 1 µm
+  channel in the first output inverter (443 to 385 fC, less crowbar while x ramps) and a gain of 5 into
+  y (to 343 fC).
+- The cascode bias stack now uses 0.3/8 µm diodes, 7 nA at typical and 34 nA at fast (ls_bias_ua).
+- scclk's first cut took the non-overlap from a 0.3/7 µm pMOS switched by each phase. Its 10 fF of gate
+  sat on each phase. The long device now has its gate on enb and sits in series below a minimum switch,
+  which took scclk from 1.46 to 1.17 µA at 0.40 V at typical, 4 MHz (scratch chain). With the long
+  device above the switch, its drain charged to VEX between edges and dumped onto the feedback node at
+  once, and the non-overlap fell to 0.54 ns (front_runt, typical).
+- The Schmitt stage stopped the solver on scclk_edge's 20 ns input edges at typical (5.64 µs) and fast
+  (4.39 µs). Fix: long (1.5 µm) feedback devices, so the stage no longer snaps in one step. Its inner
+  nodes keep their 1.5 fF estimates.
+
+### Currents and edges
+
+VEX current of each block from ls_current (schematic ls and scclk, extracted comp as the load of each
+phase with 10 fF of route), driven by a complementary VDD-level clock with 1 ns edges through 1 kΩ.
+
+| corner | VDD | ls, 1 / 4 MHz | scclk, 1 / 4 MHz |
+|---|---|---|---|
+| typical | 0.21 V | 1.92 / 0.02 µA | 0.00 / 0.00 µA |
+| typical | 0.40 V | 0.38 / 1.53 µA | 0.41 / 1.64 µA |
+| typical | 0.48 V | 0.26 / 1.06 µA | 0.41 / 1.64 µA |
+| slow | 0.21 V | 0.00 / 0.00 µA | 0.00 / 0.00 µA |
+| slow | 0.40 V | 1.03 / 2.55 µA | 0.37 / 1.46 µA |
+| slow | 0.48 V | 0.33 / 1.38 µA | 0.36 / 1.44 µA |
+| fast | 0.21 V | 1.50 / 4.59 µA | 0.49 / 1.96 µA |
+| fast | 0.40 V | 0.30 / 1.20 µA | 0.47 / 1.89 µA |
+| fast | 0.48 V | 0.28 / 1.11 µA | 0.47 / 1.88 µA |
+
+The budget of ls and scclk together at the fast corner and 4 MHz is 1.5 µA, and this cut draws
+3.1 µA at 0.40 V, so the row is not met. Of scclk's 1.89 µA, 0.53 µA charges its two phase loads
+(2 × 20 fF at VEX and 4 MHz), and the rest goes in its drivers, the Schmitt stage and the feedback. The
+shifter spends most of its
+charge in the fights between keepers and mirrors and in crowbar current while x ramps, which the weak
+sg13_lv input current makes slow. Where the shifter is too slow for its clock it draws more, not less
+(1.9 µA at 0.21 V at typical, 1 MHz, with x stuck part way), so the 0.21 V figures at typical and slow
+are those of a chain that does not switch.
+
+Runts and shelves from front_runt (schematic). The 0.25 V chain is clocked at 1 MHz and the 0.48 V chain
+at 4 MHz. Each window holds 3 input periods at 0.25 V and 14 at 0.48 V. A doubled edge is an output rise
+more than the input gave, and a negative count is a lost edge.
+
+| corner | VDD | doubled dclk_hv, phi1, phi2 (runts) | doubled (shelves) | shifter delay | non-overlap |
+|---|---|---|---|---|---|
+| typical | 0.25 V | -1, -1, -2 | 1, 1, 0 | 1555.3 ns | 2.83 ns |
+| typical | 0.48 V | 0, 0, 0 | 0, 0, 0 | 5.9 ns | 2.84 ns |
+| slow | 0.25 V | -3, -3, -4 | -3, -3, -4 | no edge | no edge |
+| slow | 0.48 V | 0, 0, 0 | 0, 0, 0 | 32.1 ns | 3.33 ns |
+| fast | 0.25 V | 0, 0, 0 | 0, 0, 0 | 55.9 ns | 2.61 ns |
+| fast | 0.48 V | 0, 0, 0 | 0, 0, 0 | 2.6 ns | 2.60 ns |
+
+No edge is doubled at 0.48 V at any corner, nor at 0.25 V at fast. At 0.25 V the chain at typical lags
+its clock by 1.56 µs, more than a period, so its counts there are shifted edges rather than doubled
+ones, and at slow it gives no edge at all.
+
+scclk_edge (schematic scclk, 20 ns input edges at 4 MHz) gives a non-overlap of 2.84, 3.33 and 2.60 ns at
+typical, slow and fast, with phase edges of at most 1.35 ns and 2.0 to 3.0 µA from VEX.
+
+| run | CPU time |
+|---|---|
+| front_runt, fast | 92 s |
+| front_runt, slow | 87 s |
+| front_runt, typical | 88 s |
+| ls_current, fast | 153 s |
+| ls_current, slow | 138 s |
+| ls_current, typical | 146 s |
+| scclk_edge, fast | 22 s |
+| scclk_edge, slow | 22 s |
+| scclk_edge, typical | 25 s |
+
 ## Blocks
 
 ### replica and ctrl
