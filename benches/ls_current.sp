@@ -1,8 +1,9 @@
 SAVRO ls and scclk: VEX current at 1 and 4 MHz, VDD 0.21, 0.40 and 0.48 V
 
-* Three chains run side by side, one for each VDD. Each block has its own VEX source, and the shifter
-* shares one enable source, so the cascode bias current is read apart.
-.param f1=4e6 f2=1e6 tswitch=3.95u tend=9u
+* Three chains run side by side, one for each VDD. ls and scclk of each chain have their own VEX
+* sources, and the three shifters have an enable source of their own, so the cascode bias current
+* is read apart.
+.param tswitch=3.95u tend=9u
 
 * SHARED SUPPLIES AND CONTROLS
 Vvex vex 0 {vdd}

@@ -11,7 +11,7 @@ XSP1 sp dclk_hv vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 XSP2 ckb dclk_hv sp vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 XSN2 ckb dclk_hv sn vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 XSN1 sn dclk_hv vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XSP3 sp ckb vss vex sg13_hv_pmos w=0.3u l=1.5u ng=1    ; weak feedback, so a slow edge does not snap the stage in one step
+XSP3 sp ckb vss vex sg13_hv_pmos w=0.3u l=1.5u ng=1    ; weak, so a slow edge does not snap it at once
 XSN3 sn ckb vex vss sg13_hv_nmos w=0.3u l=1.5u ng=1
 XCP ck ckb vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 XCN ck ckb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
@@ -36,11 +36,10 @@ XD2N phi2 n2b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * NON-OVERLAP
 * Each feedback reads its phase at the driver output, so the other phase waits for this one to
-* have fallen at the load. The long pMOS below the switch limits the rise of e1 and e2, and has
-* its gate on the static enb, so it adds no switched load to the phases. Placed above the switch,
-* its drain node charged to VEX between edges and dumped onto e1 at once, which cut the
-* non-overlap to 0.5 ns. While en_i is low, enb turns it
-* off and pulls e1 and e2 low, which holds both phases low.
+* have fallen at the load. A long pMOS limits the rise of e1 and e2. Its gate is on the static enb,
+* so it adds no switched load to the phases, and it must sit below the switch. Above it, its drain
+* charges to VEX between edges and dumps onto e1 at once, which cut the non-overlap to 0.5 ns.
+* While en_i is low, enb turns it off and pulls e1 and e2 low, which holds both phases low.
 XF1P f1 phi1 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 XF1L e1 enb f1 vex sg13_hv_pmos w=0.3u l=7u ng=1    ; sets the non-overlap
 XF1N e1 phi1 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
