@@ -148,14 +148,14 @@ while $casenum <= 4
     let follow_span_min = span_min
     let follow_span_max = span_max
     print follow_rclk_rises follow_dclk_rises follow_dclkb_rises follow_lost follow_span_min follow_span_max
-    meas tran ring_start_at when v(rclk)=0.3 rise=20 from=6.2u
-    meas tran ring_end_at when v(rclk)=0.3 rise=120 from=6.2u
-    let follow_ring_mhz = 100/(ring_end_at - ring_start_at)/1e6
+    meas tran ring_start_at when v(rclk)=0.3 rise=5 from=6.2u
+    meas tran ring_end_at when v(rclk)=0.3 rise=25 from=6.2u
+    let follow_ring_mhz = 20/(ring_end_at - ring_start_at)/1e6
     print follow_ring_mhz
 
     * hold lengths from the ring rate at the end of the ramp, which tells the corner; at slow
     * the ring runs near 70 kHz at 0.30 V
-    if follow_ring_mhz < 400
+    if follow_ring_mhz < 200
       set thold300 = 400u
       set thold450 = 15u
       set tstep300 = 10n
@@ -223,5 +223,6 @@ while $casenum <= 4
   let next = $casenum + 1
   set casenum = "$&next"
 end
+rusage time
 .endc
 .end

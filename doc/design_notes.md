@@ -434,6 +434,94 @@ the rows is yet called out of reach.
 The overhead table above shows why efficiency at the fast corner needs architecture changes rather than
 another trim, and the late ring start (T3) is behind most of the slow corner's misses.
 
+## Fifth cut: the divided replica clock
+
+### The divider
+
+div divides the replica clock by four on VDD, so the shifter, scclk and the switched capacitor run at f/4. It is
+two divide-by-two stages of static master-slave latches built from clocked inverters, 56 sg13_lv devices with
+an estimated wire load on every inner node (one row of about 15 x 10 µm).
+
+| port | direction | use |
+|---|---|---|
+| vdd, vss | supply | the logic domain |
+| en_l | in | low holds the divider in reset with dclk low and dclkb high |
+| rclk, rclkb | in | the replica's complementary outputs |
+| dclk, dclkb | out | rclk divided by four, each to one shifter input |
+
+- The first stage runs at the ring's rate, so its loop is three gates (two clocked inverters and one inverter)
+  against the ring's six NAND stages a period. Its clock devices sit at the rails and are twice as wide as the
+  data devices, as in the ring's NAND stack. rclk and rclkb each see about 5.4 µm of gate, below the 6 and
+  16 µm of the shifter inputs that the replica's buffer was sized for.
+- Reset sits in the keepers, off the loop. Both first-stage latches are forced, because the disabled ring does
+  not hold rclk at a rail while VDD ramps, and each is forced to the state that the other phase of rclk would
+  give, so the first rise of rclk after en_l always makes the first rise of dclk and no node changes at release.
+  The second stage is clocked by buffered copies of s1 (kn, kp), which rest at fixed levels in reset, so only
+  its slave is forced.
+- The second stage runs at half rate with data devices of 0.6 to 0.8 µm. Its outputs are 1.48 µm inverters.
+
+### Failures on the way
+
+- A toggle flip-flop of pass-gate latches whose master took the slave's own pass-gate node lost most edges at
+  0.45 V, typical (replica at 58 MHz). While rclk was low, only the 0.3 µm slave keeper held that node, and it
+  shared its charge into the master (s1 fell from 0.45 to 0.37 V). Feeding the master from an inverter instead
+  left five gates in the loop, which needed about 28 ns against the ring's 17 ns period. At 0.45 V, typical, a
+  fan-out-of-three inverter takes 2.5 to 3.3 ns, about one ring stage, so a pass-gate divider has no margin.
+  A strong slave keeper did not help, because the keepers switch on before their latch has resolved and stall
+  it at mid-rail.
+- With clocked-inverter latches, a NAND for the reset in the loop and the second stage clocked straight from s1
+  and sb1, the first stage still dropped half its edges at 0.45 V, typical. s1 carried 3 µm of second-stage clock
+  gates. Moving the reset into the keepers and buffering the second stage's clock (kn, kp) fixed the first
+  stage, and the second stage then needed data devices of 0.6 to 0.8 µm instead of 0.3 µm to keep up.
+- The duty is 53 to 56 % instead of 50 %. kp follows sb1, one inverter after s1, so the second stage's slave
+  opens its pull-up before its pull-down, and dclk rises earlier after each rise of kp than it falls. A pass
+  gate in front of kn, standing in for that inverter as in the replica's output buffer, gave 50.4 % at 0.45 V,
+  typical (scratch run), but at 0.30 V, typical, the divider then divided by six (div_follow, hold at 0.30 V),
+  so it was taken out. The duty error is not fixed.
+- The edges are about twice as slow as the replica's own rclk at the same VDD. They are about 1 ns only at the
+  fast corner at 0.45 V.
+
+### Runs
+
+div_follow runs the drawn replica (extracted) and div (schematic) with VDD from a source through 1 Ω and the
+2 nF domain, and en_l from a VDD-level source through 1 kΩ. The deck's control block counts the rises of rclk,
+dclk and dclkb with thresholds at 30 and 70 % of the present VDD, and checks that every dclk period after the
+first spans exactly four rclk rises (span, minimum and maximum), so one lost or doubled edge shows whatever the
+phase at the end of the run. lost is rclk rises / 4 - dclk rises. Duty and edges are taken over the fourth dclk
+period after en_l rises, and skew is from dclkb's fall to dclk's rise at their 50 % points.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| follow, rclk rises / dclk rises | 870 / 217 | 69 / 17 | 2,704 / 677 |
+| follow, lost / span min to max | 0.5 / 4 to 4 | 0.25 / 4 to 4 | -1 / 3 to 4 |
+| ring at VEX/5 after the ramp | 479 MHz | 110 MHz | 1,235 MHz |
+| race, rclk rises / dclk rises | 637 / 159 | 134 / 33 | 1,830 / 457 |
+| race, lost / span min to max | 0.25 / 4 to 4 | 0.5 / 4 to 4 | 0.5 / 4 to 4 |
+| 0.30 V, dclk duty | 55.5 % | 54.4 % | 56.2 % |
+| 0.30 V, dclk rise / fall | 117 / 134 ns | 3.29 / 3.44 µs | 8.7 / 10.5 ns |
+| 0.30 V, rclk rise | 72 ns | 1.82 µs | 6.0 ns |
+| 0.30 V, skew | 151 ns | 4.6 µs | 9.5 ns |
+| 0.45 V, dclk duty | 54.1 % | 53.5 % | 53.3 % |
+| 0.45 V, dclk rise / fall | 4.3 / 4.2 ns | 40 / 34 ns | 1.07 / 1.01 ns |
+| 0.45 V, rclk rise | 2.4 ns | 21 ns | 0.63 ns |
+| 0.45 V, skew | 5.5 ns | 57 ns | 1.1 ns |
+| 0.30 V and 0.45 V holds, span min to max | 4 to 4 | 4 to 4 | 4 to 4 |
+| CPU time of the run (user) | 228 s | 128 s | 533 s |
+
+- Every case at every corner spans exactly four rclk rises a dclk period, except one period of the fast
+  corner's follow ramp, which spans three. This is a divider failure, not a counting one. A cut-down of the
+  same ramp (fast corner, ideal 2 nF in place of the domain, 7 µs) shows that below about 0.24 V the held
+  latch nodes sit near mid-rail (s1 at 0.114 V with VDD at 0.197 V while rclk is low), and dclk creeps from 0.05
+  to 0.18 V over 250 ns and falls back, which the counter reads as one extra rise. The likely cause is the
+  keepers: at 70 C and 0.2 V the off current of the 1.2 and 2.4 µm clocked-inverter devices is no longer small
+  against three stacked 0.3 µm keeper devices. The fast corner's economy range locks near 0.21 V, so this must
+  be fixed before div goes into the loop; it is not fixed in this cut.
+- At slow the ring first runs late in the follow ramp (69 rises in all), which is the late ring start of the
+  fourth cut, not the divider.
+- CPU times are the user time of each `signoff sim benches/design.toml div_follow --corner C -j 1` run on one
+  thread, including the kit's parse. ngspice's own analysis time was 31.7 s at slow and 59.6 s at fast.
+- The divider's VDD current was not measured.
+
 ## Blocks
 
 ### replica and ctrl
