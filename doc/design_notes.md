@@ -506,7 +506,7 @@ period after en_l rises, and skew is from dclkb's fall to dclk's rise at their 5
 | 0.45 V, rclk rise | 2.4 ns | 21 ns | 0.63 ns |
 | 0.45 V, skew | 5.5 ns | 57 ns | 1.1 ns |
 | 0.30 V and 0.45 V holds, span min to max | 4 to 4 | 4 to 4 | 4 to 4 |
-| CPU time of the run (user) | 228 s | 128 s | 533 s |
+| CPU time of the run (user) | 205 s | 128 s | 533 s |
 
 - Every case at every corner spans exactly four rclk rises a dclk period, except one period of the fast
   corner's follow ramp, which spans three. This is a divider failure, not a counting one. A cut-down of the
@@ -519,7 +519,9 @@ period after en_l rises, and skew is from dclkb's fall to dclk's rise at their 5
 - At slow the ring first runs late in the follow ramp (69 rises in all), which is the late ring start of the
   fourth cut, not the divider.
 - CPU times are the user time of each `signoff sim benches/design.toml div_follow --corner C -j 1` run on one
-  thread, including the kit's parse. ngspice's own analysis time was 31.7 s at slow and 59.6 s at fast.
+  thread. ngspice's own analysis time was 22.3 s at typical, 31.7 s at slow and 59.6 s at fast, so most of each
+  run goes to the kit's parse and to the edge-counting loop of the control block, which steps through every
+  saved point of four transients.
 - The divider's VDD current was not measured.
 
 ## Blocks
