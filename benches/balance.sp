@@ -1,19 +1,21 @@
 Comparator balance frequency through the divided front chain, against 1/(R*C) of in-deck reference copies
 
 .param vl=0.4 ndiv=4 fref=16e6 f1={1.15*fref} f2={0.85*fref}
-* Windows hold whole phase cycles at f/N, as balance_comp's. The fast clock comes first because it charges
-* the diode node sooner.
-.param na=46 nb=58 nc=14 nd=22
-.param t1={1u+ndiv*nb/f1}
-.param wa={1u+ndiv*na/f1} wb={t1} wc={t1+ndiv*nc/f2} wd={t1+ndiv*nd/f2}
+* EN is high from the start and the SC diode node starts where the fast clock holds it. The SC side's
+* mirror then settles in about 2.5 us (twelve phase cycles), where from EN low vt and nd took about 8 us,
+* and six whole cycles are averaged at each clock.
+.param na=12 nb=18 nc=6 nd=12
+.param t1={ndiv*nb/f1}
+.param wa={ndiv*na/f1} wb={t1} wc={t1+ndiv*nc/f2} wd={t1+ndiv*nd/f2}
 .param tend={wd+10n}
+.ic v(xc.nd)=0.884
 
 * SUPPLIES AND CONTROLS
 Vvex vex 0 {vdd}
 Vvdd vdd 0 {vl}
-Ven en0 0 pwl(0 0 1u 0 1.01u {vdd})
-Venb enb0 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
-Venl enl0 0 pwl(0 0 1u 0 1.01u {vl})
+Ven en0 0 {vdd}
+Venb enb0 0 0
+Venl enl0 0 {vl}
 Ren en0 en_i 1k
 Renb enb0 enb_i 1k
 Renl enl0 en_l 1k
@@ -25,9 +27,8 @@ Cw5 eco_i 0 10f    ; wire estimate
 Cw6 ecob_i 0 10f    ; wire estimate
 Cw7 en_l 0 10f    ; wire estimate
 
-* REPLICA CLOCK, 18.4 MHz from EN on, then 13.6 MHz, about 2 ns edges
-Bph ph 0 v = f1*(time-1u)*u(time-1u) + (f2-f1)*(time-t1)*u(time-t1)
-* rclk starts low, where the phase offset of a quarter cycle leaves it before EN
+* REPLICA CLOCK, 18.4 MHz then 13.6 MHz, about 2 ns edges, starting low
+Bph ph 0 v = f1*time + (f2-f1)*(time-t1)*u(time-t1)
 Bck ck0 0 v = {vl/2}*(1+tanh(10*sin(2*pi*(v(ph)+0.75))))
 Bckb ckb0 0 v = {vl/2}*(1-tanh(10*sin(2*pi*(v(ph)+0.75))))
 Rck ck0 rclk 1k

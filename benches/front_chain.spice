@@ -52,5 +52,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 wrdata front.txt v(vdd) v(rclk) v(dclk) v(dclk_hv) v(phi1) v(phi2) i(vp) i(vvexl) i(vvexs) i(vvex)
 .endc

@@ -18,6 +18,7 @@ Bload load 0 I=(20u+180u*v(step))*min(max(v(load)/0.1,0),1)
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 wrdata loadstep.txt v(vdd) v(xdut.rclk) v(xdut.vp) i(vload)
 .endc
 .end

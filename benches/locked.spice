@@ -4,15 +4,15 @@
 * it nd starts at zero, since the SC passes no charge in the operating point, and the loop first races.
 * A start off lock only costs settling time, and the post script fails a run whose window has not settled.
 .if (vdd < 3.0)
-.param vlock_fast=0.479 vlock_eco=0.428 vnd=0.98
+.param vlock_fast=0.479 vlock_eco=0.428 vnd=0.94
 .param vp_fast_20u=2.00 vp_fast_100u=1.72 vp_fast_200u=1.45
 .param vp_eco_20u=2.00 vp_eco_100u=1.80 vp_eco_200u=1.55
 .elseif (vdd > 3.2)
-.param vlock_fast=0.300 vlock_eco=0.210 vnd=0.98
+.param vlock_fast=0.300 vlock_eco=0.210 vnd=0.80
 .param vp_fast_20u=2.30 vp_fast_100u=2.10 vp_fast_200u=1.90
 .param vp_eco_20u=2.30 vp_eco_100u=2.20 vp_eco_200u=2.05
 .else
-.param vlock_fast=0.387 vlock_eco=0.330 vnd=0.98
+.param vlock_fast=0.387 vlock_eco=0.330 vnd=0.867
 .param vp_fast_20u=2.10 vp_fast_100u=1.85 vp_fast_200u=1.60
 .param vp_eco_20u=2.10 vp_eco_100u=1.95 vp_eco_200u=1.70
 .endif

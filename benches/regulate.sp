@@ -10,16 +10,17 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 
 * WAKE OR NEAR LOCK
 * Only the 100 uA runs wake from a discharged rail. The others start locked from the corner's table with
-* EN high, so the figures come from a short window once the loop has settled.
-.if (iload > 50u && iload < 150u)
+* EN high, so the figures come from a short window once the loop has settled. ngspice reads every .param
+* before it takes a branch, so the run length is chosen by expression.
+.param wake={iload > 50u && iload < 150u ? 1 : 0}
+.param tstop={wake > 0.5 ? 40u : 16u}
+.if (wake > 0.5)
 Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
 .ic v(vdd)=0
-.param tstop=40u
 .else
 Ven en_src 0 {vdd}
 .ic v(vdd)={vlock} v(xdut.vp)={vplock} v(xdut.xcomp.z)={vplock}
 .ic v(xdut.xvco.n1)={vdd} v(xdut.xreplica.n1)=0 v(xdut.xcomp.nd)={vnd}
-.param tstop=16u
 .endif
 
 .tran 1n {tstop} 0 5n
@@ -28,6 +29,7 @@ Ven en_src 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 wrdata regulate.txt v(vdd) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 .endc
 .end

@@ -18,6 +18,7 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 wrdata relock.txt v(vdd) v(eco) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 .endc
 .end

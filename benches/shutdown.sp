@@ -14,6 +14,7 @@ Rleak load 0 10meg
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 wrdata shutdown.txt v(vdd) i(vvex)
 .endc
 .end

@@ -10,7 +10,7 @@ from savro import measure as m
 
 EN_RISE = 1e-6          # a wake raises EN here
 LOCK_WINDOW = 15e-6     # figures of a wake come from the last 15 us of the run
-NEAR_WINDOW = 10e-6     # and those of a run started near lock from its last 10 us
+NEAR_WINDOW = 8e-6      # and those of a run started near lock from its last 8 us
 SETTLE_FREQUENCY = 0.02 # the window's two halves: replica frequency within 2 %
 SETTLE_VDD = 0.005      # and mean VDD within 5 mV
 AVERAGED_CYCLES = 4     # relock: replica frequency averaged over whole converter cycles
