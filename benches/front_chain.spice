@@ -12,7 +12,7 @@ Vvexs vexs 0 {vdd}
 Vvdd vdd0 0 {vl}
 Rvdd vdd0 vdd 10
 Xdecap vdd 0 decap2n
-Ven en_src 0 pwl(0 0 0.5u 0 0.505u {vdd})
+Ven en_src 0 {vdd}
 Ren en_src en 1k
 Veco eco_src 0 {eco*vdd}
 Reco eco_src eco 1k
@@ -43,6 +43,10 @@ Cwdclk_hv dclk_hv 0 10f
 Cwphi1 phi1 0 10f
 Cwphi2 phi2 0 10f
 Cwvp vp 0 10f
+
+* EN is high from the start, with the ring released from one side and the SC diode node at its locked
+* level: from EN low the comparator's vt and nd take about 8 us to settle.
+.ic v(xreplica.n1)=0 v(xc.nd)={vnd}
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(rclk) v(dclk) v(dclk_hv) v(phi1) v(phi2) i(vp) i(vvexl) i(vvexs) i(vvex)

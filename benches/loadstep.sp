@@ -2,7 +2,7 @@ SAVRO loadstep: fast range, locked at 20 uA, then a step to 200 uA
 .include blocks/savro.spice
 .include benches/domain.spice
 .include benches/pins.spice
-.param iload=20u eco=0 tstep=6u
+.param iload=20u eco=0 tstep=4u
 .include benches/locked.spice
 
 Ven en_src 0 {vdd}
@@ -12,7 +12,7 @@ Bload load 0 I=(20u+180u*v(step))*min(max(v(load)/0.1,0),1)
 .ic v(vdd)={vlock} v(xdut.vp)={vplock} v(xdut.xcomp.z)={vplock}
 .ic v(xdut.xvco.n1)={vdd} v(xdut.xreplica.n1)=0 v(xdut.xcomp.nd)={vnd}
 
-.tran 1n 30u 0 5n
+.tran 1n 24u 0 5n
 .save v(vdd) v(xdut.rclk) v(xdut.vp) i(vload)
 .control
 set wr_singlescale

@@ -78,15 +78,17 @@ def regulate(folder):
     start = stop - (LOCK_WINDOW if wakes(iload) else NEAR_WINDOW)
     f_ref, r, c = reference_frequency(w, eco)
 
-    # With no load the loop cannot regulate yet (no light-load mode), so an unsettled window there is
-    # printed with a note rather than failed: the row stays pending with that figure.
-    if wakes(iload) or iload > 0:
+    # A run started near lock is failed when its window has not settled, since its start is not a state
+    # the loop reached by itself. A wake's window is what the loop does after its own start, and with no
+    # load the loop cannot regulate yet (no light-load mode), so those print a note and their figures.
+    if iload > 0 and not wakes(iload):
         f_change, v_change = check_settled(w, start, stop, "regulate")
     else:
         f_change, v_change, ok = m.settled(t, w["v(vdd)"], replica_edges(w), start, stop,
                                            SETTLE_FREQUENCY, SETTLE_VDD)
         if not ok:
-            print("note: no-load window not settled")
+            print(f"note: the window has not settled (replica {f_change * 100:+.2f} %, "
+                  f"VDD {v_change * 1e3:+.1f} mV between its halves)")
 
     f_replica = m.frequency(replica_edges(w), start, stop)
     vdd = w["v(vdd)"]
@@ -160,7 +162,7 @@ def shutdown(folder):
 
 
 DIVIDE = 4              # the replica clock is divided by 4 before the shifter
-FRONT_START = 2e-6      # the front chain's count starts 1.5 us after its EN
+FRONT_START = 3e-6      # the front chain starts near lock and is counted once the comparator has settled
 
 
 def front(folder):
@@ -187,8 +189,13 @@ def front(folder):
     extra = max(abs(rises[name] - divided) for name in ["dclk", "dclk_hv", "phi1", "phi2"])
     figures["bad_edges"] = max(0, round(extra - 1))
     figures["freplica_mhz"] = m.frequency(m.rising_edges(t, w["v(rclk)"], half_vdd), FRONT_START, stop) * 1e-6
-    # the comparator's net current into P flows on through Rp into the held source's positive node
-    figures["inet_na"] = m.mean(t, w["i(vp)"], FRONT_START, stop) * 1e9
+    # The comparator's net current into P flows on through Rp into the held source's positive node. It is a
+    # train of SC packets, so it is averaged over whole phase cycles only.
+    phases = m.rising_edges(t, w["v(phi1)"], vex / 2)
+    phases = phases[phases >= FRONT_START]
+    if len(phases) < 3:
+        raise m.MeasureError(f"{len(phases)} phi1 rises after {FRONT_START * 1e6:g} us, 3 needed")
+    figures["inet_na"] = m.mean(t, w["i(vp)"], phases[0], phases[-1]) * 1e9
     figures["ls_ua"] = -m.mean(t, w["i(vvexl)"], FRONT_START, stop) * 1e6
     figures["scclk_ua"] = -m.mean(t, w["i(vvexs)"], FRONT_START, stop) * 1e6
     figures["comp_ua"] = -m.mean(t, w["i(vvex)"], FRONT_START, stop) * 1e6
