@@ -36,12 +36,15 @@ set casenum = 1
 set thold300 = 20u
 set thold450 = 5u
 set tstep300 = 1n
-while $casenum <= 4
+set thold200 = 120u
+set tstep200 = 10n
+while $casenum <= 6
 
   * CASE SETUP
   * follow: VDD and en_l ramp together from 0 to VEX/5 in 6 us.
   * race: the ring runs at 0.35 V, then VDD steps to VEX/5 in 1 us.
-  * hold: VDD held at 0.30 or 0.45 V, long enough for about 30 ring periods.
+  * hold: VDD held at 0.30 or 0.45 V, long enough for about 30 ring periods, and at 0.20 and
+  * 0.22 V, where the economy range locks at the fast corner.
   if $casenum = 1
     tran 1n 7u
   end
@@ -69,6 +72,18 @@ while $casenum <= 4
     reset
     tran 1n $thold450
   end
+  if $casenum = 5
+    alterparam va=0.20
+    alterparam vb=0.20
+    reset
+    tran $tstep200 $thold200
+  end
+  if $casenum = 6
+    alterparam va=0.22
+    alterparam vb=0.22
+    reset
+    tran $tstep200 $thold200
+  end
 
   * EDGE COUNT
   * Rises of rclk, dclk and dclkb, with thresholds at 30 and 70 % of the present VDD so that a
@@ -80,7 +95,17 @@ while $casenum <= 4
   let divided = v(dclk)
   let divided_b = v(dclkb)
   let points = length(supply)
+
+  * Only points where one of the threshold flags changes can move a counter, so the loop
+  * below skips the others, which are most of them. The flags use gt and lt, because > in a let
+  * is read as an output redirect.
+  let flags = (supply gt 0.1) + 2*(clock gt 0.7*supply) + 4*(clock lt 0.3*supply)
+  let flags = flags + 8*(divided gt 0.7*supply) + 16*(divided lt 0.3*supply)
+  let flags = flags + 32*(divided_b gt 0.7*supply) + 64*(divided_b lt 0.3*supply)
+  let last = points - 1
+  let change = flags[1,last] - flags[0,last-1]
   let i = 0
+  let event = 1
   let clock_state = 0
   let divided_state = 0
   let divided_b_state = 1
@@ -91,47 +116,52 @@ while $casenum <= 4
   let span_min = 1e9
   let span_max = 0
   while i < points
-    let low = 0.3*supply[i]
-    let high = 0.7*supply[i]
-    if supply[i] > 0.1
-      if clock_state = 0
-        if clock[i] > high
-          let clock_state = 1
-          let clock_rises = clock_rises + 1
-        end
-      else
-        if clock[i] < low
-          let clock_state = 0
-        end
-      end
-      if divided_state = 0
-        if divided[i] > high
-          let divided_state = 1
-          let divided_rises = divided_rises + 1
-          if divided_rises > 1
-            let span = clock_rises - last_span_start
-            if span < span_min
-              let span_min = span
-            end
-            if span > span_max
-              let span_max = span
-            end
+    if i > 0
+      let event = change[i-1]
+    end
+    if event <> 0
+      let low = 0.3*supply[i]
+      let high = 0.7*supply[i]
+      if supply[i] > 0.1
+        if clock_state = 0
+          if clock[i] > high
+            let clock_state = 1
+            let clock_rises = clock_rises + 1
           end
-          let last_span_start = clock_rises
+        else
+          if clock[i] < low
+            let clock_state = 0
+          end
         end
-      else
-        if divided[i] < low
-          let divided_state = 0
+        if divided_state = 0
+          if divided[i] > high
+            let divided_state = 1
+            let divided_rises = divided_rises + 1
+            if divided_rises > 1
+              let span = clock_rises - last_span_start
+              if span < span_min
+                let span_min = span
+              end
+              if span > span_max
+                let span_max = span
+              end
+            end
+            let last_span_start = clock_rises
+          end
+        else
+          if divided[i] < low
+            let divided_state = 0
+          end
         end
-      end
-      if divided_b_state = 0
-        if divided_b[i] > high
-          let divided_b_state = 1
-          let divided_b_rises = divided_b_rises + 1
-        end
-      else
-        if divided_b[i] < low
-          let divided_b_state = 0
+        if divided_b_state = 0
+          if divided_b[i] > high
+            let divided_b_state = 1
+            let divided_b_rises = divided_b_rises + 1
+          end
+        else
+          if divided_b[i] < low
+            let divided_b_state = 0
+          end
         end
       end
     end
@@ -159,10 +189,14 @@ while $casenum <= 4
       set thold300 = 400u
       set thold450 = 15u
       set tstep300 = 10n
+      set thold200 = 4m
+      set tstep200 = 1u
     end
     if follow_ring_mhz > 800
       set thold300 = 8u
       set thold450 = 3u
+      set thold200 = 10u
+      set tstep200 = 1n
     end
   end
   if $casenum = 2
@@ -174,7 +208,17 @@ while $casenum <= 4
     let race_span_max = span_max
     print race_rclk_rises race_dclk_rises race_dclkb_rises race_lost race_span_min race_span_max
   end
+  if $casenum >= 5
+    let hold_mv = 1e3*v(vdd)[length(supply)-1]
+    let hold_lost = lost
+    let hold_span_min = span_min
+    let hold_span_max = span_max
+    let hold_rclk_rises = clock_rises
+    let hold_dclk_rises = divided_rises
+    print hold_mv hold_rclk_rises hold_dclk_rises hold_lost hold_span_min hold_span_max
+  end
   if $casenum >= 3
+  if $casenum <= 4
     * duty and edges over the fourth dclk period, once the ring has settled after its release;
     * skew is from dclkb's fall to dclk's rise at their 50 % points
     meas tran vheld avg v(vdd) from=0.5u to=0.6u
@@ -194,6 +238,7 @@ while $casenum <= 4
     let skew_ns = 1e9*(rise_at - b_fall_at)
     let rclk_rise_ns = 1e9*clock_rise_time
     let dclk_mhz = 1e-6/(next_rise_at - rise_at)
+  end
   end
   if $casenum = 3
     let hold300_lost = lost

@@ -439,7 +439,7 @@ another trim, and the late ring start (T3) is behind most of the slow corner's m
 ### The divider
 
 div divides the replica clock by four on VDD, so the shifter, scclk and the switched capacitor run at f/4. It is
-two divide-by-two stages of static master-slave latches built from clocked inverters, 56 sg13_lv devices with
+two divide-by-two stages of static master-slave latches built from clocked inverters, 54 sg13_lv devices with
 an estimated wire load on every inner node (one row of about 15 x 10 µm).
 
 | port | direction | use |
@@ -453,11 +453,13 @@ an estimated wire load on every inner node (one row of about 15 x 10 µm).
   against the ring's six NAND stages a period. Its clock devices sit at the rails and are twice as wide as the
   data devices, as in the ring's NAND stack. rclk and rclkb each see about 5.4 µm of gate, below the 6 and
   16 µm of the shifter inputs that the replica's buffer was sized for.
-- Reset sits in the keepers, off the loop. Both first-stage latches are forced, because the disabled ring does
-  not hold rclk at a rail while VDD ramps, and each is forced to the state that the other phase of rclk would
-  give, so the first rise of rclk after en_l always makes the first rise of dclk and no node changes at release.
-  The second stage is clocked by buffered copies of s1 (kn, kp), which rest at fixed levels in reset, so only
-  its slave is forced.
+- Reset stays off the loop and out of every keeper stack, so each keeper is a clocked inverter two devices
+  high. The first-stage master is forced high through its keeper's feedback gate, a NOR of m1 and rst. The
+  slaves (s1, s2) are pulled low by one unclocked 0.3 µm nMOS each, which fights its keeper's pull-up only
+  until the slave's own inverter has turned. Each first-stage latch is forced to the
+  state that the other phase of rclk would give, so the first rise of rclk after en_l makes the first rise of
+  dclk and no node changes at release. The second stage is clocked by buffered copies of s1 (kn, kp), which
+  rest at fixed levels in reset, so only its slave is forced.
 - The second stage runs at half rate with data devices of 0.6 to 0.8 µm. Its outputs are 1.48 µm inverters.
 
 ### Failures on the way
@@ -481,6 +483,36 @@ an estimated wire load on every inner node (one row of about 15 x 10 µm).
 - The edges are about twice as slow as the replica's own rclk at the same VDD. They are about 1 ns only at the
   fast corner at 0.45 V.
 
+### Start-up from mid-rail
+
+The first cut lost one edge in the follow ramp at the fast corner (one span of three). Cut-down runs of the
+divider (schematic) with the extracted replica at ff and 70 C show that the cause is the state in which the
+ring leaves the divider before it starts, not the hold at the economy lock point.
+
+- With VDD held, the divider holds and divides. With the replica running at 0.20 V (223 ns period) both the
+  first cut and this cut give spans of exactly four, and with a 1 kΩ-fed clock of 2 ns edges and 1 µs period
+  the first cut gives two dclk rises in eight clock periods down to 0.14 V. The leakage of the wide clocked devices is real but not fatal
+  there: at 0.18 V a held-low m1 rests at 34 % of VDD behind its three-high keeper, 17 % at 0.20 V.
+- In the ramp (VDD from 0 to VEX/5 in 6 µs, en_l following it) the ring does not run below about 0.15 V, and
+  rclk and rclkb both rest at 0.55 to 0.6 of VDD. Every clocked inverter is then half open, the first stage's
+  loop of three inversions rests at its midpoint, and every divider node sits at 0.6 to 0.7 of VDD. From about
+  0.17 V rclk and rclkb are at the rails, but the latch nodes stay near mid-rail for about 400 ns, until the
+  ring's first edge at 0.215 V. By hand, a 0.3 µm keeper regenerates with a time constant near 1 µs at that VDD. The first
+  edges then resolve the divider in an arbitrary state, and dclk crept to 0.77 of VDD and fell back (the span
+  of three).
+- The slow corner has the same hazard at a higher VDD. The ring first runs 6.4 µs into the ramp, after VDD has
+  reached 0.58 V, and the divider sits at mid-rail (s1 at 0.52 of VDD) for 375 ns with clean clocks before it.
+  There the regeneration should take nanoseconds, which points to the solver's damping at 1 ns steps (gear)
+  holding the saddle point. This was not checked with a smaller step.
+- Taking the resets out of the keeper stacks (this cut, 54 devices) moved the outcome but did not remove the
+  hazard: the fast follow ramp now spans four throughout, and the slow one has one span of five at the ring's
+  first edges. The state at the ring's first edge is still not set by design.
+- Keepers of 0.6 µm, and of 1 µm with 0.2 µm clocked devices, lost edges in the fast corner's cut-down ramp
+  up to 0.33 V, presumably from the extra gate and drain load on s1, sb1 and rclk. A NAND set-reset latch that
+  restored rclk and rclkb to full swing (eight devices) rested at its own midpoint on the ring's common-mode
+  level and could not toggle at the ring's rate (one dclk rise in 3 µs). An nMOS-heavy slave keeper
+  (0.9 µm) to bias the resolved state divided by six at the slow corner. None of these was kept.
+
 ### Runs
 
 div_follow runs the drawn replica (extracted) and div (schematic) with VDD from a source through 1 Ω and the
@@ -488,40 +520,40 @@ div_follow runs the drawn replica (extracted) and div (schematic) with VDD from 
 dclk and dclkb with thresholds at 30 and 70 % of the present VDD, and checks that every dclk period after the
 first spans exactly four rclk rises (span, minimum and maximum), so one lost or doubled edge shows whatever the
 phase at the end of the run. lost is rclk rises / 4 - dclk rises. Duty and edges are taken over the fourth dclk
-period after en_l rises, and skew is from dclkb's fall to dclk's rise at their 50 % points.
+period after en_l rises, and skew is from dclkb's fall to dclk's rise at their 50 % points. The holds at 0.20
+and 0.22 V last 10 µs at fast, 120 µs at typical and 4 ms at slow, where the ring runs at only a few kHz.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| follow, rclk rises / dclk rises | 870 / 217 | 69 / 17 | 2,704 / 677 |
-| follow, lost / span min to max | 0.5 / 4 to 4 | 0.25 / 4 to 4 | -1 / 3 to 4 |
-| ring at VEX/5 after the ramp | 479 MHz | 110 MHz | 1,235 MHz |
+| follow, rclk rises / dclk rises | 870 / 217 | 69 / 17 | 2,705 / 676 |
+| follow, lost / span min to max | 0.5 / 4 to 4 | 0.25 / 4 to 5 | 0.25 / 4 to 4 |
+| ring at VEX/5 after the ramp | 480 MHz | 110 MHz | 1,235 MHz |
 | race, rclk rises / dclk rises | 637 / 159 | 134 / 33 | 1,830 / 457 |
 | race, lost / span min to max | 0.25 / 4 to 4 | 0.5 / 4 to 4 | 0.5 / 4 to 4 |
-| 0.30 V, dclk duty | 55.5 % | 54.4 % | 56.2 % |
-| 0.30 V, dclk rise / fall | 117 / 134 ns | 3.29 / 3.44 µs | 8.7 / 10.5 ns |
+| 0.20 V, rclk rises / dclk rises | 24 / 6 | 17 / 4 | 43 / 11 |
+| 0.22 V, rclk rises / dclk rises | 37 / 9 | 30 / 7 | 63 / 16 |
+| 0.20 and 0.22 V, span min to max | 4 to 4 | 4 to 4 | 4 to 4 |
+| 0.30 V, dclk duty | 55.4 % | 54.4 % | 56.0 % |
+| 0.30 V, dclk rise / fall | 117 / 134 ns | 3.29 / 3.45 µs | 8.7 / 10.5 ns |
 | 0.30 V, rclk rise | 72 ns | 1.82 µs | 6.0 ns |
 | 0.30 V, skew | 151 ns | 4.6 µs | 9.5 ns |
-| 0.45 V, dclk duty | 54.1 % | 53.5 % | 53.3 % |
-| 0.45 V, dclk rise / fall | 4.3 / 4.2 ns | 40 / 34 ns | 1.07 / 1.01 ns |
-| 0.45 V, rclk rise | 2.4 ns | 21 ns | 0.63 ns |
+| 0.45 V, dclk duty | 54.0 % | 53.5 % | 53.2 % |
+| 0.45 V, dclk rise / fall | 4.3 / 4.2 ns | 41 / 34 ns | 1.08 / 1.02 ns |
+| 0.45 V, rclk rise | 2.4 ns | 21 ns | 0.62 ns |
 | 0.45 V, skew | 5.5 ns | 57 ns | 1.1 ns |
 | 0.30 V and 0.45 V holds, span min to max | 4 to 4 | 4 to 4 | 4 to 4 |
-| CPU time of the run (user) | 205 s | 128 s | 533 s |
+| ngspice time of the run (one thread) | 239 s | 122 s | 516 s |
 
-- Every case at every corner spans exactly four rclk rises a dclk period, except one period of the fast
-  corner's follow ramp, which spans three. This is a divider failure, not a counting one. A cut-down of the
-  same ramp (fast corner, ideal 2 nF in place of the domain, 7 µs) shows that below about 0.24 V the held
-  latch nodes sit near mid-rail (s1 at 0.114 V with VDD at 0.197 V while rclk is low), and dclk creeps from 0.05
-  to 0.18 V over 250 ns and falls back, which the counter reads as one extra rise. The likely cause is the
-  keepers: at 70 C and 0.2 V the off current of the 1.2 and 2.4 µm clocked-inverter devices is no longer small
-  against three stacked 0.3 µm keeper devices. The fast corner's economy range locks near 0.21 V, so this must
-  be fixed before div goes into the loop; it is not fixed in this cut.
+- Every case at every corner spans exactly four rclk rises a dclk period, except one period at the ring's first
+  edges in the slow corner's follow ramp, which spans five. This is the start-up hazard above and is not fixed.
 - At slow the ring first runs late in the follow ramp (69 rises in all), which is the late ring start of the
   fourth cut, not the divider.
-- CPU times are the user time of each `signoff sim benches/design.toml div_follow --corner C -j 1` run on one
-  thread. ngspice's own analysis time was 22.3 s at typical, 31.7 s at slow and 59.6 s at fast, so most of each
-  run goes to the kit's parse and to the edge-counting loop of the control block, which steps through every
-  saved point of four transients.
+- Times are the wall time of ngspice in each `signoff sim benches/design.toml div_follow --corner C -j 1` run
+  on one thread, with a second simulation on the machine. The edge count now visits only the points where a
+  threshold flag changes. It is no longer where the time goes: a cut-down of the fast corner's follow case
+  took 227 s in its transient and 11 s in the count (76,763 points). The first cut's figures of 22 to 60 s
+  were the analysis time of its last transient only, so most of each run is the transients themselves, and
+  the fast follow ramp is the largest of them.
 - The divider's VDD current was not measured.
 
 ## Blocks
