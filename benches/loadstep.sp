@@ -12,7 +12,7 @@ Bload load 0 I=(20u+180u*v(step))*min(max(v(load)/0.1,0),1)
 .ic v(vdd)={vlock} v(xdut.vp)={vplock} v(xdut.xcomp.z)={vplock}
 .ic v(xdut.xvco.n1)={vdd} v(xdut.xreplica.n1)=0 v(xdut.xcomp.nd)={vnd}
 
-.tran 1n 24u 0 5n
+.tran 1n 20u 0 5n
 .save v(vdd) v(xdut.rclk) v(xdut.vp) i(vload)
 .control
 set wr_singlescale

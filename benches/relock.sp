@@ -12,7 +12,7 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 .ic v(vdd)={vlock} v(xdut.vp)={vplock} v(xdut.xcomp.z)={vplock}
 .ic v(xdut.xvco.n1)={vdd} v(xdut.xreplica.n1)=0 v(xdut.xcomp.nd)={vnd}
 
-.tran 1n 26u 0 5n
+.tran 1n 20u 0 5n
 .save v(vdd) v(eco) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 .control
 set wr_singlescale

@@ -9,7 +9,7 @@ import numpy as np
 from savro import measure as m
 
 EN_RISE = 1e-6          # a wake raises EN here
-LOCK_WINDOW = 15e-6     # figures of a wake come from the last 15 us of the run
+LOCK_WINDOW = 15e-6     # figures of a long wake come from the last 15 us of the run
 NEAR_WINDOW = 8e-6      # and those of a run started near lock from its last 8 us
 SETTLE_FREQUENCY = 0.02 # the window's two halves: replica frequency within 2 %
 SETTLE_VDD = 0.005      # and mean VDD within 5 mV
@@ -75,7 +75,8 @@ def regulate(folder):
     w = waveforms(folder, "regulate", LOOP_NODES)
     t = w["time"]
     stop = t[-1]
-    start = stop - (LOCK_WINDOW if wakes(iload) else NEAR_WINDOW)
+    # a short run (near lock, or a wake cut short at the slow and fast corners) is judged on its second half
+    start = stop - (LOCK_WINDOW if stop >= 2 * LOCK_WINDOW else min(NEAR_WINDOW, stop / 2))
     f_ref, r, c = reference_frequency(w, eco)
 
     # A run started near lock is failed when its window has not settled, since its start is not a state
