@@ -46,8 +46,11 @@ XMG1 e1b phi1 vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMG2 e1b eco_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
 XMG3 e1b phi1 g3 vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMG4 g3 eco_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-XMG5 g6 phi2b vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
-XMG6 e2 ecob_i g6 vex sg13_hv_pmos w=0.6u l=0.45u ng=1
+* The range input sits at the rail side of the NOR. Below phi2b, with EN low and ECO high, g6 was
+* reached only through a pMOS passing a low and rested near its threshold on leakage, and the
+* loop's operating point at the fast corner found no solution. Above it, g6 is held at VEX.
+XMG5 g6 ecob_i vex vex sg13_hv_pmos w=0.6u l=0.45u ng=1
+XMG6 e2 phi2b g6 vex sg13_hv_pmos w=0.6u l=0.45u ng=1
 XMG7 e2 phi2b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMG8 e2 ecob_i vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 

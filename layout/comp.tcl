@@ -393,8 +393,8 @@ set drivers {
     {XMI2P pmos 0.3 0.45 {D phi2b G phi2 S vex} vex}
     {XMG1 pmos 0.3 0.45 {D e1b G phi1 S vex} vex}
     {XMG2 pmos 0.3 0.45 {D e1b G eco_i S vex} vex}
-    {XMG5 pmos 0.6 0.45 {D g6 G phi2b S vex} vex}
-    {XMG6 pmos 0.6 0.45 {D e2 G ecob_i S g6} vex}
+    {XMG5 pmos 0.6 0.45 {D g6 G ecob_i S vex} vex}
+    {XMG6 pmos 0.6 0.45 {D e2 G phi2b S g6} vex}
 }
 
 # SC switches, in a short row of their own right under the SC array. Only s and se

@@ -699,6 +699,53 @@ typical, slow and fast, with phase edges of at most 1.35 ns and 2.0 to 3.0 µA f
 | scclk_edge, slow | 22 s |
 | scclk_edge, typical | 25 s |
 
+### Operating point at the fast corner in economy
+
+The 100 µA regulate run starts with EN low and VDD held at zero by `.ic`. At the fast corner with ECO high
+its operating point failed (gmin stepping, source stepping and the transient operating point all gave up),
+while the same deck with ECO low converged by source stepping. Apart from the range buffers, the only nodes
+whose resting state depends on ECO are the two stack nodes of the economy gates in comp, and only g6 was
+weak. With phi2 low, phi2b is high and switches off XMG5, so g6 was reached only through XMG6, a pMOS that passes the low of e2 and stops near
+its own threshold. g6 rested at 0.88 V on leakage alone.
+
+The fix swaps the two gate inputs of the NOR's pMOS stack, so the static range input ecob_i is at the VEX
+side and phi2b at the output. With ECO high, g6 now sits at VEX through an on device. With ECO low the stack
+rests exactly as before. The phase input next to the output is also the usual order for a NOR. No device is
+added, and layout/comp.tcl swaps the same two gate nets.
+
+Cut-down (the failed run's deck and cells with a 2 ns transient, so only its operating point is solved) at
+fast with ECO high, each under six harmless perturbations (resistors or a capacitor on VEX or the reference):
+
+| netlist | ECO high | ECO low |
+|---|---|---|
+| before the fix | fails in 6 of 6 | converges in 6 of 6 (source stepping) |
+| NOR inputs swapped | converges in 6 of 6 (source stepping) | converges in 6 of 6 (source stepping) |
+
+Note that the operating point of the whole loop is marginal at this corner. A pull-down on the economy bank's
+node se or on the VCO's cut supply strap vexs also made the old netlist converge. A pull-down on se was
+drawn in comp, which took an extra enb_i track and moved the driver row, and the extracted netlist of that
+layout then converged with the device taken out again. Both nodes rest the same way at ECO low,
+where the deck already converged, so these pulls were not kept. After the swap, gmin stepping still fails
+and source stepping completes, as it already did at ECO low.
+
+Runs after the fix (extracted comp, the other blocks schematic). The regulate runs were stopped once the
+operating point had been found.
+
+| bench | corner | result |
+|---|---|---|
+| regulate, ECO high, 100 µA, EN low start | fast | operating point found (source stepping) |
+| regulate, ECO high, 200 µA, near-lock start | fast | operating point found (dynamic gmin stepping) |
+| regulate, ECO low, 100 µA, EN low start | fast | operating point found (source stepping) |
+| shutdown | fast | 54.6 nA (at most 200) |
+| comp signoff (LVS, DRC, PEX, balance) | typical | pass |
+| balance_eco | typical | -0.21 % (-0.20 % before) |
+| balance_eco | fast | -1.61 % (-1.59 % before) |
+
+A whole regulate run at fast, ECO high, 200 µA, from the near-lock start (with the se pull-down drawn, before
+it was taken out) ran its 16 µs, but its post script found the 8 to 16 µs window not settled (replica
+-87.1 %, VDD -109.4 mV between its halves). The near-lock table may not fit this corner in economy, and this
+was not followed up.
+
 ## Blocks
 
 ### replica and ctrl
