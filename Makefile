@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results lock design layout mismatch
+.PHONY: run test pytest signoff cases results runtable lock design layout mismatch
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -29,6 +29,10 @@ cases:
 RUN ?= make test
 results:
 	python3 -m savro.results README.md "$(RUN)" $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/report.json)
+
+# Each simulation's length and CPU time in the last signoff runs, for the design notes' run table
+runtable:
+	python3 -m savro.runtable build/signoff $(foreach config,$(CONFIGS),$(basename $(notdir $(config))))
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

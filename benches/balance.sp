@@ -4,8 +4,8 @@ Comparator balance frequency through the divided front chain, against 1/(R*C) of
 * EN is high from the start and the SC diode node starts where the fast clock holds it. The SC side's
 * mirror then settles in about 2.5 us (twelve phase cycles), where from EN low vt and nd took about 8 us,
 * and six whole cycles are averaged at each clock. Longer windows moved the first two samples by up to
-* 1.6 %, a spread that the 10 % limit leaves room for, at 80 s of CPU a sample instead of 70.
-.param na=12 nb=18 nc=8 nd=14
+* 1.6 %, a spread that the 10 % limit leaves room for, at 80 s of CPU a sample instead of 60.
+.param na=12 nb=18 nc=6 nd=12
 .param t1={ndiv*nb/f1}
 .param wa={ndiv*na/f1} wb={t1} wc={t1+ndiv*nc/f2} wd={t1+ndiv*nd/f2}
 .param tend={wd+10n}

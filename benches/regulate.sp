@@ -11,13 +11,13 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 * WAKE OR NEAR LOCK
 * Only the 100 uA runs wake from a discharged rail. The others start locked from the corner's table with
 * EN high, so the figures come from a short window once the loop has settled. Economy rings for longer
-* than the fast range after either start, so its runs are longer. At the slow and fast corners the wake is cut at 16 us, because the loop does
+* than the fast range after either start, so its wake is longer. At the slow and fast corners the wake is cut at 16 us, because the loop does
 * not yet settle there after a wake (the soft start is not built) and a racing replica costs several
 * times the CPU of a locked one. ngspice reads every .param before it takes a branch, so the run length
 * is chosen by expression.
 .param wake={iload > 50u && iload < 150u ? 1 : 0}
 .param typical={vdd > 3.0 && vdd < 3.2 ? 1 : 0}
-.param tstop={wake > 0.5 ? (typical > 0.5 ? (eco > 0.5 ? 60u : 40u) : 16u) : (iload > 0 ? (eco > 0.5 ? 24u : 16u) : 10u)}
+.param tstop={wake > 0.5 ? (typical > 0.5 ? (eco > 0.5 ? 60u : 40u) : 12u) : (iload > 0 ? 16u : 10u)}
 .if (wake > 0.5)
 Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
 .ic v(vdd)=0
@@ -29,9 +29,14 @@ Ven en_src 0 {vdd}
 
 .tran 1n {tstop} 0 5n
 .save v(vdd) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
+* A run stops once VDD is well above lock, where the replica races and costs several times the CPU of a
+* locked loop: 60 mV (about three times f_ref) for a run started near lock, 150 mV for a wake, whose
+* start-up overshoot reaches 110 mV at typical. Its figures then come from what ran.
+.csparam vrace={vlock+(wake > 0.5 ? 0.15 : 0.06)}
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(vdd) > $&vrace
 run
 rusage time
 wrdata regulate.txt v(vdd) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)

@@ -14,9 +14,13 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 
 .tran 1n 20u 0 5n
 .save v(vdd) v(eco) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
+* The run stops once VDD is 100 mV above the fast range's lock, where the replica races at about eight
+* times f_ref and costs several times the CPU of a locked loop. Its figures then come from what ran.
+.csparam vrace={vlock_fast+0.1}
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(vdd) > $&vrace
 run
 rusage time
 wrdata relock.txt v(vdd) v(eco) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)

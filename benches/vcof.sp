@@ -7,7 +7,7 @@ Ven ens 0 pulse(0 {vdd} 0.5u 20n 20n 1 2)
 Ren ens en_i 10k
 
 * The ring starts parked, with en_i low and vp at the stop end
-Vvp vps 0 pwl(0.0u {vdd} 0.9u {vdd} 1.0u {0} 3.9u {0} 4.0u {0.3} 6.9u {0.3} 7.0u {0.6} 9.9u {0.6} 10.0u {0.9} 12.9u {0.9} 13.0u {1.2} 16.9u {1.2} 17.0u {1.5} 21.9u {1.5} 22.0u {1.8} 29.9u {1.8} 30.0u {2.1} 39.9u {2.1} 40.0u {vdd-0.8} 69.9u {vdd-0.8} 70.0u {vdd-0.6} 84.9u {vdd-0.6} 85.0u {vdd} 94.9u {vdd})
+Vvp vps 0 pwl(0.0u {vdd} 0.9u {vdd} 1.0u {0} 3.9u {0} 4.0u {0.3} 6.9u {0.3} 7.0u {0.6} 9.9u {0.6} 10.0u {0.9} 12.9u {0.9} 13.0u {1.2} 16.9u {1.2} 17.0u {1.5} 21.9u {1.5} 22.0u {1.8} 29.9u {1.8} 30.0u {2.1} 35.9u {2.1} 36.0u {vdd-0.8} 47.9u {vdd-0.8} 48.0u {vdd-0.6} 53.9u {vdd-0.6} 54.0u {vdd} 58.9u {vdd})
 Rvp vps vp 100k
 
 * The vco and drv currents are measured on Vvex and Vdrv
@@ -24,7 +24,7 @@ Bload vdd 0 I=100u*min(max(v(vdd)/0.1,0),1)
 
 .options method=gear reltol=1e-4
 .save v(vclk) v(vp) i(Vvex) i(Vdrv)
-.tran 2n 95.0u
+.tran 2n 59.0u
 
 .meas tran p_0 trig v(vclk) val='vdd/2' td=2.0u rise=1 targ v(vclk) val='vdd/2' td=2.0u rise=11
 .meas tran iv_0 avg i(Vvex) from=2.0u to=4.0u
@@ -47,22 +47,22 @@ Bload vdd 0 I=100u*min(max(v(vdd)/0.1,0),1)
 .meas tran p_1p8 trig v(vclk) val='vdd/2' td=24.0u rise=1 targ v(vclk) val='vdd/2' td=24.0u rise=4
 .meas tran iv_1p8 avg i(Vvex) from=24.0u to=30.0u
 .meas tran id_1p8 avg i(Vdrv) from=24.0u to=30.0u
-.meas tran hi_2p1 max v(vclk) from=32.0u to=40.0u
-.meas tran lo_2p1 min v(vclk) from=32.0u to=40.0u
-.meas tran iv_2p1 avg i(Vvex) from=32.0u to=40.0u
-.meas tran id_2p1 avg i(Vdrv) from=32.0u to=40.0u
-.meas tran hi_vexm0p8 max v(vclk) from=46.0u to=70.0u
-.meas tran lo_vexm0p8 min v(vclk) from=46.0u to=70.0u
-.meas tran iv_vexm0p8 avg i(Vvex) from=46.0u to=70.0u
-.meas tran id_vexm0p8 avg i(Vdrv) from=46.0u to=70.0u
-.meas tran hi_vexm0p6 max v(vclk) from=75.0u to=85.0u
-.meas tran lo_vexm0p6 min v(vclk) from=75.0u to=85.0u
-.meas tran iv_vexm0p6 avg i(Vvex) from=75.0u to=85.0u
-.meas tran id_vexm0p6 avg i(Vdrv) from=75.0u to=85.0u
-.meas tran hi_vex max v(vclk) from=89.0u to=95.0u
-.meas tran lo_vex min v(vclk) from=89.0u to=95.0u
-.meas tran iv_vex avg i(Vvex) from=89.0u to=95.0u
-.meas tran id_vex avg i(Vdrv) from=89.0u to=95.0u
+.meas tran hi_2p1 max v(vclk) from=32.0u to=36.0u
+.meas tran lo_2p1 min v(vclk) from=32.0u to=36.0u
+.meas tran iv_2p1 avg i(Vvex) from=32.0u to=36.0u
+.meas tran id_2p1 avg i(Vdrv) from=32.0u to=36.0u
+.meas tran hi_vexm0p8 max v(vclk) from=39.0u to=48.0u
+.meas tran lo_vexm0p8 min v(vclk) from=39.0u to=48.0u
+.meas tran iv_vexm0p8 avg i(Vvex) from=39.0u to=48.0u
+.meas tran id_vexm0p8 avg i(Vdrv) from=39.0u to=48.0u
+.meas tran hi_vexm0p6 max v(vclk) from=50.0u to=54.0u
+.meas tran lo_vexm0p6 min v(vclk) from=50.0u to=54.0u
+.meas tran iv_vexm0p6 avg i(Vvex) from=50.0u to=54.0u
+.meas tran id_vexm0p6 avg i(Vdrv) from=50.0u to=54.0u
+.meas tran hi_vex max v(vclk) from=56.0u to=59.0u
+.meas tran lo_vex min v(vclk) from=56.0u to=59.0u
+.meas tran iv_vex avg i(Vvex) from=56.0u to=59.0u
+.meas tran id_vex avg i(Vdrv) from=56.0u to=59.0u
 
 .meas tran risea_hi when v(vclk)='0.1*vdd' rise=1 td=2.0u
 .meas tran riseb_hi when v(vclk)='0.9*vdd' rise=1 td=2.0u

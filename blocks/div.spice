@@ -7,22 +7,20 @@ XRp rst en_l vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * FIRST DIVIDE BY TWO
 * Clocked-inverter latches, so the loop from sb1 through both latches and back is three gates
 * against the ring's six a period. Every rise of rclk toggles s1. The clock devices sit at the
-* rails and are twice as wide, as in the ring's NAND. Both latches are forced, because the
-* disabled ring does not hold rclk at a rail while VDD ramps, each to the state that the other
-* phase of rclk would give. The resets stay off the loop and out of the keeper stacks, so every
-* keeper is two devices high. At 70 C and 0.2 V the off current of the wide clocked devices is a
-* large part of what a 0.3 um keeper carries.
+* rails and are twice as wide, as in the ring's NAND, and the resets sit in the keepers, off the
+* loop. Both latches are forced, because the disabled ring does not hold rclk at a rail while VDD
+* ramps, each to the state that the other phase of rclk would give.
 XA1n m1 sb1 a1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1    ; master, open while rclk is low
 XA1c a1 rclkb vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
 XA1p m1 sb1 a2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XA1d a2 rclk vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XA2n mk1 m1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; master keeper, NOR of m1 and rst
-XA2r mk1 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XA2p mk1 m1 a3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; series pair, twice the nMOS
-XA2s a3 rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XA3n m1 mk1 a4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XA2n mk1 m1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; master keeper, a clocked NAND with en_l
+XA2p mk1 m1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XA3n m1 mk1 a3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XA3r a3 en_l a4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XA3c a4 rclk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XA3p m1 mk1 a5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XA3s m1 en_l a5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XA3d a5 rclkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XB1n s1 m1 b1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1    ; slave, open while rclk is high
 XB1c b1 rclk vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
@@ -30,11 +28,12 @@ XB1p s1 m1 b2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XB1d b2 rclkb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 XB2n sb1 s1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 XB2p sb1 s1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XB3n s1 sb1 b3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; slave keeper
+XB3n s1 sb1 b3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; slave keeper, a clocked NOR with rst
+XB3r s1 rst b3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XB3c b3 rclkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XB3p s1 sb1 b4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XB3d b4 rclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XB3r s1 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; unclocked reset, sb1 turns the keeper pull-up off
+XB3s b4 rst b5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XB3d b5 rclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * SECOND STAGE CLOCK
 * Buffered, so the second stage does not load the loop. kp lags kn by the loop's inverter on
@@ -63,11 +62,12 @@ XD1p s2 m2 d2 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 XD1d d2 kn vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
 XD2n sb2 s2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XD2p sb2 s2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-XD3n s2 sb2 d3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; slave keeper
+XD3n s2 sb2 d3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; slave keeper, a clocked NOR with rst
+XD3r s2 rst d3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XD3c d3 kn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XD3p s2 sb2 d4 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XD3d d4 kp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XD3r s2 rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; unclocked reset
+XD3s d4 rst d5 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XD3d d5 kp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * OUTPUTS
 XOn dclk sb2 vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1
@@ -100,6 +100,7 @@ Cwb1 b1 vss 0.15f
 Cwb2 b2 vss 0.15f
 Cwb3 b3 vss 0.15f
 Cwb4 b4 vss 0.15f
+Cwb5 b5 vss 0.15f
 Cwc1 c1 vss 0.15f
 Cwc2 c2 vss 0.15f
 Cwc3 c3 vss 0.15f
@@ -108,6 +109,7 @@ Cwd1 d1 vss 0.15f
 Cwd2 d2 vss 0.15f
 Cwd3 d3 vss 0.15f
 Cwd4 d4 vss 0.15f
+Cwd5 d5 vss 0.15f
 Cwdclk dclk vss 0.6f    ; to the cell edge
 Cwdclkb dclkb vss 0.6f
 

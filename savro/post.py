@@ -107,6 +107,7 @@ def regulate(folder):
         "c_ff": c * 1e15,
         "settle_pct": f_change * 100,
         "drift_mv": v_change * 1e3,
+        "end_us": stop * 1e6,
     }
     if iload > 0:
         figures["eff_pct"] = m.efficiency(t, vdd, w["i(vload)"], vex, w["i(vvex)"], start, stop) * 100

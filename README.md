@@ -5,26 +5,29 @@ SAVRO is an on-chip switched-capacitor supply in IHP SG13G2 for a near-threshold
 The rail is not set by a voltage reference. A loop moves the converter's clock until a three-stage NAND2 replica
 ring on VDD runs at f_ref = 1/(R·C) of an on-chip rppd and cap_cmim reference, so the domain's gates get just the
 voltage they need for that speed at the present process, cell voltage and temperature. A static pin selects the
-fast range (16 MHz replica, ECO low) or economy (4 MHz, ECO high, C times 4), and EN turns it on.
+fast range (16 MHz replica, ECO low) or economy (4 MHz, ECO high, C times 4), and EN turns it on. The
+replica's clock is divided by 4 before it leaves the VDD domain, and the comparator's switched capacitor holds
+four units of the reference capacitor (sixteen in economy), so the loop still locks the replica at 1/(R·C).
 
 ```
- VEX ─┬──────────────────────────────────────────────────────────────────┐
-      │  EN, ECO ─> ctrl ─> en_i, eco_i (VEX level), en_l (VDD level)      │
-      │                                                                    │
-      │  comp: rppd R and SC C, three mirrors ─> P ─ Rz ─ CP               │
-      │          ^ phi1, phi2                  │                            │
-      │        scclk <─ ls <─ rclk <─ replica (NAND2 ring on VDD)           │
-      │                                        v                            │
-      │              vco (slower as VP rises) ─> drv ─> g1..g14 ─> conv ────┴─> VDD ── 2 nF ── load
+ VEX ─┬───────────────────────────────────────────────────────────────────────┐
+      │  EN, ECO ─> ctrl ─> en_i, eco_i (VEX level), en_l (VDD level)           │
+      │                                                                         │
+      │  comp: rppd R and SC of 4 or 16 units, three mirrors ─> P ─ Rz ─ CP      │
+      │          ^ phi1, phi2 at f/4                   │                         │
+      │        scclk <─ ls <─ dclk <─ div (÷4) <─ rclk <─ replica (NAND2 ring)   │
+      │                                                v                         │
+      │              vco (slower as VP rises) ─> drv ─> g1..g14 ─> conv ─────────┴─> VDD ── 2 nF ── load
 ```
 
 | block | file | job |
 |---|---|---|
 | ctrl | blocks/ctrl.spice | buffers EN and ECO at VEX level, brings EN down to VDD for the replica |
 | replica | blocks/replica.spice | NAND2 ring on VDD, the domain's speed |
-| ls | blocks/ls.spice | level shifter, replica clock from VDD up to VEX |
+| div | blocks/div.spice | divides the replica clock by 4 on VDD, reset by en_l |
+| ls | blocks/ls.spice | level shifter, divided clock from VDD up to VEX |
 | scclk | blocks/scclk.spice | non-overlapping phases of the switched-capacitor resistor |
-| comp | blocks/comp.spice | SC resistor against rppd, mirrors, integrator node P |
+| comp | blocks/comp.spice | SC resistor of 4 units (16 in economy) at f/4 against rppd, mirrors, integrator node P |
 | vco | blocks/vco.spice | current-starved ring, converter clock |
 | drv | blocks/drv.spice | non-overlapping phases and drivers of the 14 switches |
 | conv | blocks/conv.spice | 5:1 series-parallel stage, sg13_hv switches, cap_cmim flying capacitors |

@@ -462,7 +462,7 @@ an estimated wire load on every inner node (one row of about 15 x 10 µm).
   rest at fixed levels in reset, so only its slave is forced.
 - The second stage runs at half rate with data devices of 0.6 to 0.8 µm. Its outputs are 1.48 µm inverters.
 
-### Failures on the way
+### Divider failures on the way
 
 - A toggle flip-flop of pass-gate latches whose master took the slave's own pass-gate node lost most edges at
   0.45 V, typical (replica at 58 MHz). While rclk was low, only the 0.3 µm slave keeper held that node, and it
@@ -483,7 +483,7 @@ an estimated wire load on every inner node (one row of about 15 x 10 µm).
 - The edges are about twice as slow as the replica's own rclk at the same VDD. They are about 1 ns only at the
   fast corner at 0.45 V.
 
-### Start-up from mid-rail
+### Divider start-up from mid-rail
 
 The first cut lost one edge in the follow ramp at the fast corner (one span of three). Cut-down runs of the
 divider (schematic) with the extracted replica at ff and 70 C show that the cause is the state in which the
@@ -513,7 +513,7 @@ ring leaves the divider before it starts, not the hold at the economy lock point
   level and could not toggle at the ring's rate (one dclk rise in 3 µs). An nMOS-heavy slave keeper
   (0.9 µm) to bias the resolved state divided by six at the slow corner. None of these was kept.
 
-### Runs
+### Divider runs
 
 div_follow runs the drawn replica (extracted) and div (schematic) with VDD from a source through 1 Ω and the
 2 nF domain, and en_l from a VDD-level source through 1 kΩ. The deck's control block counts the rises of rclk,
@@ -777,6 +777,90 @@ A whole regulate run at fast, ECO high, 200 µA, from the near-lock start (with 
 it was taken out) ran its 16 µs, but its post script found the 8 to 16 µs window not settled (replica
 -87.1 %, VDD -109.4 mV between its halves). The near-lock table may not fit this corner in economy, and this
 was not followed up.
+
+### The loop at f/4
+
+We chose N = 4. The front chain at the fast corner then costs, from block benches (schematic unless noted,
+fast corner, 3.3 V, 70 C):
+
+| block | condition | VEX current | bench |
+|---|---|---|---|
+| comparator | fast range, fixed dV | 2.35 µA | balance_comp (extracted) |
+| ls and scclk | 4 MHz, VDD 0.40 V | 1.20 + 1.89 µA | ls_current |
+| drv, gate drive | 1 MHz | 8.7 µA | drv_conv (fourth cut, unchanged) |
+| VCO | 0.5 / 2.2 MHz | 0.66 / 2.05 µA | vco_alone (fourth cut, unchanged) |
+| bottom plates | 1 MHz | about 1.6 µA | the third plan's figure |
+| replica and div | VDD domain | about 0.3 µA as VEX current | estimate |
+
+That is about 16 µA at the fast-range lock near 1 MHz, against the 8.3 µA that 30 % efficiency leaves, so the
+efficiency row at the fast corner is still not met. The comparator and the front chain went from 26 µA to
+5.4 µA. What is left is mostly gate drive, which needs the switch slices of DR13. N = 8 would save about
+1.5 µA more in ls and scclk, but it puts economy's SC at 0.5 MHz, five times the fast-corner economy crossover
+that the third plan works out by hand (about 0.1 MHz), where the rule is ten. We kept N = 4, where economy's SC
+runs at 1 MHz.
+
+The SC now samples the replica at f/4. Its half-period delay is 31 ns in the fast range and 125 ns in economy,
+which at the hand-estimated crossovers (60 kHz fast range, about 100 kHz economy, with the fifth cut's I_R of
+0.57 µA, Rz = 1.02 MΩ and CP = 4.2 pF) costs about 1° and 5° of phase. The sampled model of the next issue
+takes this over.
+
+### Starting the loop near lock
+
+Every loop run but the six 100 µA wakes starts locked: EN is high from the start and `.ic` sets VDD, VP, z and
+the comparator's SC diode node nd from a per-corner table (benches/locked.spice), with one ring node of the
+replica and of the VCO at a rail so that neither rests at its metastable point. With the VCO's first node
+high, vclk is low and drv holds phase 2, so every flying plate sits on a rail in the operating point.
+
+- The first near-lock run, without nd in the table, dipped and then raced: the SC passes no charge in the
+  operating point, so nd started at zero and the comparator asked for speed until nd had charged. With nd at
+  its locked level the start transient is a dip of about 20 mV.
+- ngspice takes every `.param` line whatever `.if` branch it stands in, and only elements and `.ic` lines
+  are conditional. The first deck set the run length inside `.if`, so the 100 µA wake ran 16 µs, and the
+  first table picked the typical row at every corner. Both are now expressions.
+- The post script fails a run started near lock when the two halves of its window differ by more than 2 % in
+  replica frequency or 5 mV in mean VDD (savro/measure.py `settled`, tests in tests/test_measure.py). Wakes
+  and no-load runs print the same two figures (settle_pct, drift_mv) with a note, but are not failed on them,
+  because their window is what the loop does after its own start, and the no-load loop cannot regulate yet.
+- Run lengths: 16 µs near lock in the fast range, 24 µs in economy, which rings for longer (typical, 200 µA:
+  the halves of 8 to 16 µs differed by 12 %), 10 µs with no load. The wakes run 40 µs in the fast range and
+  60 µs in economy at typical. At slow and fast they are cut at 16 µs, because the soft start is not built,
+  the loop does not settle there after a wake, and a racing replica costs two to four times the CPU of a
+  locked one (3,900 time points a µs at fast against 1,300 to 2,100 near lock). relock switches at 2 µs and
+  runs 20 µs, loadstep steps at 4 µs and runs 20 µs, each with its window's settling check.
+- Figures of a short run come from its last 8 µs (or its second half), and those of a 40 or 60 µs wake from
+  its last 15 µs.
+
+### Loop failures on the way
+
+- reltol 3e-4 stopped the near-lock run at typical with "timestep too small" at 3.6 µs, trtol 20 at 2.1 µs
+  and trtol 50 at 0.7 µs (6 µs cut-down runs of regulate, typical, fast range, 200 µA). The configuration
+  keeps reltol 1e-4 and the default trtol, so run length is the only lever on CPU time.
+- Economy at typical limit-cycled after its wake with a period near 18 µs (regulate, 100 µA, 40 µs). After
+  the start-up overshoot the comparator pushed P up at its bound until z reached its clamp, and P then stood
+  the proportional step above it (2.17 V), where the VCO gives about one cycle in 2 µs and the converter
+  delivers 30 to 50 µA against the 100 µA load. VDD fell to 0.2 V and the replica stopped. Started near lock,
+  the same range settles at +1.4 % (24 µs run, VP 1.905 V, VDD 326.5 mV), so the small-signal loop is stable
+  there. Run for 60 µs, the wake settles to +3.9 % (49.6 µs wake). The clamp's level against the proportional
+  step is for the soft start and light-load work.
+- The comparator's vt and nd take about 8 µs after EN to settle (nd charges 3 pF from the SC current alone,
+  and the fixed-dV stack starts from I_R/8). Until then the comparator asks for speed, which adds to the
+  overshoot of every wake. The balance decks and the front-chain benches start with EN high for that reason.
+- At the slow corner the replica needs 0.479 V for f_ref, 0.10 V below VEX/5, so 200 µA needs a converter
+  clock near 3.7 MHz. The first table's VP (typical's, by the bug above) gave about a quarter of that, VDD
+  fell to 0.34 V within 1 µs, the ring stopped, and the loop had not come back by 16 µs.
+
+- The divider's second pass (two-high keepers, resets out of the stacks) held at 0.20 V at the fast corner,
+  but in the loop it moved the typical economy lock to +13.6 % (CI rehearsal of 448d0e8), and the economy front
+  chain at typical with it stopped the solver at 3.6 µs (front_eco). With the first cut and everything else
+  unchanged, front_eco runs through (replica 3.79 MHz at 0.3265 V, -9.5 nA into P) and the economy wake locks
+  at +3.9 % (regulate, typical, 100 µA, 60 µs). blocks/div.spice is the first cut again, and its low-VDD loss
+  at the fast corner stays open (pending key div_start). div_follow keeps the second pass's hold cases.
+- The CI rehearsal of 448d0e8 (`.ci/run` on a clean clone, empty HOME) took 37 minutes and 14,169 s of CPU,
+  over the 12,000 s budget. Most of the excess was runs whose replica races: the no-load runs (150 to 957 s
+  for 10 µs), the fast corner's wakes (646 and 860 s for 16 µs) and vcof (355 to 400 s). Every loop run now
+  stops once VDD is 60 mV above lock (150 mV for a wake, whose overshoot reaches 110 mV at typical, and
+  100 mV above the fast range's lock for relock and loadstep), the slow and fast wakes are cut at 12 µs,
+  economy's near-lock runs at 16 µs, loadstep at 16 µs, and vcof's low-rate steps are shorter.
 
 ## Blocks
 
