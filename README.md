@@ -37,25 +37,27 @@ four units of the reference capacitor (sixteen in economy), so the loop still lo
 
 comp and replica are drawn in Magic from the kit's generators (layout/comp.tcl, layout/replica.tcl, built by
 `make layout`), pass DRC and LVS, and are simulated from their extracted netlists (capacitance only) inside the
-loop. The other blocks are schematics. The tables below give, for each configuration, the worst figure of each
-row and whether it came from the schematic or the extracted layout. Lock error at typical, the comparator's
-balance, converter drive, VCO reach, shutdown current and the drawn replica's reach are met. At typical the loop
-locks within -1.2 to +2.8% in both ranges at 100 and 200 µA, and relocks from economy to the fast range in
-10.5 µs. What is not met stands in signoff/pending with its reason: the no-load runs (no light-load
-regulation), the slow corner (the ring starts late, near 0.48 V), the fast corner (one converter section
-limit-cycles at its low lock VDD), the wake, efficiency, load steps, most relock runs (cut off at 30 minutes)
-and the model's rows. doc/design_notes.md gives the runs behind these figures. In savro.toml the
-"from" column says schematic because most blocks are; its loop runs and balance samples simulate the extracted
-comp and replica.
+loop. The other blocks, div among them, are schematics. The tables below give, for each configuration, the worst
+figure of each row and whether it came from the schematic or the extracted layout. Lock error at typical, the
+comparator's balance, converter drive, VCO reach, shutdown current and the drawn replica's reach are met. At
+typical the loop locks at +0.2 % (fast range) and +3.9 % (economy) at 100 µA and at +1.5 % in the fast range at
+200 µA, and relocks from economy to the fast range in 12.6 µs. Only the six 100 µA runs wake from a discharged
+rail; the others start near lock from a per-corner table and give no figure unless their window has settled.
+What is not met stands in signoff/pending with its reason: economy at 200 µA still rings at typical, the slow
+corner's ring starts late and its wakes are cut at 12 µs, the fast corner limit-cycles (one converter cycle is
+too large a packet), the no-load runs race (no light-load mode), and the wake, efficiency at fast, load steps and
+the model's rows are open. doc/design_notes.md gives the runs behind these figures and the run table. In
+savro.toml the "from" column says schematic because most blocks are; its loop runs and balance samples simulate
+the extracted comp and replica.
 
 <!-- results: written by savro/results.py -->
-Figures of `.ci/run on a clean clone of commit 9014590, empty HOME, 2026-12-23, 93 minutes, extracted comp and replica`. Worst means least margin over every corner, range, load and sample that the row names.
+Figures of `.ci/run on a clean clone of commit 3d89af0, empty HOME, 2026-12-24, 25 minutes and 9,622 s of CPU on 8 cores, extracted comp and replica`. Worst means least margin over every corner, range, load and sample that the row names.
 
 signoff/comp.toml: PASS
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
-| balance | -10 to 10 | 0.9287 | % | typical | layout | pass |
+| balance | -10 to 10 | 0.422 | % | typical | layout | pass |
 
 signoff/replica.toml: PASS
 
@@ -68,17 +70,17 @@ signoff/savro.toml: OPEN
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | lock_error | -6 to 6 | not measured | % |  |  | error |
-| lock_error_typical | -6 to 6 | 2.828 | % | typical eco=0 iload=0.0001 | schematic | pass |
-| balance | -10 to 10 | -4.063 | % | typical sample 15 | schematic | pass |
+| lock_error_typical | -6 to 6 | 3.889 | % | typical eco=1 iload=0.0001 | schematic | pass |
+| balance | -10 to 10 | -5.999 | % | typical sample 18 | schematic | pass |
 | relock_enable | <= 25 | not measured | us |  |  | fail |
 | relock_range | <= 25 | not measured | us |  |  | error |
 | relock_enable_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
 | relock_range_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
-| ripple | <= 60 | 98.25 | mV | slow eco=0 iload=0.0002 | schematic | fail |
-| efficiency | >= 30 | 14.3 | % | fast eco=0 iload=0.0001 | schematic | fail |
-| efficiency_stretch | >= 40 | 22.14 | % | typical eco=0 iload=0.0001 | schematic | not run (stretch) |
-| idle_current | <= 12 | not measured | uA |  |  | error |
-| shutdown_current | <= 200 | 54.59 | nA | fast | schematic | pass |
+| ripple | <= 60 | not measured | mV |  |  | error |
+| efficiency | >= 30 | not measured | % |  |  | error |
+| efficiency_stretch | >= 40 | 31.44 | % | typical eco=0 iload=0.0001 | schematic | not run (stretch) |
+| idle_current | <= 12 | 27.43 | uA | typical eco=1 iload=0 | schematic | fail |
+| shutdown_current | <= 200 | 54.56 | nA | fast | schematic | pass |
 | load_step | <= 25 | not measured | us |  |  | error |
 | headroom | <= 500 | not measured | mV |  |  | error |
 | converter_drive | >= 500 | 512.2 | mV | fast vdd=2.9 | schematic | pass |
@@ -104,17 +106,20 @@ signoff/pending, with its reason.
 ## Planned work
 
 - The Python model (numpy, scipy) with its parameters from block benches at each corner, its two rows and the
-  planted circuit fault that moves one of its figures.
-- Stronger disable pull-ups in the replica, so the ring starts from a defined state at a low VDD at slow.
-- A start-up kick for the VCO's bias that does not stop the loop's transient solver.
-- Light-load regulation (no-load lock, idle current) and an interleaved converter, where the converter clock is
-  then each section's rate and vcof and convout hold that rate.
-- A regenerative VCO output, a divided replica clock for the shifter and scclk, and switch slices enabled by VP.
+  planted circuit fault that moves one of its figures. Every later change to the loop is shown on it first.
+- Converter sections or width-limited packets, so that one cycle moves VDD by at most 20 mV at every corner, and
+  switch slices enabled from the loop (DR8, DR13).
+- Light-load regulation down to 0 µA with a small bleed and a switched loop filter (no-load lock, idle current).
+- A two-slope soft start, a replica held in a defined disabled state, a VCO that gives its first edge within
+  1 µs, and a comparator that settles sooner after enable (relock after enable).
+- A droop path or a loop shown fast enough for the 20 to 200 µA load step.
 
 `make mismatch` runs regulate on four fixed-seed mismatch samples (typical, fast range, 100 µA) for the lock
-error's spread. Block design benches (replica_f, ctrl_t, comp_sign, balance_eco, drv_conv, vco_alone, vco_start,
-scclk_edge, front_eco, front_fast, ls_current) carry no row and run with `make design BENCH=name CORNER=typical`
-from benches/design.toml.
+error's spread. Block design benches (replica_f, ctrl_t, comp_sign, balance_comp, balance_eco, div_follow,
+drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt, ls_current) carry no row and run
+with `make design BENCH=name CORNER=typical` from benches/design.toml (comp_sign still steps its phases at
+replica rates and has not been rescaled for the divided clock). `make runtable` prints each simulation's length
+and CPU time from the last signoff runs.
 
 ## Layout of the project
 

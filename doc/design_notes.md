@@ -862,6 +862,115 @@ high, vclk is low and drv holds phase 2, so every flying plate sits on a rail in
   100 mV above the fast range's lock for relock and loadstep), the slow and fast wakes are cut at 12 µs,
   economy's near-lock runs at 16 µs, loadstep at 16 µs, and vcof's low-rate steps are shorter.
 
+### Loop runs of the fifth cut
+
+regulate in the CI run of 3d89af0 (`.ci/run` on a clean clone, empty HOME), extracted comp and replica, the other
+blocks schematic. Figures come from the last 15 µs of a 40 or 60 µs wake and from the last 8 µs (or the
+second half) of a shorter run. "Window not settled" on a wake or a no-load run is printed, not failed.
+
+| run | lock error | VDD | ripple | efficiency | wake | note |
+|---|---|---|---|---|---|---|
+| typical, fast range, 100 µA | +0.2 % | 387 mV | 53 mV | 31.4 % | 32.4 µs | window not settled |
+| typical, fast range, 200 µA | +1.5 % | 388 mV | 34 mV | 36.1 % |  |  |
+| typical, fast range, 0 µA | +97.4 % | 419 mV | 29 mV |  |  | stopped at 2.5 µs (race) |
+| typical, economy, 100 µA | +3.9 % | 328 mV | 55 mV | 31.6 % | 49.6 µs | window not settled |
+| typical, economy, 200 µA | no figure | | | | | window 8.0 to 16.0 us has not settled (replica +12.19 %, VDD +4.7 mV) |
+| typical, economy, 0 µA | +158.5 % | 369 mV | 20 mV |  |  | stopped at 2.5 µs (race) |
+| slow, fast range, 100 µA | no figure | | | | | 0 edges between 6e-06 and 9e-06 s, 3 needed |
+| slow, fast range, 200 µA | no figure | | | | | window 8.0 to 16.0 us has not settled (replica -2.73 %, VDD -0.9 mV) |
+| slow, fast range, 0 µA | +123.0 % | 511 mV | 17 mV |  |  | window not settled |
+| slow, economy, 100 µA | no figure | | | | | 0 edges between 6e-06 and 9e-06 s, 3 needed |
+| slow, economy, 200 µA | no figure | | | | | window 8.0 to 16.0 us has not settled (replica -4.98 %, VDD -2.0 mV) |
+| slow, economy, 0 µA | +332.5 % | 482 mV | 20 mV |  |  | stopped at 9.6 µs (race) |
+| fast, fast range, 100 µA | +457.9 % | 373 mV | 165 mV | 14.5 % |  | window not settled |
+| fast, fast range, 200 µA | no figure | | | | | window 8.0 to 16.0 us has not settled (replica -7.35 %, VDD -4.3 mV) |
+| fast, fast range, 0 µA | +158.2 % | 332 mV | 8 mV |  |  | stopped at 2.3 µs (race); window not settled |
+| fast, economy, 100 µA | no figure | | | | | 2 edges between 3.38773e-06 and 5.0816e-06 s, 3 needed |
+| fast, economy, 200 µA | no figure | | | | | window 8.0 to 16.0 us has not settled (replica -16.64 %, VDD -9.8 mV) |
+| fast, economy, 0 µA | no figure | | | | | 1 edges between 4.9599e-07 and 7.43985e-07 s, 3 needed |
+
+- relock at typical relocks in 12.6 µs and ends at +0.2 %. At slow and fast its last 8 µs have not settled
+  (+5.6 % and +12.6 % between the halves). loadstep collapses the rail after the step at typical and fast, and
+  stops the solver at the step at slow.
+- The 30 balance samples read a worst of -6.0 % (sample 18), and the drawn comp alone +0.42 % (comp.toml).
+- The front-chain benches front_fast and front_eco (edge counts and the comparator's net current at the
+  corner's locked VDD with VP held) were run at typical only, with EN high from the start: no edge lost or
+  doubled, -3.1 nA at -2 % in the fast range and -9.5 nA at -4 % in economy. Their slow and fast runs, and the
+  crossings, are not done.
+
+### Run table of the fifth cut
+
+Written by `make runtable` (savro/runtable.py) from the CI run of 3d89af0. CPU is ngspice's own analysis time
+of each run. The fault's three convout runs are not in the table. The whole `.ci/run` took 25 minutes of wall
+time on 8 cores and 9,622 s of CPU (user plus sys of `make test`), within the 12,000 s budget.
+
+| configuration | bench | run | length | CPU |
+|---|---|---|---|---|
+| comp | balance | typical |  | 51 s |
+| replica | ring | slow |  | 64 s |
+| savro | balance | typical_sample_1 |  | 58 s |
+| savro | balance | typical_sample_10 |  | 65 s |
+| savro | balance | typical_sample_11 |  | 64 s |
+| savro | balance | typical_sample_12 |  | 62 s |
+| savro | balance | typical_sample_13 |  | 63 s |
+| savro | balance | typical_sample_14 |  | 62 s |
+| savro | balance | typical_sample_15 |  | 62 s |
+| savro | balance | typical_sample_16 |  | 59 s |
+| savro | balance | typical_sample_17 |  | 60 s |
+| savro | balance | typical_sample_18 |  | 83 s |
+| savro | balance | typical_sample_19 |  | 58 s |
+| savro | balance | typical_sample_2 |  | 65 s |
+| savro | balance | typical_sample_20 |  | 74 s |
+| savro | balance | typical_sample_21 |  | 66 s |
+| savro | balance | typical_sample_22 |  | 62 s |
+| savro | balance | typical_sample_23 |  | 63 s |
+| savro | balance | typical_sample_24 |  | 61 s |
+| savro | balance | typical_sample_25 |  | 59 s |
+| savro | balance | typical_sample_26 |  | 62 s |
+| savro | balance | typical_sample_27 |  | 59 s |
+| savro | balance | typical_sample_28 |  | 60 s |
+| savro | balance | typical_sample_29 |  | 59 s |
+| savro | balance | typical_sample_3 |  | 69 s |
+| savro | balance | typical_sample_30 |  | 62 s |
+| savro | balance | typical_sample_4 |  | 63 s |
+| savro | balance | typical_sample_5 |  | 61 s |
+| savro | balance | typical_sample_6 |  | 65 s |
+| savro | balance | typical_sample_7 |  | 60 s |
+| savro | balance | typical_sample_8 |  | 63 s |
+| savro | balance | typical_sample_9 |  | 64 s |
+| savro | convout | fast_vdd_2.9 |  | 48 s |
+| savro | convout | slow_vdd_2.9 |  | 47 s |
+| savro | convout | typical_vdd_2.9 |  | 46 s |
+| savro | loadstep | fast | 16.0 µs | 243 s |
+| savro | loadstep | slow | 4.0 µs | 52 s |
+| savro | loadstep | typical | 16.0 µs | 201 s |
+| savro | regulate | fast_eco_0_iload_0 | 2.3 µs | 70 s |
+| savro | regulate | fast_eco_0_iload_0.0001 | 12.0 µs | 488 s |
+| savro | regulate | fast_eco_0_iload_0.0002 | 16.0 µs | 306 s |
+| savro | regulate | fast_eco_1_iload_0 | 1.0 µs | 8 s |
+| savro | regulate | fast_eco_1_iload_0.0001 | 6.8 µs | 60 s |
+| savro | regulate | fast_eco_1_iload_0.0002 | 16.0 µs | 163 s |
+| savro | regulate | slow_eco_0_iload_0 | 10.0 µs | 238 s |
+| savro | regulate | slow_eco_0_iload_0.0001 | 12.0 µs | 36 s |
+| savro | regulate | slow_eco_0_iload_0.0002 | 16.0 µs | 598 s |
+| savro | regulate | slow_eco_1_iload_0 | 9.6 µs | 119 s |
+| savro | regulate | slow_eco_1_iload_0.0001 | 12.0 µs | 30 s |
+| savro | regulate | slow_eco_1_iload_0.0002 | 16.0 µs | 345 s |
+| savro | regulate | typical_eco_0_iload_0 | 2.5 µs | 64 s |
+| savro | regulate | typical_eco_0_iload_0.0001 | 40.0 µs | 763 s |
+| savro | regulate | typical_eco_0_iload_0.0002 | 16.0 µs | 386 s |
+| savro | regulate | typical_eco_1_iload_0 | 2.5 µs | 33 s |
+| savro | regulate | typical_eco_1_iload_0.0001 | 60.0 µs | 587 s |
+| savro | regulate | typical_eco_1_iload_0.0002 | 16.0 µs | 221 s |
+| savro | relock | fast | 20.0 µs | 413 s |
+| savro | relock | slow | 20.0 µs | 370 s |
+| savro | relock | typical | 20.0 µs | 354 s |
+| savro | shutdown | fast | 20.0 µs | 10 s |
+| savro | vcof | fast |  | 377 s |
+| savro | vcof | slow |  | 314 s |
+| savro | vcof | typical |  | 353 s |
+| total | | 63 runs | | 9353 s |
+
 ## Blocks
 
 ### replica and ctrl
