@@ -11,10 +11,10 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 * WAKE OR NEAR LOCK
 * Only the 100 uA runs wake from a discharged rail. The others start locked from the corner's table with
 * EN high, so the figures come from a short window once the loop has settled. Economy rings for longer
-* than the fast range after either start, so its wake is longer. At the slow and fast corners the wake is cut at 16 us, because the loop does
-* not yet settle there after a wake (the soft start is not built) and a racing replica costs several
-* times the CPU of a locked one. ngspice reads every .param before it takes a branch, so the run length
-* is chosen by expression.
+* than the fast range after either start, so its wake is longer. At the slow and fast corners the wake
+* is cut at 12 us, because the loop does not yet settle there after a wake (the soft start is not built)
+* and a racing replica costs several times the CPU of a locked one. ngspice reads every .param before it
+* takes a branch, so the run length is chosen by expression.
 .param wake={iload > 50u && iload < 150u ? 1 : 0}
 .param typical={vdd > 3.0 && vdd < 3.2 ? 1 : 0}
 .param tstop={wake > 0.5 ? (typical > 0.5 ? (eco > 0.5 ? 60u : 40u) : 12u) : (iload > 0 ? 16u : 10u)}

@@ -60,13 +60,17 @@ def wakes(iload):
     return 50e-6 < iload < 150e-6
 
 
-def check_settled(w, start, stop, what):
-    """Fails a run whose window has not settled, so no figure comes from the start's own transient."""
+def check_settled(w, start, stop, what, strict=True):
+    """Fails a run whose window has not settled, so no figure comes from the start's own transient; with
+    strict False it only prints a note."""
     f_change, v_change, ok = m.settled(w["time"], w["v(vdd)"], replica_edges(w), start, stop,
                                        SETTLE_FREQUENCY, SETTLE_VDD)
     if not ok:
-        raise m.MeasureError(f"{what}: the window {start * 1e6:.1f} to {stop * 1e6:.1f} us has not settled "
-                             f"(replica {f_change * 100:+.2f} %, VDD {v_change * 1e3:+.1f} mV between its halves)")
+        change = f"replica {f_change * 100:+.2f} %, VDD {v_change * 1e3:+.1f} mV between its halves"
+        if strict:
+            raise m.MeasureError(f"{what}: the window {start * 1e6:.1f} to {stop * 1e6:.1f} us has not settled "
+                                 f"({change})")
+        print(f"note: the window has not settled ({change})")
     return f_change, v_change
 
 
@@ -82,14 +86,7 @@ def regulate(folder):
     # A run started near lock is failed when its window has not settled, since its start is not a state
     # the loop reached by itself. A wake's window is what the loop does after its own start, and with no
     # load the loop cannot regulate yet (no light-load mode), so those print a note and their figures.
-    if iload > 0 and not wakes(iload):
-        f_change, v_change = check_settled(w, start, stop, "regulate")
-    else:
-        f_change, v_change, ok = m.settled(t, w["v(vdd)"], replica_edges(w), start, stop,
-                                           SETTLE_FREQUENCY, SETTLE_VDD)
-        if not ok:
-            print(f"note: the window has not settled (replica {f_change * 100:+.2f} %, "
-                  f"VDD {v_change * 1e3:+.1f} mV between its halves)")
+    f_change, v_change = check_settled(w, start, stop, "regulate", strict=iload > 0 and not wakes(iload))
 
     f_replica = m.frequency(replica_edges(w), start, stop)
     vdd = w["v(vdd)"]
