@@ -1030,3 +1030,73 @@ time on 8 cores and 9,622 s of CPU (user plus sys of `make test`), within the 12
   0.66 µA at 1 MHz in a scratch deck at typical) stopped the solver at every corner, at the start of the Schmitt
   stage's switching, whatever its wire loads, step or integration method. It was not used, so the VCO output is
   still a starved chain (vcof: 12 to 46 ns edges at its lowest measured rate) and drv squares it (DR9 open).
+
+## Sixth cut: the model
+
+### Lock jitter (estimate)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the lock jitter is an
+estimate from `.noise` of the extracted comparator, with the switched capacitor's kT/C added by hand. Every
+figure below is such an estimate.
+
+The testbench comp_noise holds the comparator enabled in the fast range with both phases low, so every SC switch
+is open and the phase inverters and economy gates rest at the rails. P is held at its 100 µA lock voltage from
+the locked table through a 1 GH choke, and the output is read through a noiseless current probe at P, so the
+input-referred density of `.noise` is the short-circuit current noise into P. savro/jitter.py turns it into the
+replica's frequency deviation:
+
+- The SC's own current noise, 4kT·f_s·C_SC at f_s = f/4, is that of its equivalent resistor 1/(f_s·C_SC). Each
+  phase leaves kT·C_SC of charge variance, and this is the textbook result for a switched-capacitor resistor
+  (Gregorian and Temes, Analog MOS Integrated Circuits for Signal Processing, on the noise of switched-capacitor
+  circuits). It reaches P through the path measured in the deck (0.19 at 1 kHz, 0.17 at 100 kHz).
+- The loop holds the net current into P at zero, so within its bandwidth the replica frequency moves by
+  δf = i_n/K_c, with K_c = I_R/(4·f_bal). The closed loop is taken as a brick wall at B = 70 kHz until the model
+  gives its bandwidth. For a first-order loop crossing at B the noise bandwidth is π/2 times larger, which would
+  raise the figures by 25 %.
+- σ_f/f = σ_i/(K_c·f_bal) = 4·σ_i/I_R, and one replica period deviates by σ_T = σ_f/f².
+
+The figure leaves out the replica ring's own device noise, the converter's ripple and the noise of VEX. It also
+leaves out the SC's charge injection and any noise folded from above f_s/2 other than the kT/C.
+
+| corner | netlist | I_R (µA) | f_bal (MHz) | i_n into P at 1k / 10k / 100k / 1M Hz (fA/√Hz) | σ_i to 70 kHz (pA) | σ_f/f (ppm) | σ_T (ps) |
+|---|---|---|---|---|---|---|---|
+| typical | extracted | 0.568 | 15.78 | 330 / 256 / 276 / 226 | 70.7 | 498 | 31.5 |
+| slow | extracted | 0.575 | 13.13 | 326 / 250 / 265 / 215 | 68.8 | 479 | 36.5 |
+| fast | extracted | 0.603 | 19.29 | 346 / 271 / 287 / 243 | 74.2 | 493 | 25.5 |
+| typical | schematic | 0.568 | 15.78 | 330 / 256 / 280 / 232 | 70.9 | 499 | 31.6 |
+
+All rows are from comp_noise (an estimate from `.noise` plus the SC's kT/C by hand). The SC's kT/C is 105 to
+130 fA/√Hz at the SC and adds less than 0.5 % to σ_i. Integrated from 1 kHz to 1 MHz the comparator gives
+247, 257 and 271 pA at slow, typical and fast. Its shares of the noise power into P up to 70 kHz are nearly the
+same at every corner:
+
+| part | share at typical, extracted |
+|---|---|
+| output mirrors XMO1 to XMO4 | 53 % |
+| limiter XMLD, XMLS, XMLM, XMLO | 29 % |
+| Rz | 10 % |
+| R and SC diodes | 6 % |
+| vt supply (XMF and its bias) | 1 % |
+| R string | 0.8 % |
+
+At about 500 ppm the jitter is small against the ±6 % lock error. The R string's small share comes from the
+cancellation of vt's noise at balance, where it drives both branches alike.
+
+### rppd in `.noise`
+
+rppd is the kit's OSDI resistor, and it does make noise in `.noise`. The testbench rppd_noise takes one string unit
+(0.5/245 µm) with 70 mV across it and compares 4kT/R from its current noise with that of an ideal resistor. At
+1 MHz the ratio is 1.000 at all three corners, and at 1 kHz it is 1.004, the 0.4 % being the model's 1/f term.
+The unit measures 124.6, 136.4 and 113.0 kΩ at typical, slow and fast.
+
+### Failures on the way
+
+- With both phases static the SC passes no charge, so the SC diode and its mirror carried no current and the
+  comparator had no balance point to linearise. A noiseless DC current source in place of the SC would have
+  biased it, but it would also have dropped the SC branch's share of vt's noise, which cancels against the R
+  branch at balance. Fix: a noiseless resistor (`noisy=0`) from vt to nd stands for the averaged SC, and a few
+  secant steps on its value in the deck's control block bring the net current into P below 10 pA (two steps
+  at every corner, 1.06 to 1.28 MΩ).
+- The first contributor table summed to 188 %, because it counted each device's total and also its separate
+  generators (flicker, thermal, junctions) under the same name prefix. Fix: a listed name that extends another
+  listed name is treated as one of its generators and skipped, and the shares now sum to 100 %.
