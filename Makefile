@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results runtable lock design layout mismatch
+.PHONY: run test pytest signoff cases results runtable lock design layout mismatch plots datasheet
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -29,6 +29,14 @@ cases:
 RUN ?= make test
 results:
 	python3 -m savro.results README.md "$(RUN)" $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))/report.json)
+
+# The datasheet's plots and tables from a signoff build (BUILD=/path/to/build for another run)
+BUILD ?= build
+plots:
+	python3 -m savro.plots $(BUILD) doc --run "$(RUN)"
+
+datasheet:
+	python3 -m savro.datasheet doc/datasheet.md "$(RUN)" $(BUILD)
 
 # Each simulation's length and CPU time in the last signoff runs, for the design notes' run table
 runtable:

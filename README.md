@@ -119,7 +119,8 @@ error's spread. Block design benches (replica_f, ctrl_t, comp_sign, balance_comp
 drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt, ls_current) carry no row and run
 with `make design BENCH=name CORNER=typical` from benches/design.toml (comp_sign still steps its phases at
 replica rates and has not been rescaled for the divided clock). `make runtable` prints each simulation's length
-and CPU time from the last signoff runs.
+and CPU time from the last signoff runs. `make plots` and `make datasheet` draw the plots and write the tables of doc/datasheet.md
+from a signoff build (`BUILD=path/to/build RUN="name of the run"`).
 
 ## Layout of the project
 

@@ -1030,3 +1030,18 @@ time on 8 cores and 9,622 s of CPU (user plus sys of `make test`), within the 12
   0.66 µA at 1 MHz in a scratch deck at typical) stopped the solver at every corner, at the start of the Schmitt
   stage's switching, whatever its wire loads, step or integration method. It was not used, so the VCO output is
   still a starved chain (vcof: 12 to 46 ns edges at its lowest measured rate) and drv squares it (DR9 open).
+
+## Sixth cut: the model
+
+### Datasheet and plots
+
+doc/datasheet.md takes its tables from the CI run of 3d89af0 (savro/datasheet.py) and its plots from the same
+build (savro/plots.py). No simulation was run for them.
+
+- A row that signoff could not judge whole (lock_error, for one, where 9 of 18 runs gave no value) keeps none of
+  its figures in values.csv. The datasheet takes those from each run's own post.log, so the runs that did give
+  a figure are shown with it, and the others say why they gave none.
+- The reference copies in the loop decks measure 1/(R·C) at 15.78 MHz at typical, 13.13 MHz at slow and
+  19.29 MHz at fast (regulate, extracted comp and replica), -17.9 % to +20.6 % against 16 MHz. Over the 30
+  balance samples at typical the spread of 1/(R·C) is 0.20 % (sigma), from -0.35 % to +0.40 % about the mean.
+- The model bench's model.json does not exist yet, so the ring and VCO plots are skipped.
