@@ -1100,3 +1100,16 @@ The unit measures 124.6, 136.4 and 113.0 kΩ at typical, slow and fast.
 - The first contributor table summed to 188 %, because it counted each device's total and also its separate
   generators (flicker, thermal, junctions) under the same name prefix. Fix: a listed name that extends another
   listed name is treated as one of its generators and skipped, and the shares now sum to 100 %.
+
+### Datasheet and plots
+
+doc/datasheet.md takes its tables from the CI run of 3d89af0 (savro/datasheet.py) and its plots from the same
+build (savro/plots.py). No simulation was run for them.
+
+- A row that signoff could not judge whole (lock_error, for one, where 9 of 18 runs gave no value) keeps none of
+  its figures in values.csv. The datasheet takes those from each run's own post.log, so the runs that did give
+  a figure are shown with it, and the others say why they gave none.
+- The reference copies in the loop decks measure 1/(R·C) at 15.78 MHz at typical, 13.13 MHz at slow and
+  19.29 MHz at fast (regulate, extracted comp and replica), -17.9 % to +20.6 % against 16 MHz. Over the 30
+  balance samples at typical the spread of 1/(R·C) is 0.20 % (sigma), from -0.35 % to +0.40 % about the mean.
+- The model bench's model.json does not exist yet, so the ring and VCO plots are skipped.

@@ -7,3 +7,6 @@ written by hand.
 The folders comp_noise and comp_noise_garbled hold a run of the comp_noise testbench as savro/jitter.py reads it,
 written by hand: 0.1 pA/√Hz of white current noise into P through 10 MΩ, split 36 % and 64 % between one R
 string unit and one Rz unit, with I_R = 0.6 µA and R·C = 62.5 ns. The garbled copy stops in its last point.
+
+model_typical.json is written by hand in the layout of the model bench's model.json, with made-up curves for
+tests/test_plots.py.
