@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results runtable lock design layout mismatch plots datasheet
+.PHONY: run test pytest signoff cases results runtable lock design layout mismatch plots datasheet records
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -37,6 +37,11 @@ plots:
 
 datasheet:
 	python3 -m savro.datasheet doc/datasheet.md "$(RUN)" $(BUILD)
+
+# Records too long for CI, on the model with the block data of a signoff build: lock error over load, range
+# and mismatch, wakes and their energy, and the ripple spectrum (doc/model_ripple.png)
+records:
+	python3 -m savro.records $(BUILD) doc
 
 # Each simulation's length and CPU time in the last signoff runs, for the design notes' run table
 runtable:

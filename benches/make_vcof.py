@@ -1,7 +1,7 @@
-steps = [("0", "0", 3, 2), ("0p3", "0.3", 3, 2), ("0p6", "0.6", 3, 2), ("0p9", "0.9", 3, 2),
-         ("1p2", "1.2", 4, 3), ("1p5", "1.5", 5, 4), ("1p8", "1.8", 8, 6), ("2p1", "2.1", 6, 4),
-         ("vexm0p8", "vdd-0.8", 12, 9), ("vexm0p6", "vdd-0.6", 6, 4), ("vex", "vdd", 5, 3)]
-count = {"0": 10, "0p3": 10, "0p6": 10, "0p9": 8, "1p2": 5, "1p5": 4, "1p8": 3}
+# The whole curve comes from the model bench's VCO sweep. Here only the top rate, the edges at the highest
+# and lowest timed rates, and the clamp end are kept, to spare CPU.
+steps = [("0", "0", 3, 2), ("0p3", "0.3", 3, 2), ("1p8", "1.8", 8, 6), ("vexm0p8", "vdd-0.8", 12, 9)]
+count = {"0": 10, "0p3": 10, "1p8": 3}
 L = []
 a = L.append
 a("VCO frequency and current against vp")

@@ -1,0 +1,211 @@
+"""The SAVRO loop as equations, one function a block, with parameters fitted from block benches."""
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq, least_squares
+
+C_DOMAIN = 2e-9          # the domain's decoupling on VDD
+N_DIVIDE = 4             # the SC runs at the replica rate over N
+RANGES = {"fast": 16e6, "economy": 4e6}
+LOADS = (0.0, 100e-6, 200e-6)
+
+
+class ModelError(ValueError):
+    """Block data that cannot give a model, or a loop with no operating point."""
+
+
+# RING
+
+RING_DEGREE = 5
+
+
+def fit_ring(vdd, f, i_vdd):
+    """Ring frequency and VDD current against VDD. log f is fitted by a polynomial rather than
+    interpolated, so that one timed step that reads low cannot bend the gain near lock."""
+    order = np.argsort(vdd)
+    vdd, f, i_vdd = np.asarray(vdd)[order], np.asarray(f)[order], np.asarray(i_vdd)[order]
+    if len(vdd) < 2 * RING_DEGREE or np.any(np.diff(vdd) <= 0) or np.any(f <= 0):
+        raise ModelError(f"ring: {len(vdd)} usable points")
+    log_f = np.polynomial.Polynomial.fit(vdd, np.log(f), RING_DEGREE)
+    residual = np.log(f) - log_f(vdd)
+    if np.max(np.abs(residual)) > 0.3:
+        raise ModelError(f"ring: a point lies {np.max(np.abs(residual)):.2f} in log f off the fit")
+    if np.any(log_f.deriv()(np.linspace(vdd[0], vdd[-1], 200)) <= 0):
+        raise ModelError("ring: the fitted frequency does not rise with VDD")
+    return {"vdd": vdd, "f": f, "i_vdd": i_vdd, "log_f": log_f, "residual": residual,
+            "current": PchipInterpolator(vdd, i_vdd)}
+
+
+def ring_frequency(ring, vdd):
+    """Below the lowest measured VDD the ring is taken as stopped."""
+    vdd = np.asarray(vdd, dtype=float)
+    f = np.exp(ring["log_f"](np.clip(vdd, ring["vdd"][0], ring["vdd"][-1])))
+    return np.where(vdd < ring["vdd"][0], 0.0, f)
+
+
+def ring_gain(ring, vdd):
+    """df/dVDD in Hz/V."""
+    return ring_frequency(ring, vdd) * ring["log_f"].deriv()(vdd)
+
+
+def ring_vdd(ring, f):
+    """VDD at which the ring runs at f."""
+    if not ring["f"][0] < f < ring["f"][-1]:
+        raise ModelError(f"ring: {f / 1e6:.3g} MHz lies outside the measured {ring['f'][0] / 1e6:.3g} to "
+                         f"{ring['f'][-1] / 1e6:.3g} MHz")
+    return brentq(lambda v: ring["log_f"](v) - np.log(f), ring["vdd"][0], ring["vdd"][-1], xtol=1e-7)
+
+
+# COMPARATOR
+
+def fit_comparator(f1, i1, f2, i2, i_r):
+    """Net current into P is linear in the replica rate about the balance, bounded to +-I_R/4."""
+    gain = (i2 - i1) / (f2 - f1)
+    if gain <= 0:
+        raise ModelError(f"comparator: net current falls with the replica rate ({gain:.3g} A/Hz)")
+    return {"f_bal": f1 - i1 / gain, "gain": gain, "bound": i_r / 4, "i_r": i_r}
+
+
+def comparator_current(comp, f_replica):
+    return np.clip(comp["gain"] * (f_replica - comp["f_bal"]), -comp["bound"], comp["bound"])
+
+
+# LOOP FILTER
+
+def filter_impedance(filt, s):
+    """Rz in series with CP, with the node's own capacitance and the mirrors' output conductance across
+    both."""
+    branch = filt["rz"] + 1 / (s * filt["cp"])
+    return 1 / (1 / branch + s * filt["cvp"] + filt["g"])
+
+
+def fit_filter(freq, z):
+    """Rz, CP, the node capacitance and the output conductance from the impedance at P."""
+    s = 2j * np.pi * np.asarray(freq)
+    z = np.asarray(z)
+
+    def residual(p):
+        model = filter_impedance({"rz": 10 ** p[0], "cp": 10 ** p[1], "cvp": 10 ** p[2], "g": 10 ** p[3]}, s)
+        error = np.log(model / z)
+        return np.concatenate([error.real, error.imag])
+
+    start = [np.log10(1e6), np.log10(4e-12), np.log10(50e-15), np.log10(1e-9)]
+    fit = least_squares(residual, start)
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.2:
+        raise ModelError(f"filter: no fit within 20 % (worst {np.max(np.abs(fit.fun)):.2f})")
+    rz, cp, cvp, g = 10 ** fit.x
+    return {"rz": rz, "cp": cp, "cvp": cvp, "g": g}
+
+
+# VCO AND CONVERTER
+
+def fit_vco(vp, f, i_conv, vex, vdd_held):
+    """VCO rate against VP, and the converter's output resistance against its clock, taken at a held VDD
+    as (VEX/5 - VDD)/I, the series-parallel stage's no-load output being VEX/5."""
+    order = np.argsort(vp)
+    vp, f, i_conv = np.asarray(vp)[order], np.asarray(f)[order], np.asarray(i_conv)[order]
+    if len(vp) < 4 or np.any(np.diff(f) >= 0):
+        raise ModelError("vco: rate does not fall with VP over the measured points")
+    if np.any(i_conv <= 0):
+        raise ModelError("converter: a point delivers no current into the held VDD")
+    r_out = (vex / 5 - vdd_held) / i_conv
+    # R_out = a/f + b: slow-switching limit plus the switches' own resistance
+    a, b = np.linalg.lstsq(np.column_stack([1 / f, np.ones_like(f)]), r_out, rcond=None)[0]
+    return {"vp": vp, "f": f, "i_conv": i_conv, "vex": vex, "vdd_held": vdd_held,
+            "log_f": PchipInterpolator(vp, np.log(f)), "r_ssl": a, "r_fsl": b}
+
+
+def vco_frequency(vco, vp):
+    return np.exp(vco["log_f"](np.clip(vp, vco["vp"][0], vco["vp"][-1])))
+
+
+def vco_gain(vco, vp):
+    """df/dVP in Hz/V, negative."""
+    return vco_frequency(vco, vp) * vco["log_f"].derivative()(vp)
+
+
+def converter_resistance(vco, f):
+    return vco["r_ssl"] / f + vco["r_fsl"]
+
+
+def converter_current(vco, f, vdd):
+    return (vco["vex"] / 5 - vdd) / converter_resistance(vco, f)
+
+
+# OPERATING POINT
+
+def lock(blocks, range_name, iload):
+    """Locked VDD, VP and converter clock. VDD is where the ring runs at the balance rate; VP is where the
+    converter then delivers the load and the ring's own current."""
+    ring, comp, vco = blocks["ring"], blocks["comp"][range_name], blocks["vco"]
+    vdd = ring_vdd(ring, comp["f_bal"])
+    need = iload + float(ring["current"](vdd))
+    delivered = [converter_current(vco, vco_frequency(vco, v), vdd) for v in (vco["vp"][0], vco["vp"][-1])]
+    if not delivered[1] < need < delivered[0]:
+        return {"range": range_name, "iload": iload, "vdd": vdd, "locked": False,
+                "reason": f"the converter delivers {delivered[1] * 1e6:.1f} to {delivered[0] * 1e6:.1f} uA "
+                          f"over the measured VP, {need * 1e6:.1f} uA needed"}
+    vp = brentq(lambda v: converter_current(vco, vco_frequency(vco, v), vdd) - need,
+                vco["vp"][0], vco["vp"][-1], xtol=1e-6)
+    return {"range": range_name, "iload": iload, "vdd": vdd, "vp": vp, "f_vco": float(vco_frequency(vco, vp)),
+            "f_replica": comp["f_bal"], "locked": True}
+
+
+# LOOP GAIN
+
+def loop_gain(blocks, point, f):
+    """Open-loop gain at frequency f around a locked point: ring, comparator, filter, VCO, converter and the
+    domain's capacitance, with the sampling delays of the SC (half a period at f/N) and of the converter
+    (half a clock period) as pure delays."""
+    ring, comp, filt, vco = blocks["ring"], blocks["comp"][point["range"]], blocks["filter"], blocks["vco"]
+    s = 2j * np.pi * np.asarray(f)
+    vdd, vp, f_vco = point["vdd"], point["vp"], point["f_vco"]
+
+    k_ring = ring_gain(ring, vdd)
+    k_vco = -vco_gain(vco, vp)
+    r_out = converter_resistance(vco, f_vco)
+    k_conv = vco["r_ssl"] / f_vco ** 2 * (vco["vex"] / 5 - vdd) / r_out ** 2    # dI/df
+    g_out = 1 / r_out + float(ring["current"].derivative()(vdd))
+    delay = N_DIVIDE / (2 * comp["f_bal"]) + 1 / (2 * f_vco)
+
+    return (k_ring * comp["gain"] * filter_impedance(filt, s) * k_vco * k_conv / (s * C_DOMAIN + g_out)
+            * np.exp(-s * delay))
+
+
+def phase_margin(blocks, point):
+    """Crossover frequency and phase margin of the loop gain."""
+    f = np.logspace(2, 8, 2000)
+    gain = loop_gain(blocks, point, f)
+    above = np.abs(gain) >= 1
+    if not above[0] or above[-1]:
+        raise ModelError("loop gain does not cross unity between 100 Hz and 100 MHz")
+    k = np.nonzero(above[:-1] & ~above[1:])[-1][-1]
+    fc = brentq(lambda x: np.abs(loop_gain(blocks, point, x)) - 1, f[k], f[k + 1])
+    phase = np.angle(loop_gain(blocks, point, fc), deg=True)
+    return fc, 180 + phase if phase <= 0 else phase - 180
+
+
+# CYCLE BY CYCLE
+
+def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0):
+    """The loop one converter cycle at a time: each VCO period delivers one packet of charge into the
+    domain, the load and the ring draw between packets, and the comparator's bounded net current charges
+    CP through the period while P carries its Rz step. Returns time, VDD, VP and replica frequency."""
+    ring, comp, filt, vco = blocks["ring"], blocks["comp"][range_name], blocks["filter"], blocks["vco"]
+    z_top = blocks["clamp"]
+    z = z_top if z0 is None else z0
+    t, vdd = en_at, vdd0
+    out = []
+    while t < t_stop:
+        f_ring = float(ring_frequency(ring, vdd))
+        i_net = float(comparator_current(comp, f_ring))
+        vp = z + i_net * filt["rz"]
+        f_vco = float(vco_frequency(vco, vp))
+        period = 1 / f_vco
+        packet = float(converter_current(vco, f_vco, vdd)) * period
+        drawn = (iload + float(ring["current"](max(vdd, ring["vdd"][0])))) * period
+        vdd = max(vdd + (packet - drawn) / C_DOMAIN, 0.0)
+        z = min(z + i_net * period / filt["cp"], z_top)
+        t += period
+        out.append((t, vdd, vp, f_ring))
+    return np.array(out)

@@ -105,14 +105,33 @@ signoff/pending, with its reason.
 
 ## Planned work
 
-- The Python model (numpy, scipy) with its parameters from block benches at each corner, its two rows and the
-  planted circuit fault that moves one of its figures. Every later change to the loop is shown on it first.
 - Converter sections or width-limited packets, so that one cycle moves VDD by at most 20 mV at every corner, and
   switch slices enabled from the loop (DR8, DR13).
-- Light-load regulation down to 0 µA with a small bleed and a switched loop filter (no-load lock, idle current).
+- Light-load regulation down to 0 µA with a small bleed and a switched loop filter (no-load lock, idle current,
+  and the model's margin at 0 µA).
 - A two-slope soft start, a replica held in a defined disabled state, a VCO that gives its first edge within
   1 µs, and a comparator that settles sooner after enable (relock after enable).
 - A droop path or a loop shown fast enough for the 20 to 200 µA load step.
+- The planted circuit fault that moves a figure of the model, once a model row passes at every corner.
+
+Every change to the loop is first shown on the model (savro/model.py) at the three corners.
+
+## Model and planted faults
+
+The model bench (`model` in signoff/savro.toml, savro/modelbench.py) simulates the ring, the comparator, the loop
+filter and the VCO with the converter at the corner, fits savro/model.py to them, and compares the model's
+locked VDD with one whole-loop run at 100 µA. It prints vdd_err_mv and pm_deg with the margin and crossover at
+every load and range. `make records BUILD=build` runs the model's longer records (lock error over load, range
+and mismatch, wakes and their energy, the ripple spectrum) on a signoff build.
+
+| fault | patch | caught by |
+|---|---|---|
+| small_flying_cap | tests/faults/conv_small_flying_cap.patch | converter_drive (savro.toml) |
+| vco_missing_enable | tests/faults/vco_missing_enable.patch | shutdown_current (savro.toml) |
+| passgate_short | tests/faults/replica_passgate_short.patch | LVS of the drawn replica (replica.toml) |
+
+SAVRO has no logic, so no fault in logic applies. The fault that must move a figure of the model is not planted
+yet (signoff/pending, fault_circuit_model).
 
 `make mismatch` runs regulate on four fixed-seed mismatch samples (typical, fast range, 100 µA) for the lock
 error's spread. Block design benches (replica_f, ctrl_t, comp_sign, balance_comp, balance_eco, div_follow,

@@ -219,8 +219,16 @@ dotted lines are the ±6 % limits.
 The replica frequency is shown for each of its cycles and averaged over four converter cycles, which is the
 average that the relock figures use.
 
-The ring frequency against VDD and the VCO frequency against VP at the three corners come from the model bench
-(model_ring.png, model_vco.png). The model bench is not built yet, so these two plots are not drawn.
+The ring frequency against VDD and the VCO frequency against VP at the three corners come from the model bench's
+block decks (model, schematic VCO and converter, extracted replica).
+
+![Ring frequency against VDD](model_ring.png)
+
+![VCO frequency against VP](model_vco.png)
+
+The model's VDD ripple spectrum at 200 µA, fast range, comes from `make records` (savro/records.py).
+
+![Ripple spectrum](model_ripple.png)
 
 The drawn comparator and replica are pictured below (layout/picture.py).
 
@@ -230,13 +238,24 @@ The drawn comparator and replica are pictured below (layout/picture.py).
 
 ## Lock jitter
 
-The estimate of lock jitter from the comparator's .noise run is not in yet. It will be an estimate from a
-noise analysis, not a transient figure, because ngspice's devices are silent in transient.
+The lock jitter is an estimate, not a simulated figure. ngspice has no periodic noise analysis and its devices
+are silent in transient, so the estimate comes from `.noise` of the extracted comparator held at its balance
+point (design bench comp_noise), with the switched capacitor's kT/C noise added by hand, integrated over a
+70 kHz loop bandwidth (the model's crossover lies between 50 and 100 kHz).
+
+| corner | rms replica frequency deviation (ppm, estimate) | rms period jitter (ps, estimate) |
+|---|---|---|
+| typical | 498 | 31.5 |
+| slow | 479 | 36.5 |
+| fast | 493 | 25.5 |
+
+The output mirrors and the current limiter give most of it. The replica ring's own device noise, the converter
+ripple and the noise of VEX are not included, and the ripple is by far the larger effect on the domain's clock.
 
 ## What was not run
 
-- The Python model and its bench, so the model_agreement and loop_stability rows, the phase margin and the
-  ring and VCO plots have no figure.
+- The loop's phase margin at 0 µA, where the model finds no operating point in either range (no light-load mode
+  yet), and the model's comparison with the transistors at the fast corner, where their loop limit-cycles.
 - Wakes to lock at the slow and fast corners (cut at 12 µs), the change from the fast range to economy, and the
   load step at every corner as a figure.
 - Mismatch in the loop. The 30 mismatch samples cover the comparator's balance and the reference devices at

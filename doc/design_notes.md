@@ -1033,6 +1033,90 @@ time on 8 cores and 9,622 s of CPU (user plus sys of `make test`), within the 12
 
 ## Sixth cut: the model
 
+### The model and its bench
+
+savro/model.py writes the loop as one function a block, and savro/modelbench.py is the command bench `model` of
+signoff/savro.toml, run once a corner. It simulates five decks of benches/model/ through the corner's header and
+netlist (extracted comp and replica), fits each block and prints the two rows' figures:
+
+| deck | what it gives | fit |
+|---|---|---|
+| ring | replica with div and the shifter's input load, VDD falling from 0.52 V in 20 mV steps of 8 counted edges; R·C of the reference copies | log f against VDD, a fifth-order polynomial; VDD current |
+| comp | net current into a held P at 1.12 and 0.88 of the range's 1/(R·C), VDD stepped to where the ring runs at each rate, both ranges | balance rate, gain (A/Hz), bound ±I_R/4 |
+| filter | `.ac` of P through a 1 GH choke with the phases held, then `.op` with P pushed up | Rz, CP, P's own capacitance and the mirrors' output conductance; the clamp level of z |
+| vco | vco, drv and conv into a VDD held at the model's fast-range lock, VP rising in steps of 6 counted VCO edges up to the clamp | VCO rate against VP; R_out = (VEX/5 - VDD)/I = a/f + b |
+| loop | the whole loop at 100 µA, fast range, started at the model's VDD and VP, 12 µs | mean VDD over the last 6 µs |
+
+The locked VDD is where the ring runs at the comparator's balance rate, and VP is where the converter then
+delivers the load plus the ring's own current. The loop gain around that point is ring gain × comparator gain ×
+filter impedance × VCO gain × dI/df of the converter / (sC_domain + 1/R_out), with the SC's half period at f/4
+and half a converter period as pure delays. `model.simulate` runs the same loop one converter cycle at a time (a
+packet of charge each VCO period, the bounded comparator current integrated on CP), for wakes, ripple and
+lock-error records. tests/test_model.py checks the fits, the operating point and the margin on made-up blocks
+with known answers.
+
+Figures from scratch runs of the bench (python3 -m savro.modelbench with the corner's signoff header and
+netlist, comp and replica extracted), before the CI run:
+
+| corner | model VDD, fast, 100 µA | transistors (loop deck) | margin fast 100/200 µA | margin economy 100/200 µA | crossover, worst | CPU |
+|---|---|---|---|---|---|---|
+| typical | 388.0 mV | 388.3 mV, settled | 75.5 / 96.6 deg | 49.8 / 62.4 deg | 76 kHz | 555 s |
+| slow | 479.3 mV | 479.7 mV, settled | 107.5 / 111.9 deg | 68.8 / 88.6 deg | 81 kHz | 613 s |
+| fast | 278.8 mV | 281.0 mV, not settled (8.8 mV between halves) | 56.8 / 76.7 deg | 40.6 / 56.4 deg | 66 kHz | 522 s |
+
+- Where the transistor loop locks, the model's VDD lies within 0.4 mV of it. With a ring gain of 19 to 26 /V a
+  15 mV error would be a 30 % error in frequency, so this row mainly shows that the ring, the comparator's
+  balance and the VCO and converter data agree with the loop they come from.
+- At 0 µA neither range has an operating point at any corner. The VCO's lowest measured rate still makes the
+  converter deliver 13 µA (slow) to 82 µA (fast, economy) into a rail that needs 0.3 to 1.5 µA, which is the
+  no-load race of K4 seen from the model. So pm_deg, the margin at the worst load and range, is not printed,
+  and the bench prints pm_locked_deg over the points that lock.
+- Economy at 100 µA has the least margin at every corner, 40.6 deg at the fast corner. Its crossover (66 to
+  81 kHz) is a thirteenth to a fifteenth of the economy SC's 1 MHz.
+- The comparator's balance against 1/(R·C) is -0.2 %, +0.9 % and -1.7 % in the fast range and +3.3 % in economy
+  at all three corners, which is the economy offset that the typical regulate runs show (+3.9 %).
+- The model does not explain the economy ringing (economy_ringing). Its cycle-by-cycle run of economy at
+  200 µA settles in about 15 µs with no ring, so the ring comes from something that the static comparator
+  leaves out.
+
+### Records on the model
+
+`make records BUILD=...` runs the model on a build's model.json files (savro/records.py). From the scratch runs
+above, with the balance bench's 30 samples of the CI run of 3d89af0:
+
+- Lock error: the model's mean replica rate equals the comparator's balance at every load where it locks,
+  because the comparator is linear inside its bound and the integrator holds its mean current at zero. With the
+  balance samples' spread added, the worst case is -4.9 % (typical), +5.2 % (slow) and -6.4 % (fast) in the fast
+  range, and +7.6 % in economy at every corner, where the +3.3 % offset and the -6.0 % sample add up. Below
+  20 to 70 µA there is no lock (K4).
+- Wakes at 100 µA from a discharged rail with P preset near the clamp: 22.3 and 24.4 µs at typical (fast range,
+  economy), 9.8 and 14.2 µs at slow, 25.5 and 20.1 µs at fast, 1.0 to 2.0 nJ from VEX each. The transistor
+  wakes at typical take 32.4 and 49.6 µs, because the model's comparator and VCO start at once (comp_start, T6).
+- Duty-cycled, with the domain leaking 1 µA while EN is low, a wake after 20 µs off takes as long as one from
+  0 V (22.2 µs at typical, fast range), because the preset puts P near the clamp and the loaded rail first
+  falls until the integrator has slewed back. A preset to the last lock point would save most of it.
+- Ripple at 200 µA, fast range: 39 mV at typical (34 mV on transistors), 19 mV at slow and 58 mV at fast, with
+  the largest line at the converter clock (doc/model_ripple.png).
+
+### Failures on the way
+
+- The ring deck stopped at 19 ns ("timestep too small") with the divider added, where the enable source jumped
+  from 0.7 V to 0 in one step. Fix: a 1 ns tanh release.
+- The filter deck's operating point failed three times with the VCO on P, since a ring oscillator has no stable
+  DC point, and took 2 minutes. Fix: the VCO's input device alone loads P.
+- A 1 MH choke loaded P below 1 kHz and the fit missed by 53 %. The fit also needs the mirrors' output
+  conductance (about 0.6 nS). Fix: a 1 GH choke and a fourth parameter.
+- At slow the comparator bench gave a falling current against rate, because it drove 20 MHz into the divider at
+  VDD = 0.4 V, where the slow ring runs near 1 MHz. Fix: the two rates bracket the corner's 1/(R·C), measured in
+  the ring deck, and VDD steps to where the ring runs at each rate.
+- With P held at 1.8 V the slow corner's z sat 40 mV below its clamp, whose device then added 0.4 µS at P, and
+  the fit gave CP 1.7 pF. Fix: P held at 1.4 V, below every corner's clamp.
+- The loop run's frequency settling check (halves within 2 %) failed at typical with VDD settled to 2.4 mV: 3 µs
+  halves hold a part of a 1.3 MHz converter cycle's ripple. The figure is mean VDD, so its window is judged on
+  VDD alone (5 mV).
+- The ring's 10 mV steps gave three points 10 to 30 % low with no cause found. With 20 mV steps and a polynomial
+  fit of log f the residuals are within 4 % above 0.24 V.
+
 ### Lock jitter (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the lock jitter is an
@@ -1089,7 +1173,7 @@ rppd is the kit's OSDI resistor, and it does make noise in `.noise`. The testben
 1 MHz the ratio is 1.000 at all three corners, and at 1 kHz it is 1.004, the 0.4 % being the model's 1/f term.
 The unit measures 124.6, 136.4 and 113.0 kΩ at typical, slow and fast.
 
-### Failures on the way
+### Failures in the noise deck
 
 - With both phases static the SC passes no charge, so the SC diode and its mirror carried no current and the
   comparator had no balance point to linearise. A noiseless DC current source in place of the SC would have
