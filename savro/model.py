@@ -66,6 +66,32 @@ def fit_comparator(f1, i1, f2, i2, i_r):
     return {"f_bal": f1 - i1 / gain, "gain": gain, "bound": i_r / 4, "i_r": i_r}
 
 
+def step_share(k, cycle, dead, tau):
+    """Average over phase cycle k after a rate step of the settled share of a response that waits `dead`
+    and then settles with time constant tau."""
+    t = (k[:, None] + (np.arange(200)[None, :] + 0.5) / 200) * cycle
+    return np.mean(np.where(t > dead, 1 - np.exp(-(t - dead) / tau), 0.0), axis=1)
+
+
+def fit_lag(step, before, cycle):
+    """Dead time, time constant, and the currents before and after a rate step, fitted to the net current's
+    averages over whole phase cycles (the first taken from the switch). `before` is the high rate's window
+    average, the starting guess; its fitted value is where the high rate's current was at the switch."""
+    k = np.arange(len(step))
+    scale = step[-1] - before
+
+    def residual(p):
+        dead, tau = cycle * p[0] ** 2, np.exp(p[1])
+        start, after = before + p[2] * scale, before + p[3] * scale
+        return (start + (after - start) * step_share(k, cycle, dead, tau) - step) / scale
+
+    fit = least_squares(residual, [0.5, np.log(cycle), 0.0, 1.0])
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.05:
+        raise ModelError(f"comparator: no fit of the step within 5 % (worst {np.max(np.abs(fit.fun)):.2f})")
+    return (cycle * fit.x[0] ** 2, float(np.exp(fit.x[1])), float(before + fit.x[2] * scale),
+            float(before + fit.x[3] * scale))
+
+
 def comparator_current(comp, f_replica):
     return np.clip(comp["gain"] * (f_replica - comp["f_bal"]), -comp["bound"], comp["bound"])
 
@@ -155,8 +181,8 @@ def lock(blocks, range_name, iload):
 
 def loop_gain(blocks, point, f):
     """Open-loop gain at frequency f around a locked point: ring, comparator, filter, VCO, converter and the
-    domain's capacitance, with the sampling delays of the SC (half a period at f/N) and of the converter
-    (half a clock period) as pure delays."""
+    domain's capacitance. The comparator's dead time and lag are fitted to its measured step response, which
+    holds the SC's sampling at f/N, and the converter's sampling adds half a clock period of pure delay."""
     ring, comp, filt, vco = blocks["ring"], blocks["comp"][point["range"]], blocks["filter"], blocks["vco"]
     s = 2j * np.pi * np.asarray(f)
     vdd, vp, f_vco = point["vdd"], point["vp"], point["f_vco"]
@@ -166,10 +192,10 @@ def loop_gain(blocks, point, f):
     r_out = converter_resistance(vco, f_vco)
     k_conv = vco["r_ssl"] / f_vco ** 2 * (vco["vex"] / 5 - vdd) / r_out ** 2    # dI/df
     g_out = 1 / r_out + float(ring["current"].derivative()(vdd))
-    delay = N_DIVIDE / (2 * comp["f_bal"]) + 1 / (2 * f_vco)
+    delay = 1 / (2 * f_vco)
 
-    return (k_ring * comp["gain"] * filter_impedance(filt, s) * k_vco * k_conv / (s * C_DOMAIN + g_out)
-            * np.exp(-s * delay))
+    return (k_ring * comp["gain"] / (1 + s * comp["tau"]) * filter_impedance(filt, s) * k_vco * k_conv
+            / (s * C_DOMAIN + g_out) * np.exp(-s * (delay + comp["dead"])))
 
 
 def phase_margin(blocks, point):
@@ -189,16 +215,18 @@ def phase_margin(blocks, point):
 
 def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0):
     """The loop one converter cycle at a time: each VCO period delivers one packet of charge into the
-    domain, the load and the ring draw between packets, and the comparator's bounded net current charges
-    CP through the period while P carries its Rz step. Returns time, VDD, VP and replica frequency."""
+    domain, the load and the ring draw between packets, and the comparator's bounded net current, settling
+    with its own lag, charges CP through the period while P carries its Rz step. Returns time, VDD, VP and replica frequency."""
     ring, comp, filt, vco = blocks["ring"], blocks["comp"][range_name], blocks["filter"], blocks["vco"]
     z_top = blocks["clamp"]
     z = z_top if z0 is None else z0
     t, vdd = en_at, vdd0
+    i_net = 0.0
     out = []
     while t < t_stop:
         f_ring = float(ring_frequency(ring, vdd))
-        i_net = float(comparator_current(comp, f_ring))
+        settled = 1 - np.exp(-1 / (float(vco_frequency(vco, z + i_net * filt["rz"])) * comp["tau"]))
+        i_net += (float(comparator_current(comp, f_ring)) - i_net) * settled
         vp = z + i_net * filt["rz"]
         f_vco = float(vco_frequency(vco, vp))
         period = 1 / f_vco

@@ -129,9 +129,18 @@ def comp_bench(folder, range_name, ring, f_ref):
               "T1": f"{t1:.6g}", "T1END": f"{t1 + 20e-9:.6g}",
               "ECOHIGH": "vex" if eco else "0", "ECOLOW": "0" if eco else "vex",
               **dict(zip(("NA", "NB", "NC", "ND"), windows))}
+    cycle = model.N_DIVIDE / f2
+    fields["STEP"] = "\n".join(f".meas tran step{k} avg i(vp) from={t1 + k * cycle:.6g} to={t1 + (k + 1) * cycle:.6g}"
+                               for k in range(windows[3]))
     output = simulate("comp", folder, fields, run=f"comp_{range_name}")
-    values = measures(output, ["i1", "i2", "ir", "r_kohm", "c_ff"])
-    comp = model.fit_comparator(f1, values["i1"], f2, values["i2"], values["ir"])
+    steps = [f"step{k}" for k in range(windows[3])]
+    values = measures(output, ["i1", "i2", "ir", "r_kohm", "c_ff", *steps])
+    # Both currents are taken from the fitted step, where the low rate's settling ends and where the high
+    # rate's current stood at the switch, since both windows still hold a tail of the comparator's start.
+    dead, tau, high, low = model.fit_lag(np.array([values[name] for name in steps]), values["i1"], cycle)
+    comp = model.fit_comparator(f1, high, f2, low, values["ir"])
+    comp.update(step=[values[name] for name in steps], dead=dead, tau=tau, i1_window=values["i1"],
+                i2_window=values["i2"])
     comp["f_ref"] = 1 / (values["r_kohm"] * 1e3 * values["c_ff"] * 1e-15 * (4 if eco else 1))
     return comp
 
@@ -243,28 +252,16 @@ def main():
         print(f"note: no pm_deg: {len(points) - len(locked)} of {len(points)} load points have no operating point, "
               "so the margin at the worst load and range is not defined")
 
-    target = next(p for p in points if p["range"] == "fast" and p["iload"] == 100e-6)
-    comparison = None
-    if target["locked"]:
-        comparison = loop_run(folder, target)
-        figures["transistor_vdd_mv"] = comparison["vdd"] * 1e3
-        figures["transistor_lock_err_pct"] = (comparison["f_replica"] / comparison["f_ref"] - 1) * 100
-        figures["transistor_ivex_ua"] = comparison["ivex"] * 1e6
-        figures["settle_pct"] = comparison["settle"] * 100
-        figures["drift_mv"] = comparison["drift"] * 1e3
-        if comparison["settled"]:
-            figures["vdd_err_mv"] = abs(target["vdd"] - comparison["vdd"]) * 1e3
-        else:
-            print("note: no vdd_err_mv: mean VDD in the transistor run's last 6 us has not settled")
-    else:
-        print("note: no vdd_err_mv: the model has no operating point at 100 uA, fast range")
-
     ring, vco = blocks["ring"], blocks["vco"]
     figures.update({
         "fbal_fast_mhz": blocks["comp"]["fast"]["f_bal"] * 1e-6,
         "fbal_economy_mhz": blocks["comp"]["economy"]["f_bal"] * 1e-6,
         "fref_fast_mhz": blocks["comp"]["fast"]["f_ref"] * 1e-6,
         "kcomp_fast_pa_per_mhz": blocks["comp"]["fast"]["gain"] * 1e18,
+        "lag_fast_us": blocks["comp"]["fast"]["tau"] * 1e6,
+        "lag_economy_us": blocks["comp"]["economy"]["tau"] * 1e6,
+        "dead_fast_us": blocks["comp"]["fast"]["dead"] * 1e6,
+        "dead_economy_us": blocks["comp"]["economy"]["dead"] * 1e6,
         "ir_ua": blocks["comp"]["fast"]["i_r"] * 1e6,
         "rz_mohm": blocks["filter"]["rz"] * 1e-6,
         "cp_pf": blocks["filter"]["cp"] * 1e12,
@@ -281,9 +278,31 @@ def main():
                 "vdd_held_v": vco["vdd_held"], "r_ssl": vco["r_ssl"], "r_fsl": vco["r_fsl"]},
         "comp": {name: {k: v for k, v in c.items()} for name, c in blocks["comp"].items()},
         "filter": blocks["filter"], "clamp_v": blocks["clamp"],
-        "points": points, "transistor": comparison,
+        "points": points, "transistor": None,
     }
+    # written and printed before the loop run, so that a run that stops still leaves the model's figures
     (folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    figures = {}
+    target = next(p for p in points if p["range"] == "fast" and p["iload"] == 100e-6)
+    comparison = None
+    if target["locked"]:
+        comparison = loop_run(folder, target)
+        figures["transistor_vdd_mv"] = comparison["vdd"] * 1e3
+        figures["transistor_lock_err_pct"] = (comparison["f_replica"] / comparison["f_ref"] - 1) * 100
+        figures["transistor_ivex_ua"] = comparison["ivex"] * 1e6
+        figures["settle_pct"] = comparison["settle"] * 100
+        figures["drift_mv"] = comparison["drift"] * 1e3
+        if comparison["settled"]:
+            figures["vdd_err_mv"] = abs(target["vdd"] - comparison["vdd"]) * 1e3
+        else:
+            print("note: no vdd_err_mv: mean VDD in the transistor run's last 6 us has not settled")
+        record["transistor"] = comparison
+        (folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
+    else:
+        print("note: no vdd_err_mv: the model has no operating point at 100 uA, fast range")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -16,6 +16,8 @@ def synthetic_blocks():
     vco = model.fit_vco(vp, f_vco, (3.1 / 5 - 0.4) / r_out, 3.1, 0.4)
     comp = {"fast": model.fit_comparator(20e6, 40e-9, 12e6, -40e-9, 0.6e-6)}
     comp["fast"]["f_ref"] = 16e6
+    comp["fast"]["tau"] = 1e-9
+    comp["fast"]["dead"] = 0.0
     return {"ring": ring, "vco": vco, "comp": comp, "filter": {"rz": 1e6, "cp": 4e-12, "cvp": 1e-15, "g": 0.0},
             "clamp": 2.3}
 
@@ -45,6 +47,20 @@ def test_comparator_balance_and_gain_in_both_orders():
     with pytest.raises(model.ModelError):
         model.fit_comparator(20e6, -40e-9, 12e6, 40e-9, 0.6e-6)
     assert model.comparator_current(comp, 64e6) == pytest.approx(0.15e-6)
+
+
+def test_lag_recovers_a_known_dead_time_and_time_constant():
+    cycle, before, after = 1e-6, 10e-9, -20e-9
+    k = np.arange(12)
+    for dead, tau in ((0.3e-6, 0.7e-6), (1.2e-6, 2e-6)):
+        step = before + (after - before) * model.step_share(k, cycle, dead, tau)
+        fitted_dead, fitted_tau, start, settled = model.fit_lag(step, 0.9 * before, cycle)
+        assert fitted_dead == pytest.approx(dead, rel=0.01)
+        assert fitted_tau == pytest.approx(tau, rel=0.01)
+        assert start == pytest.approx(before, rel=1e-3)
+        assert settled == pytest.approx(after, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.fit_lag(np.array([1, -1, 1, -1, 1, -1]) * 1e-8, 0.0, cycle)
 
 
 def test_filter_fit_recovers_known_parts():
@@ -83,7 +99,7 @@ def test_phase_margin_of_a_known_loop():
     r_out = model.converter_resistance(blocks["vco"], point["f_vco"])
     g_ring = 10 * float(blocks["ring"]["current"](point["vdd"]))
     f_pole = (1 / r_out + g_ring) / (2 * np.pi * model.C_DOMAIN)
-    delay = model.N_DIVIDE / (2 * 16e6) + 1 / (2 * point["f_vco"])
+    delay = 1 / (2 * point["f_vco"])
     expected = (90 + np.degrees(np.arctan(fc / f_zero)) - np.degrees(np.arctan(fc / f_pole))
                 - 360 * fc * delay)
     assert pm == pytest.approx(expected, abs=0.5)

@@ -91,6 +91,8 @@ XQC cr 0 cap_cmim w=5.77u l=5.77u
 .meas tran i1_na param='i1*1e9'
 .meas tran i2_na param='i2*1e9'
 .meas tran dv_v param='dv'
+* STEP RESPONSE, one phase cycle a window after the switch
+@STEP@
 .meas tran ivex avg i(vvex) from={wc} to={wd}
 .meas tran ivex_ua param='-1e6*ivex'
 

@@ -1042,42 +1042,50 @@ netlist (extracted comp and replica), fits each block and prints the two rows' f
 | deck | what it gives | fit |
 |---|---|---|
 | ring | replica with div and the shifter's input load, VDD falling from 0.52 V in 20 mV steps of 8 counted edges; R·C of the reference copies | log f against VDD, a fifth-order polynomial; VDD current |
-| comp | net current into a held P at 1.12 and 0.88 of the range's 1/(R·C), VDD stepped to where the ring runs at each rate, both ranges | balance rate, gain (A/Hz), bound ±I_R/4 |
+| comp | net current into a held P at 1.12 and then 0.88 of the range's 1/(R·C), VDD stepped to where the ring runs at each rate, both ranges; the current over each phase cycle after the switch | balance rate and gain from the fitted currents before and after the step; dead time and lag of the step |
 | filter | `.ac` of P through a 1 GH choke with the phases held, then `.op` with P pushed up | Rz, CP, P's own capacitance and the mirrors' output conductance; the clamp level of z |
 | vco | vco, drv and conv into a VDD held at the model's fast-range lock, VP rising in steps of 6 counted VCO edges up to the clamp | VCO rate against VP; R_out = (VEX/5 - VDD)/I = a/f + b |
 | loop | the whole loop at 100 µA, fast range, started at the model's VDD and VP, 12 µs | mean VDD over the last 6 µs |
 
 The locked VDD is where the ring runs at the comparator's balance rate, and VP is where the converter then
 delivers the load plus the ring's own current. The loop gain around that point is ring gain × comparator gain ×
-filter impedance × VCO gain × dI/df of the converter / (sC_domain + 1/R_out), with the SC's half period at f/4
-and half a converter period as pure delays. `model.simulate` runs the same loop one converter cycle at a time (a
-packet of charge each VCO period, the bounded comparator current integrated on CP), for wakes, ripple and
-lock-error records. tests/test_model.py checks the fits, the operating point and the margin on made-up blocks
-with known answers.
+e^(-s·t_dead)/(1 + s·τ) × filter impedance × VCO gain × dI/df of the converter / (sC_domain + 1/R_out), with
+half a converter period as a further pure delay. `model.simulate` runs the same loop one converter cycle at a
+time (a packet of charge each VCO period, the comparator's bounded current settling with its lag and integrated
+on CP), for wakes, ripple and lock-error records. tests/test_model.py checks the fits, the operating point and
+the margin on made-up blocks with known answers.
+
+The comparator's own step response is the finding of this cut. After a rate step its net current waits 0.28 to
+0.59 µs and then settles with a time constant of 0.9 to 1.2 µs at every corner in both ranges, a pole near
+140 kHz. It comes from the SC diode node nd (3 pF) and the output mirror's gate, and it is the same slow start
+that comp_start names. At the loop's 50 to 85 kHz crossover it takes 25 to 35 degrees, which a static
+comparator (the first fit of this bench) did not show. With it, the model explains the transistor loop's
+behaviour: the economy ringing at typical and the fast corner's limit cycle sit where the margin is lowest.
 
 Figures from scratch runs of the bench (python3 -m savro.modelbench with the corner's signoff header and
 netlist, comp and replica extracted), before the CI run:
 
-| corner | model VDD, fast, 100 µA | transistors (loop deck) | margin fast 100/200 µA | margin economy 100/200 µA | crossover, worst | CPU |
+| corner | model VDD, fast, 100 µA | transistors (loop deck) | margin fast 100/200 µA | margin economy 100/200 µA | worst crossover | CPU |
 |---|---|---|---|---|---|---|
-| typical | 388.0 mV | 388.3 mV, settled | 75.5 / 96.6 deg | 49.8 / 62.4 deg | 76 kHz | 555 s |
-| slow | 479.3 mV | 479.7 mV, settled | 107.5 / 111.9 deg | 68.8 / 88.6 deg | 81 kHz | 613 s |
-| fast | 278.8 mV | 281.0 mV, not settled (8.8 mV between halves) | 56.8 / 76.7 deg | 40.6 / 56.4 deg | 66 kHz | 522 s |
+| typical | 387.7 mV | 388.2 mV, settled (error 0.48 mV) | 46.7 / 65.0 deg | 29.9 / 41.2 deg | 69 kHz | 595 s |
+| slow | 479.6 mV | solver stop at 6.24 µs (loop_stop) | 92.3 / 103.6 deg | 51.9 / 74.2 deg | 73 kHz | 484 s to the stop |
+| fast | 278.8 mV | 280.7 mV, not settled (7.4 mV between halves) | 27.4 / 41.8 deg | 20.2 / 33.2 deg | 53 kHz | 577 s |
 
-- Where the transistor loop locks, the model's VDD lies within 0.4 mV of it. With a ring gain of 19 to 26 /V a
-  15 mV error would be a 30 % error in frequency, so this row mainly shows that the ring, the comparator's
-  balance and the VCO and converter data agree with the loop they come from.
+- Where the transistor loop settles, the model's VDD lies within 0.5 mV of it (0.4 mV at slow in an earlier run
+  whose start differed by 0.3 mV and which ran through). With a ring gain of 19 to 26 /V a 15 mV error would be
+  a 30 % error in frequency, so this row mainly shows that the ring, the comparator's balance and the VCO and
+  converter data agree with the loop they come from.
 - At 0 µA neither range has an operating point at any corner. The VCO's lowest measured rate still makes the
   converter deliver 13 µA (slow) to 82 µA (fast, economy) into a rail that needs 0.3 to 1.5 µA, which is the
   no-load race of K4 seen from the model. So pm_deg, the margin at the worst load and range, is not printed,
   and the bench prints pm_locked_deg over the points that lock.
-- Economy at 100 µA has the least margin at every corner, 40.6 deg at the fast corner. Its crossover (66 to
-  81 kHz) is a thirteenth to a fifteenth of the economy SC's 1 MHz.
-- The comparator's balance against 1/(R·C) is -0.2 %, +0.9 % and -1.7 % in the fast range and +3.3 % in economy
-  at all three corners, which is the economy offset that the typical regulate runs show (+3.9 %).
-- The model does not explain the economy ringing (economy_ringing). Its cycle-by-cycle run of economy at
-  200 µA settles in about 15 µs with no ring, so the ring comes from something that the static comparator
-  leaves out.
+- Where the loop locks the margin is below 45 degrees at typical (economy) and at fast (every point but the fast
+  range at 200 µA's 41.8). Margin grows with load, because the converter's dI/df and its output pole rise with
+  the clock. The repair belongs to the loop filter and the comparator (a smaller nd, or a crossover well below
+  the comparator's pole), and must be shown on this model first.
+- The comparator's balance against 1/(R·C) is +1.3 %, +1.8 % and +1.0 % in the fast range and +4.2 %, +3.5 % and
+  +5.9 % in economy (typical, slow, fast), taken from the fitted settled currents. The window averages of the
+  balance bench read lower, since its low-rate window still holds part of the 1 µs tail.
 
 ### Records on the model
 
@@ -1114,6 +1122,14 @@ above, with the balance bench's 30 samples of the CI run of 3d89af0:
 - The loop run's frequency settling check (halves within 2 %) failed at typical with VDD settled to 2.4 mV: 3 µs
   halves hold a part of a 1.3 MHz converter cycle's ripple. The figure is mean VDD, so its window is judged on
   VDD alone (5 mV).
+- The first fit took the comparator as static and its low-rate current from a window average. The fast corner's
+  step showed the window still holding a tail of the start, and a first-order fit with the high rate's current
+  fixed missed by 6 %. Fix: dead time, lag and both currents fitted together on the phase-cycle averages after
+  the switch. The balance rates moved by 1 to 2.5 %, and the margins fell by 25 to 35 degrees.
+- The loop run at slow stopped the solver at 6.24 µs ("timestep too small") once the new balance moved the
+  start by 0.3 mV, with the loop locked. At the stop the shifter's y and x were flipping. ls alone, replaying
+  its recorded inputs and state, ran through, so the stop is not yet cut down to a block (model_loop_stop in
+  signoff/pending). It is the same kind of stop as loadstep's at slow (loadstep_stop).
 - The ring's 10 mV steps gave three points 10 to 30 % low with no cause found. With 20 mV steps and a polynomial
   fit of log f the residuals are within 4 % above 0.24 V.
 
