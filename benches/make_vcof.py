@@ -1,6 +1,6 @@
-# The whole curve comes from the model bench's VCO sweep. Here only the top rate, the edges at the highest
-# and lowest timed rates, and the clamp end are kept, to spare CPU.
-steps = [("0", "0", 3, 2), ("0p3", "0.3", 3, 2), ("1p8", "1.8", 8, 6), ("vexm0p8", "vdd-0.8", 12, 9)]
+# The whole curve comes from the model bench's VCO sweep. Here only the top rate and the lowest rate timed
+# at every corner are kept, with the edges at both, to spare CPU.
+steps = [("0", "0", 2, 1.5), ("0p3", "0.3", 2, 1.5), ("1p8", "1.8", 8, 6)]
 count = {"0": 10, "0p3": 10, "1p8": 3}
 L = []
 a = L.append

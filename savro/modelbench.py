@@ -15,13 +15,13 @@ from savro import model
 
 ROOT = Path.cwd()
 DECKS = ROOT / "benches" / "model"
-RING_STEPS = np.round(np.arange(0.52, 0.155, -0.02), 3)
+RING_STEPS = np.round(np.arange(0.52, 0.175, -0.02), 3)
 RING_EDGES = 8
 VP_LOW = (0.6, 1.0, 1.4, 1.7, 1.9)
 VCO_EDGES = 6
 FILTER_VP = 1.4         # P held below every corner's clamp, where the loop sits at 100 uA and more
-LOOP_STOP = 12e-6
-LOOP_WINDOW = 6e-6
+LOOP_STOP = 10e-6
+LOOP_WINDOW = 5e-6
 
 
 class BenchError(RuntimeError):
@@ -95,7 +95,7 @@ def ring_bench(folder):
     steps = -np.diff(RING_STEPS)
     count_end = RING_EDGES * len(RING_STEPS) - 0.5
     simulate("ring", folder, {"VTOP": RING_STEPS[0], "STAIR": staircase(-steps, RING_EDGES, "count"),
-                              "COUNTEND": count_end, "TSTOP": "5m"}, out="ring.txt")
+                              "COUNTEND": count_end, "TSTOP": "2m"}, out="ring.txt")
     w = m.read_wrdata(folder / "ring.txt", ["v(count)", "v(vdd)", "i(vsup)", "v(rref)", "i(vrref)", "v(cref)",
                                             "i(vcref)"])
     t, count = w["time"], w["v(count)"]
@@ -122,7 +122,7 @@ def comp_bench(folder, range_name, ring, f_ref):
     f_range = f_ref / 4 if eco else f_ref
     f1, f2 = 1.12 * f_range, 0.88 * f_range
     # economy's phase cycles are four times longer, and the mirror settles in the same microseconds
-    windows = (6, 12, 4, 10) if eco else (12, 18, 6, 12)
+    windows = (4, 8, 4, 10) if eco else (8, 14, 6, 12)
     t1 = model.N_DIVIDE * windows[1] / f1
     fields = {"F1": f"{f1:.6g}", "F2": f"{f2:.6g}", "ECO": int(eco), "VP": 1.5,
               "VL1": f"{model.ring_vdd(ring, f1):.4f}", "VL2": f"{model.ring_vdd(ring, f2):.4f}",
@@ -199,7 +199,7 @@ def loop_run(folder, point):
     r = m.resistance(t, w["v(rref)"], w["i(vrref)"], 0.1e-6, 1e-6)
     c = m.capacitance(t, w["v(cref)"], w["i(vcref)"], 0.1e-6, 1e-6)
     # The figure is mean VDD, so the window is judged on it: halves within 5 mV. The replica's rate over
-    # 3 us halves holds a part of a converter cycle's ripple and moves by a few % even when locked.
+    # 2.5 us halves holds a part of a converter cycle's ripple and moves by a few % even when locked.
     f_change, v_change, settled = m.settled(t, w["v(vdd)"], edges, start, stop, 1.0, 0.005)
     return {"vdd": m.mean(t, w["v(vdd)"], start, stop), "vp": m.mean(t, w["v(xdut.vp)"], start, stop),
             "ivex": -m.mean(t, w["i(vvex)"], start, stop),
@@ -298,7 +298,7 @@ def main():
         if comparison["settled"]:
             figures["vdd_err_mv"] = abs(target["vdd"] - comparison["vdd"]) * 1e3
         else:
-            print("note: no vdd_err_mv: mean VDD in the transistor run's last 6 us has not settled")
+            print("note: no vdd_err_mv: mean VDD in the transistor run's last 5 us has not settled")
         record["transistor"] = comparison
         (folder / "model.json").write_text(json.dumps(record, indent=1, default=float))
     else:

@@ -135,9 +135,10 @@ yet (signoff/pending, fault_circuit_model).
 
 `make mismatch` runs regulate on four fixed-seed mismatch samples (typical, fast range, 100 µA) for the lock
 error's spread. Block design benches (replica_f, ctrl_t, comp_sign, balance_comp, balance_eco, div_follow,
-drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt, ls_current) carry no row and run
+drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt, ls_current, comp_noise, rppd_noise) carry no row and run
 with `make design BENCH=name CORNER=typical` from benches/design.toml (comp_sign still steps its phases at
-replica rates and has not been rescaled for the divided clock). `make runtable` prints each simulation's length
+replica rates and has not been rescaled for the divided clock). comp_noise gives the lock jitter estimate
+(an estimate from `.noise` of the comparator, with the SC's kT/C added by savro/jitter.py). `make runtable` prints each simulation's length
 and CPU time from the last signoff runs. `make plots` and `make datasheet` draw the plots and write the tables of doc/datasheet.md
 from a signoff build (`BUILD=path/to/build RUN="name of the run"`).
 

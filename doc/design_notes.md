@@ -1133,6 +1133,24 @@ above, with the balance bench's 30 samples of the CI run of 3d89af0:
 - The ring's 10 mV steps gave three points 10 to 30 % low with no cause found. With 20 mV steps and a polynomial
   fit of log f the residuals are within 4 % above 0.24 V.
 
+### CPU budget
+
+The first CI run of this cut (commit 5bbd280, clean clone, empty HOME) passed with SIGNOFF OPEN but took
+12,960 s of CPU and 34.7 minutes, over the 12,000 s limit. The model bench took about 1,800 s (three corners,
+its loop run 250 to 275 s of it). The decks that had not changed also took 15 to 50 % more CPU than in the CI
+run of 3d89af0 (relock at typical 348 to 483 s, convout 47 to 72 s, the 30 balance samples 1,800 to 2,403 s),
+so the machine ran slower that day and the budget needs room for it. We cut runs that give no figure and whose
+length the model shows cannot help:
+
+- regulate's 200 µA runs at slow and fast from 16 to 10 µs. The model gives the fast corner 20 to 42 degrees
+  of margin and the slow fast range a crossover of 23 to 34 kHz, so none settles within 16 µs either (none did).
+- relock at slow and fast from 20 to 12 µs, for the same reason (neither settled by 20 µs).
+- loadstep from 16 to 12 µs. The rail collapses after the step at every corner until the droop path exists.
+- vcof to its top rate and the lowest rate timed at every corner (VP = 0, 0.3 and 1.8 V), 13 µs. Its other
+  points are the model bench's VCO sweep now.
+- The model bench's loop run from 12 to 10 µs (5 µs window), shorter comparator windows before the switch
+  (the step fit gives the current at the switch), and its ring stops at 0.18 V.
+
 ### Lock jitter (estimate)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the lock jitter is an
