@@ -119,6 +119,8 @@ def row_points(spec, corners, spec_dir, has_post, judged):
             yield Point(spec, corner, parameters, run=f"no bench {bench}", source="model")
             continue
         source = results.netlist(folder)
+        if bench == "model":
+            source = f"model, loop run {source}"
         notes = "; ".join(tidy(note) for note in results.run_notes(folder))
         row = judged_here.get(where_text(corner, parameters))
         if row is not None:

@@ -162,25 +162,6 @@ def main(argv):
 
     import matplotlib
     matplotlib.use("Agg")
-    # Duty-cycled: while EN is low the domain is idle and leaks about 1 uA, so the rail droops from its lock
-    # point, and the next wake starts from there with the 100 uA load back on.
-    print()
-    print("| corner | range | EN low for (us) | rail at EN (mV) | wake (us) | energy per wake from VEX (nJ) |")
-    print("|---|---|---|---|---|---|")
-    for corner, record in records.items():
-        blocks = blocks_from_record(record)
-        for range_name in model.RANGES:
-            point = model.lock(blocks, range_name, 100e-6)
-            for t_off in (20e-6, 200e-6, 1e-3):
-                vdd0 = max(point["vdd"] - IDLE_LEAKAGE * t_off / model.C_DOMAIN, 0.0)
-                try:
-                    t_wake, charge, run = wake(blocks, range_name, 100e-6, vdd0)
-                except (m.MeasureError, model.ModelError) as error:
-                    print(f"| {corner} | {range_name} | {t_off * 1e6:.0f} | {vdd0 * 1e3:.0f} | no wake: {error} | |")
-                    continue
-                print(f"| {corner} | {range_name} | {t_off * 1e6:.0f} | {vdd0 * 1e3:.0f} | {t_wake * 1e6:.1f} | "
-                      f"{charge * record['vex'] * 1e9:.2f} |")
-
     import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(5, 3.5), dpi=100)
     print()

@@ -136,6 +136,12 @@ def table(report_path):
             pick = worst(numbers, spec.get("min"), spec.get("max"))
             where = next(r for r in rows if float(r["value"]) == pick)
             worst_text, where_text, source = f"{pick:.4g}", where["where"], where["netlist"]
+            bench = spec["figure"].split(".")[0]
+            folder = report_path.parent / "spec" / bench / where["where"].replace(" ", "_").replace("=", "_")
+            if folder.is_dir():
+                source = netlist(folder)
+            if bench == "model":
+                source = f"model, loop run {source}"
         else:
             worst_text, where_text, source = "not measured", "", ""
         state = status.get(spec["name"], "not run")

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+COMMAND = re.compile(r"^note: (\w+): Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 def length_us(folder):
@@ -26,6 +27,13 @@ def runs(signoff_dir, configs):
             if not times:
                 raise SystemExit(f"runtable: {log}: no analysis time, the run did not finish")
             yield config, log.parent.parent.name, log.parent.name, length_us(log.parent), sum(times)
+        # a command bench runs several decks and logs each one's analysis time
+        for log in sorted((Path(signoff_dir) / config / "spec").glob("*/*/command.log")):
+            times = COMMAND.findall(log.read_text())
+            if not times:
+                raise SystemExit(f"runtable: {log}: no analysis time, the command ran no deck")
+            for deck, seconds in times:
+                yield config, log.parent.parent.name, f"{log.parent.name} {deck}", None, float(seconds)
 
 
 def main(argv):

@@ -38,54 +38,56 @@ four units of the reference capacitor (sixteen in economy), so the loop still lo
 comp and replica are drawn in Magic from the kit's generators (layout/comp.tcl, layout/replica.tcl, built by
 `make layout`), pass DRC and LVS, and are simulated from their extracted netlists (capacitance only) inside the
 loop. The other blocks, div among them, are schematics. The tables below give, for each configuration, the worst
-figure of each row and whether it came from the schematic or the extracted layout. Lock error at typical, the
-comparator's balance, converter drive, VCO reach, shutdown current and the drawn replica's reach are met. At
-typical the loop locks at +0.2 % (fast range) and +3.9 % (economy) at 100 µA and at +1.5 % in the fast range at
-200 µA, and relocks from economy to the fast range in 12.6 µs. Only the six 100 µA runs wake from a discharged
-rail; the others start near lock from a per-corner table and give no figure unless their window has settled.
-What is not met stands in signoff/pending with its reason: economy at 200 µA still rings at typical, the slow
-corner's ring starts late and its wakes are cut at 12 µs, the fast corner limit-cycles (one converter cycle is
-too large a packet), the no-load runs race (no light-load mode), and the wake, efficiency at fast, load steps and
-the model's rows are open. doc/design_notes.md gives the runs behind these figures and the run table. In
-savro.toml the "from" column says schematic because most blocks are; its loop runs and balance samples simulate
-the extracted comp and replica.
+figure of each row and what it came from: the schematic, the extracted layout, or the model. Lock error at
+typical, the comparator's balance, converter drive, VCO reach, shutdown current, the model's agreement with the
+transistors (within 3.1 mV at every corner) and the drawn replica's reach are met. At typical the loop locks at
++0.2 % (fast range) and +3.9 % (economy) at 100 µA and at +1.5 % in the fast range at 200 µA, and relocks from
+economy to the fast range in 12.6 µs. Only the six 100 µA runs wake from a discharged rail; the others start
+near lock from a per-corner table and give no figure unless their window has settled.
+
+What is not met stands in signoff/pending with its reason. The model shows why most of it fails: the
+comparator's own step response (0.3 to 0.6 µs dead time, about 1 µs lag) leaves the loop 20 to 30 degrees of
+phase margin at the fast corner and in economy at typical, where the transistor loop limit-cycles or rings, and
+at 0 µA no operating point exists (no light-load mode), so the loop_stability row has no figure. The slow
+corner's ring starts late and its wakes are cut at 12 µs, and the wake, efficiency at fast and load steps are
+open. doc/design_notes.md gives the runs behind these figures and the run table.
 
 <!-- results: written by savro/results.py -->
-Figures of `.ci/run on a clean clone of commit 3d89af0, empty HOME, 2026-12-24, 25 minutes and 9,622 s of CPU on 8 cores, extracted comp and replica`. Worst means least margin over every corner, range, load and sample that the row names.
+Figures of `CI run of cd612fa`. Worst means least margin over every corner, range, load and sample that the row names.
 
 signoff/comp.toml: PASS
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
-| balance | -10 to 10 | 0.422 | % | typical | layout | pass |
+| balance | -10 to 10 | 0.422 | % | typical | extracted comp | pass |
 
 signoff/replica.toml: PASS
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
-| reach | <= 500 | 478.9 | mV | slow | layout | pass |
+| reach | <= 500 | 478.9 | mV | slow | extracted replica | pass |
 
 signoff/savro.toml: OPEN
 
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | lock_error | -6 to 6 | not measured | % |  |  | error |
-| lock_error_typical | -6 to 6 | 3.889 | % | typical eco=1 iload=0.0001 | schematic | pass |
-| balance | -10 to 10 | -5.999 | % | typical sample 18 | schematic | pass |
+| lock_error_typical | -6 to 6 | 3.889 | % | typical eco=1 iload=0.0001 | extracted comp and replica | pass |
+| balance | -10 to 10 | -5.999 | % | typical sample 18 | extracted comp | pass |
 | relock_enable | <= 25 | not measured | us |  |  | fail |
 | relock_range | <= 25 | not measured | us |  |  | error |
 | relock_enable_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
 | relock_range_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
 | ripple | <= 60 | not measured | mV |  |  | error |
 | efficiency | >= 30 | not measured | % |  |  | error |
-| efficiency_stretch | >= 40 | 31.44 | % | typical eco=0 iload=0.0001 | schematic | not run (stretch) |
-| idle_current | <= 12 | 27.43 | uA | typical eco=1 iload=0 | schematic | fail |
-| shutdown_current | <= 200 | 54.56 | nA | fast | schematic | pass |
+| efficiency_stretch | >= 40 | 31.44 | % | typical eco=0 iload=0.0001 | extracted comp and replica | not run (stretch) |
+| idle_current | <= 12 | 27.43 | uA | typical eco=1 iload=0 | extracted comp and replica | fail |
+| shutdown_current | <= 200 | 54.56 | nA | fast | extracted comp and replica | pass |
 | load_step | <= 25 | not measured | us |  |  | error |
 | headroom | <= 500 | not measured | mV |  |  | error |
 | converter_drive | >= 500 | 512.2 | mV | fast vdd=2.9 | schematic | pass |
 | vco_reach | >= 10 | 16.42 | MHz | fast | schematic | pass |
-| model_agreement | <= 15 | not measured | mV |  |  | fail |
+| model_agreement | <= 15 | 3.106 | mV | fast | model, loop run extracted comp and replica | pass |
 | loop_stability | >= 45 | not measured | deg |  |  | fail |
 <!-- end of results -->
 

@@ -1062,47 +1062,55 @@ that comp_start names. At the loop's 50 to 85 kHz crossover it takes 25 to 35 de
 comparator (the first fit of this bench) did not show. With it, the model explains the transistor loop's
 behaviour: the economy ringing at typical and the fast corner's limit cycle sit where the margin is lowest.
 
-Figures from scratch runs of the bench (python3 -m savro.modelbench with the corner's signoff header and
-netlist, comp and replica extracted), before the CI run:
+Figures from the CI run of cd612fa (model bench, comp and replica extracted, the loop run 10 µs long with its
+mean VDD taken over the last 5 µs):
 
-| corner | model VDD, fast, 100 µA | transistors (loop deck) | margin fast 100/200 µA | margin economy 100/200 µA | worst crossover | CPU |
-|---|---|---|---|---|---|---|
-| typical | 387.7 mV | 388.2 mV, settled (error 0.48 mV) | 46.7 / 65.0 deg | 29.9 / 41.2 deg | 69 kHz | 595 s |
-| slow | 479.6 mV | solver stop at 6.24 µs (loop_stop) | 92.3 / 103.6 deg | 51.9 / 74.2 deg | 73 kHz | 484 s to the stop |
-| fast | 278.8 mV | 280.7 mV, not settled (7.4 mV between halves) | 27.4 / 41.8 deg | 20.2 / 33.2 deg | 53 kHz | 577 s |
+| corner | model VDD, fast, 100 µA | transistors | vdd_err_mv | margin fast 100/200 µA | margin economy 100/200 µA | worst crossover | CPU (decks) |
+|---|---|---|---|---|---|---|---|
+| typical | 388.8 mV | 390.5 mV | 1.67 | 47.3 / 66.0 deg | 29.9 / 41.1 deg | 69 kHz | 505 s |
+| slow | 479.8 mV | 480.1 mV | 0.33 | 92.6 / 103.4 deg | 52.0 / 74.2 deg | 72 kHz | 560 s |
+| fast | 280.6 mV | 283.7 mV | 3.11 | 28.0 / 42.8 deg | 20.2 / 33.3 deg | 53 kHz | 484 s |
 
-- Where the transistor loop settles, the model's VDD lies within 0.5 mV of it (0.4 mV at slow in an earlier run
-  whose start differed by 0.3 mV and which ran through). With a ring gain of 19 to 26 /V a 15 mV error would be
-  a 30 % error in frequency, so this row mainly shows that the ring, the comparator's balance and the VCO and
-  converter data agree with the loop they come from.
+- model_agreement is met at every corner (at most 15 mV), so its pending row is removed and the row now gates.
+  With a ring gain of 19 to 26 /V a 15 mV error would be a 30 % error in frequency, so the row mainly shows that
+  the ring, the comparator's balance and the VCO and converter data agree with the loop they come from.
+- The loop run starts at the model's VDD and VP, and its window is judged on mean VDD alone (halves within
+  5 mV), so the row holds only where the transistor loop stays near that point for 10 µs. At typical and fast
+  the replica's rate still moves by 7.9 % and 6.8 % between the window's halves (transistor lock error +8.2 %
+  and +13.6 %) while mean VDD moves by 3.6 and 3.4 mV. At the fast corner the verdict rests on the window: a
+  12 µs run of the bench before CI moved 7.4 mV between the halves of its last 6 µs and gave no figure. A
+  longer run would tell, and costs about 45 s of CPU a µs at three corners.
 - At 0 µA neither range has an operating point at any corner. The VCO's lowest measured rate still makes the
   converter deliver 13 µA (slow) to 82 µA (fast, economy) into a rail that needs 0.3 to 1.5 µA, which is the
   no-load race of K4 seen from the model. So pm_deg, the margin at the worst load and range, is not printed,
   and the bench prints pm_locked_deg over the points that lock.
 - Where the loop locks the margin is below 45 degrees at typical (economy) and at fast (every point but the fast
-  range at 200 µA's 41.8). Margin grows with load, because the converter's dI/df and its output pole rise with
-  the clock. The repair belongs to the loop filter and the comparator (a smaller nd, or a crossover well below
-  the comparator's pole), and must be shown on this model first.
-- The comparator's balance against 1/(R·C) is +1.3 %, +1.8 % and +1.0 % in the fast range and +4.2 %, +3.5 % and
-  +5.9 % in economy (typical, slow, fast), taken from the fitted settled currents. The window averages of the
-  balance bench read lower, since its low-rate window still holds part of the 1 µs tail.
+  range at 200 µA). Margin grows with load, because the converter's dI/df and its output pole rise with the
+  clock. The repair belongs to the loop filter and the comparator (a smaller nd, or a crossover well below the
+  comparator's pole), and must be shown on this model first.
+- The comparator's balance against 1/(R·C) is +1.7 %, +2.0 % and +1.7 % in the fast range and +4.2 %, +3.5 % and
+  +6.0 % in economy (typical, slow, fast), from the fitted settled currents. The window averages of the balance
+  bench read lower, since its low-rate window still holds part of the 1 µs tail.
+- The slow loop run stopped the solver in a scratch run before CI (model_loop_stop) and ran through in CI,
+  where the shorter comparator windows moved its start by a fraction of a millivolt.
 
 ### Records on the model
 
-`make records BUILD=...` runs the model on a build's model.json files (savro/records.py). From the scratch runs
-above, with the balance bench's 30 samples of the CI run of 3d89af0:
+`make records BUILD=...` runs the model on a build's model.json files (savro/records.py). From the CI run of
+cd612fa, with its 30 balance samples:
 
 - Lock error: the model's mean replica rate equals the comparator's balance at every load where it locks,
   because the comparator is linear inside its bound and the integrator holds its mean current at zero. With the
-  balance samples' spread added, the worst case is -4.9 % (typical), +5.2 % (slow) and -6.4 % (fast) in the fast
-  range, and +7.6 % in economy at every corner, where the +3.3 % offset and the -6.0 % sample add up. Below
-  20 to 70 µA there is no lock (K4).
-- Wakes at 100 µA from a discharged rail with P preset near the clamp: 22.3 and 24.4 µs at typical (fast range,
-  economy), 9.8 and 14.2 µs at slow, 25.5 and 20.1 µs at fast, 1.0 to 2.0 nJ from VEX each. The transistor
-  wakes at typical take 32.4 and 49.6 µs, because the model's comparator and VCO start at once (comp_start, T6).
-- Duty-cycled, with the domain leaking 1 µA while EN is low, a wake after 20 µs off takes as long as one from
-  0 V (22.2 µs at typical, fast range), because the preset puts P near the clamp and the loaded rail first
-  falls until the integrator has slewed back. A preset to the last lock point would save most of it.
+  balance samples' spread added, the worst case is +6.0 % (typical), +6.3 % (slow) and +5.9 % (fast) in the fast
+  range, and +8.4 %, +7.8 % and +10.2 % in economy, where the economy offset and the spread add up. Below 20 to
+  70 µA there is no lock (K4), and at slow in economy the 20 µA point limit-cycles (+35 %).
+- Wakes at 100 µA from a discharged rail with P preset near the clamp: 21.3 and 25.5 µs at typical (fast range,
+  economy), 32.2 and 18.0 µs at slow, 24.8 µs at fast in the fast range, 1.5 to 2.3 nJ from VEX each. At fast in
+  economy the replica has not held within 5 % by 60 µs (the 20 degree margin). The transistor wakes at typical
+  take 32.4 and 49.6 µs, because the model's comparator and VCO start at once (comp_start, T6).
+- Duty-cycled, with the domain leaking 1 µA while EN is low, a wake after 20 µs off still takes 16.8 µs at
+  typical in the fast range (22.1 µs in economy), because the preset puts P near the clamp and the loaded rail
+  first falls until the integrator has slewed back. A preset to the last lock point would save most of it.
 - Ripple at 200 µA, fast range: 39 mV at typical (34 mV on transistors), 19 mV at slow and 58 mV at fast, with
   the largest line at the converter clock (doc/model_ripple.png).
 
@@ -1150,6 +1158,67 @@ length the model shows cannot help:
   points are the model bench's VCO sweep now.
 - The model bench's loop run from 12 to 10 µs (5 µs window), shorter comparator windows before the switch
   (the step fit gives the current at the switch), and its ring stops at 0.18 V.
+
+The second CI run (commit cd612fa, clean clone, empty HOME) passed in 32.5 minutes with 11,586 s of CPU (user
+plus sys), within the limit by 414 s: comp and replica SIGNOFF PASS, savro SIGNOFF OPEN. Its run table, from
+ngspice's own analysis times (`make runtable`, the model bench's decks included; the kit's parse, the post
+scripts and the filter deck's `.op` and `.ac` are not in it):
+
+| configuration | bench | run | length | CPU |
+|---|---|---|---|---|
+| comp | balance | typical |  | 53 s |
+| replica | ring | slow |  | 74 s |
+| savro | convout | fast_vdd_2.9 |  | 61 s |
+| savro | convout | slow_vdd_2.9 |  | 68 s |
+| savro | convout | typical_vdd_2.9 |  | 57 s |
+| savro | loadstep | fast | 12.0 µs | 272 s |
+| savro | loadstep | slow | 4.0 µs | 71 s |
+| savro | loadstep | typical | 12.0 µs | 201 s |
+| savro | regulate | fast_eco_0_iload_0 | 2.3 µs | 100 s |
+| savro | regulate | fast_eco_0_iload_0.0001 | 12.0 µs | 624 s |
+| savro | regulate | fast_eco_0_iload_0.0002 | 10.0 µs | 215 s |
+| savro | regulate | fast_eco_1_iload_0 | 1.0 µs | 10 s |
+| savro | regulate | fast_eco_1_iload_0.0001 | 6.8 µs | 90 s |
+| savro | regulate | fast_eco_1_iload_0.0002 | 10.0 µs | 128 s |
+| savro | regulate | slow_eco_0_iload_0 | 10.0 µs | 332 s |
+| savro | regulate | slow_eco_0_iload_0.0001 | 12.0 µs | 36 s |
+| savro | regulate | slow_eco_0_iload_0.0002 | 10.0 µs | 517 s |
+| savro | regulate | slow_eco_1_iload_0 | 9.6 µs | 176 s |
+| savro | regulate | slow_eco_1_iload_0.0001 | 12.0 µs | 35 s |
+| savro | regulate | slow_eco_1_iload_0.0002 | 10.0 µs | 303 s |
+| savro | regulate | typical_eco_0_iload_0 | 2.5 µs | 77 s |
+| savro | regulate | typical_eco_0_iload_0.0001 | 40.0 µs | 944 s |
+| savro | regulate | typical_eco_0_iload_0.0002 | 16.0 µs | 519 s |
+| savro | regulate | typical_eco_1_iload_0 | 2.5 µs | 35 s |
+| savro | regulate | typical_eco_1_iload_0.0001 | 60.0 µs | 757 s |
+| savro | regulate | typical_eco_1_iload_0.0002 | 16.0 µs | 289 s |
+| savro | relock | fast | 12.0 µs | 349 s |
+| savro | relock | slow | 12.0 µs | 258 s |
+| savro | relock | typical | 20.0 µs | 438 s |
+| savro | shutdown | fast | 20.0 µs | 13 s |
+| savro | vcof | fast |  | 154 s |
+| savro | vcof | slow |  | 147 s |
+| savro | vcof | typical |  | 168 s |
+| savro | model | fast ring |  | 52 s |
+| savro | model | fast comp_fast |  | 51 s |
+| savro | model | fast comp_economy |  | 69 s |
+| savro | model | fast vco |  | 91 s |
+| savro | model | fast loop |  | 221 s |
+| savro | model | slow ring |  | 45 s |
+| savro | model | slow comp_fast |  | 62 s |
+| savro | model | slow comp_economy |  | 100 s |
+| savro | model | slow vco |  | 74 s |
+| savro | model | slow loop |  | 279 s |
+| savro | model | typical ring |  | 54 s |
+| savro | model | typical comp_fast |  | 60 s |
+| savro | model | typical comp_economy |  | 84 s |
+| savro | model | typical vco |  | 87 s |
+| savro | model | typical loop |  | 220 s |
+| savro | balance | 30 samples at typical |  | 2142 s |
+| total | | 78 runs | | 11268 s |
+
+The margin is small, and the same decks have varied by 15 to 50 % between CI runs on this machine. The model
+bench runs after every deck (signoff starts command benches last), so it sets the end of the wall time.
 
 ### Lock jitter (estimate)
 
@@ -1221,8 +1290,8 @@ The unit measures 124.6, 136.4 and 113.0 kΩ at typical, slow and fast.
 
 ### Datasheet and plots
 
-doc/datasheet.md takes its tables from the CI run of 3d89af0 (savro/datasheet.py) and its plots from the same
-build (savro/plots.py). No simulation was run for them.
+doc/datasheet.md takes its tables from a CI run (savro/datasheet.py) and its plots from the same build
+(savro/plots.py). No simulation was run for them; the first cut used the CI run of 3d89af0.
 
 - A row that signoff could not judge whole (lock_error, for one, where 9 of 18 runs gave no value) keeps none of
   its figures in values.csv. The datasheet takes those from each run's own post.log, so the runs that did give
@@ -1230,4 +1299,5 @@ build (savro/plots.py). No simulation was run for them.
 - The reference copies in the loop decks measure 1/(R·C) at 15.78 MHz at typical, 13.13 MHz at slow and
   19.29 MHz at fast (regulate, extracted comp and replica), -17.9 % to +20.6 % against 16 MHz. Over the 30
   balance samples at typical the spread of 1/(R·C) is 0.20 % (sigma), from -0.35 % to +0.40 % about the mean.
-- The model bench's model.json does not exist yet, so the ring and VCO plots are skipped.
+- The tables and plots were then regenerated from the CI run of cd612fa, with the ring and VCO plots from its
+  model.json files and the ripple spectrum from `make records`.
