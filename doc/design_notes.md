@@ -1217,7 +1217,9 @@ scripts and the filter deck's `.op` and `.ac` are not in it):
 | savro | balance | 30 samples at typical |  | 2142 s |
 | total | | 78 runs | | 11268 s |
 
-The margin is small, and the same decks have varied by 15 to 50 % between CI runs on this machine. The model
+A rerun on a clean clone of 2bdd9ca (docs, scripts outside the gates, and model_agreement's pending row removed)
+gave the same figures and verdicts in 30.4 minutes with 10,772 s of CPU. The margin is small, and the same decks
+have varied by 15 to 50 % between CI runs on this machine. The model
 bench runs after every deck (signoff starts command benches last), so it sets the end of the wall time.
 
 ### Lock jitter (estimate)
