@@ -44,6 +44,17 @@ def staircase(steps, edges, node):
     return "\n".join(lines)
 
 
+def counted_windows(t, count, steps, edges, first):
+    """Start, end and whole cycles of the timed window of each staircase step that the run reached. Step k
+    holds counts edges*k - 0.5 to edges*(k + 1) - 0.5; its window opens at edges*k + first."""
+    for k in range(steps):
+        a, b = edges * k + first, edges * (k + 1) - 0.5
+        if count[-1] < b:
+            return
+        ta, tb = np.interp([a, b], count, t)
+        yield ta, tb, b - a
+
+
 def simulate(name, folder, fields, out=None, run=None):
     """Fills a deck template, runs ngspice on it in the run folder as `run`, and fails on any error."""
     text = (DECKS / f"{name}.sp").read_text()
@@ -98,16 +109,12 @@ def ring_bench(folder):
                               "COUNTEND": count_end, "TSTOP": "2m"}, out="ring.txt")
     w = m.read_wrdata(folder / "ring.txt", ["v(count)", "v(vdd)", "i(vsup)", "v(rref)", "i(vrref)", "v(cref)",
                                             "i(vcref)"])
-    t, count = w["time"], w["v(count)"]
+    t = w["time"]
     vdd, f, current = [], [], []
-    for k, level in enumerate(RING_STEPS):
-        # two edges settle after each step, then six periods are timed
-        a, b = RING_EDGES * k + 1.5, RING_EDGES * k + 7.5
-        if count[-1] < b:
-            break
-        ta, tb = np.interp([a, b], count, t)
+    # two edges settle after each step, then six periods are timed
+    for ta, tb, cycles in counted_windows(t, w["v(count)"], len(RING_STEPS), RING_EDGES, 1.5):
         vdd.append(m.mean(t, w["v(vdd)"], ta, tb))
-        f.append(6 / (tb - ta))
+        f.append(cycles / (tb - ta))
         current.append(m.mean(t, w["i(vsup)"], ta, tb))
     print(f"note: ring: {len(vdd)} of {len(RING_STEPS)} steps reached")
     r = m.resistance(t, w["v(rref)"], w["i(vrref)"], 0.1e-6, 1e-6)
@@ -172,16 +179,12 @@ def vco_bench(folder, vex, vdd_hold, clamp):
                              "STAIR": staircase(steps, VCO_EDGES, "count"), "VHOLD": f"{vdd_hold:.4f}",
                              "TSTOP": "40u"}, out="vco.txt")
     w = m.read_wrdata(folder / "vco.txt", ["v(count)", "v(vclk)", "v(vp)", "i(vhold)"])
-    t, count = w["time"], w["v(count)"]
+    t = w["time"]
     vp, f, current = [], [], []
-    for k, level in enumerate(vp_steps):
-        # two cycles settle after each step, then the rest are timed
-        a, b = VCO_EDGES * k + 2.5, VCO_EDGES * k + VCO_EDGES - 0.5
-        if count[-1] < b:
-            break
-        ta, tb = np.interp([a, b], count, t)
+    # two cycles settle after each step, then the rest are timed
+    for ta, tb, cycles in counted_windows(t, w["v(count)"], len(vp_steps), VCO_EDGES, 2.5):
         vp.append(m.mean(t, w["v(vp)"], ta, tb))
-        f.append((b - a) / (tb - ta))
+        f.append(cycles / (tb - ta))
         current.append(m.mean(t, w["i(vhold)"], ta, tb))
     print(f"note: vco: {len(vp)} of {len(vp_steps)} steps reached in 40 us")
     return model.fit_vco(vp, f, current, vex, vdd_hold)

@@ -111,13 +111,14 @@ def main(argv):
         raise SystemExit(__doc__)
     build, out = Path(argv[1]), Path(argv[2])
     records = load(build)
+    fitted = {corner: blocks_from_record(record) for corner, record in records.items()}
     samples = balance_spread(build)
     spread = samples - samples.mean()
 
     print("| corner | range | load (uA) | model lock error (%) | with the balance spread, worst (%) |")
     print("|---|---|---|---|---|")
     for corner, record in records.items():
-        blocks = blocks_from_record(record)
+        blocks = fitted[corner]
         for range_name in model.RANGES:
             for iload in (0.0, 20e-6, 50e-6, 100e-6, 150e-6, 200e-6):
                 error = lock_error(blocks, range_name, iload)
@@ -131,7 +132,7 @@ def main(argv):
     print("| corner | range | wake (us) | VEX charge to lock (nC) | energy per wake from VEX (nJ) |")
     print("|---|---|---|---|---|")
     for corner, record in records.items():
-        blocks = blocks_from_record(record)
+        blocks = fitted[corner]
         for range_name in model.RANGES:
             try:
                 t_wake, charge, run = wake(blocks, range_name, 100e-6)
@@ -147,7 +148,7 @@ def main(argv):
     print("| corner | range | EN low for (us) | rail at EN (mV) | wake (us) | energy per wake from VEX (nJ) |")
     print("|---|---|---|---|---|---|")
     for corner, record in records.items():
-        blocks = blocks_from_record(record)
+        blocks = fitted[corner]
         for range_name in model.RANGES:
             point = model.lock(blocks, range_name, 100e-6)
             for t_off in (20e-6, 200e-6, 1e-3):
@@ -168,7 +169,7 @@ def main(argv):
     print("| corner | ripple at 200 uA (mV, model) | converter clock (MHz) | largest line (mV) |")
     print("|---|---|---|---|")
     for corner, record in records.items():
-        blocks = blocks_from_record(record)
+        blocks = fitted[corner]
         try:
             freq, spectrum, ripple, point = ripple_spectrum(blocks, 200e-6)
         except model.ModelError as error:
