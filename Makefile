@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results runtable lock design layout mismatch plots datasheet records
+.PHONY: run test pytest signoff cases results runtable lock design layout mismatch plots datasheet records plan
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -42,6 +42,11 @@ datasheet:
 # and mismatch, wakes and their energy, and the ripple spectrum (doc/model_ripple.png)
 records:
 	python3 -m savro.records $(BUILD) doc
+
+# The packet and light-load plan on the model with the block data of a signoff build: margins, held runs, the
+# load step and wakes for each step of the plan (doc/model_plan.png)
+plan:
+	python3 -m savro.plan $(BUILD) doc
 
 # Each simulation's length and CPU time in the last signoff runs, for the design notes' run table
 runtable:

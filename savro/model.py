@@ -14,6 +14,45 @@ class ModelError(ValueError):
     """Block data that cannot give a model, or a loop with no operating point."""
 
 
+# THE PLAN
+# The loop as built, and the changes tried on the model before their transistor runs: interleaved converter
+# sections, the clamp rate, the light-load bleed, the loop filter's scale and its light-load CP, and the droop
+# path. Rates below the VCO bench's lowest are extrapolated in log f along the last measured slope.
+
+BUILT = {"sections": 1, "clamp_f": None, "bleed_max": 0.0, "bleed_start": 0.0, "rz_scale": 1.0, "cp_scale": 1.0,
+         "cp_light": 1.0, "droop_margin": None, "droop_current": 0.0, "droop_vp": 0.0}
+
+
+def plan_of(blocks):
+    return {**BUILT, **blocks.get("plan", {})}
+
+
+def bleed_current(plan, f_vco):
+    """Bleed from VDD, growing linearly as the VCO slows below bleed_start."""
+    if plan["bleed_start"] <= 0:
+        return 0.0
+    return plan["bleed_max"] * max(0.0, 1 - f_vco / plan["bleed_start"])
+
+
+def light_load(plan, f_vco):
+    return plan["bleed_start"] > 0 and f_vco < plan["bleed_start"]
+
+
+def clamp_vp(blocks):
+    """VP at the clamp: the built clamp, or the VP of the planned clamp rate."""
+    plan, vco = plan_of(blocks), blocks["vco"]
+    if plan["clamp_f"] is None:
+        return blocks["clamp"]
+    return brentq(lambda v: np.log(vco_frequency(vco, v, extrapolate=True) / plan["clamp_f"]),
+                  vco["vp"][0], vco["vp"][-1] + 3.0, xtol=1e-6)
+
+
+def filter_of(blocks, light=False):
+    plan, filt = plan_of(blocks), blocks["filter"]
+    cp = filt["cp"] * plan["cp_scale"] * (plan["cp_light"] if light else 1.0)
+    return {**filt, "rz": filt["rz"] * plan["rz_scale"], "cp": cp}
+
+
 # RING
 
 RING_DEGREE = 5
@@ -141,13 +180,17 @@ def fit_vco(vp, f, i_conv, vex, vdd_held):
             "log_f": PchipInterpolator(vp, np.log(f)), "r_ssl": a, "r_fsl": b}
 
 
-def vco_frequency(vco, vp):
-    return np.exp(vco["log_f"](np.clip(vp, vco["vp"][0], vco["vp"][-1])))
+def vco_frequency(vco, vp, extrapolate=False):
+    log_f = vco["log_f"](np.clip(vp, vco["vp"][0], vco["vp"][-1]))
+    if extrapolate:
+        slope = vco["log_f"].derivative()(vco["vp"][-1])
+        log_f = log_f + slope * np.maximum(np.asarray(vp, dtype=float) - vco["vp"][-1], 0.0)
+    return np.exp(log_f)
 
 
-def vco_gain(vco, vp):
+def vco_gain(vco, vp, extrapolate=False):
     """df/dVP in Hz/V, negative."""
-    return vco_frequency(vco, vp) * vco["log_f"].derivative()(vp)
+    return vco_frequency(vco, vp, extrapolate) * vco["log_f"].derivative()(np.minimum(vp, vco["vp"][-1]))
 
 
 def converter_resistance(vco, f):
@@ -162,37 +205,50 @@ def converter_current(vco, f, vdd):
 
 def lock(blocks, range_name, iload):
     """Locked VDD, VP and converter clock. VDD is where the ring runs at the balance rate; VP is where the
-    converter then delivers the load and the ring's own current."""
-    ring, comp, vco = blocks["ring"], blocks["comp"][range_name], blocks["vco"]
+    converter then delivers the load, the ring's own current and any bleed. VP stays below the clamp."""
+    ring, comp, vco, plan = blocks["ring"], blocks["comp"][range_name], blocks["vco"], plan_of(blocks)
+    extrapolate = plan["clamp_f"] is not None
+    top = clamp_vp(blocks) if extrapolate else vco["vp"][-1]
     vdd = ring_vdd(ring, comp["f_bal"])
     need = iload + float(ring["current"](vdd))
-    delivered = [converter_current(vco, vco_frequency(vco, v), vdd) for v in (vco["vp"][0], vco["vp"][-1])]
+
+    def surplus(v):
+        f = float(vco_frequency(vco, v, extrapolate))
+        return converter_current(vco, f, vdd) - bleed_current(plan, f) - need
+
+    delivered = [surplus(v) + need for v in (vco["vp"][0], top)]
     if not delivered[1] < need < delivered[0]:
         return {"range": range_name, "iload": iload, "vdd": vdd, "locked": False,
                 "reason": f"the converter delivers {delivered[1] * 1e6:.1f} to {delivered[0] * 1e6:.1f} uA "
                           f"over the measured VP, {need * 1e6:.1f} uA needed"}
-    vp = brentq(lambda v: converter_current(vco, vco_frequency(vco, v), vdd) - need,
-                vco["vp"][0], vco["vp"][-1], xtol=1e-6)
-    return {"range": range_name, "iload": iload, "vdd": vdd, "vp": vp, "f_vco": float(vco_frequency(vco, vp)),
-            "f_replica": comp["f_bal"], "locked": True}
+    vp = brentq(surplus, vco["vp"][0], top, xtol=1e-6)
+    f_vco = float(vco_frequency(vco, vp, extrapolate))
+    return {"range": range_name, "iload": iload, "vdd": vdd, "vp": vp, "f_vco": f_vco,
+            "f_replica": comp["f_bal"], "locked": True, "bleed": bleed_current(plan, f_vco),
+            "light": light_load(plan, f_vco)}
 
 
 # LOOP GAIN
 
 def loop_gain(blocks, point, f):
-    """Open-loop gain at frequency f around a locked point: ring, comparator, filter, VCO, converter and the
-    domain's capacitance. The comparator's dead time and lag are fitted to its measured step response, which
-    holds the SC's sampling at f/N, and the converter's sampling adds half a clock period of pure delay."""
-    ring, comp, filt, vco = blocks["ring"], blocks["comp"][point["range"]], blocks["filter"], blocks["vco"]
+    """Open-loop gain at frequency f around a locked point: ring, comparator, filter, VCO, converter with any
+    bleed, and the domain's capacitance. The comparator's dead time and lag are fitted to its measured step
+    response, which holds the SC's sampling at f/N, and the converter's packets, S a VCO period, add half
+    their spacing of pure delay."""
+    ring, comp, vco = blocks["ring"], blocks["comp"][point["range"]], blocks["vco"]
+    plan = plan_of(blocks)
+    filt = filter_of(blocks, point.get("light", False))
     s = 2j * np.pi * np.asarray(f)
     vdd, vp, f_vco = point["vdd"], point["vp"], point["f_vco"]
 
     k_ring = ring_gain(ring, vdd)
-    k_vco = -vco_gain(vco, vp)
+    k_vco = -vco_gain(vco, vp, plan["clamp_f"] is not None)
     r_out = converter_resistance(vco, f_vco)
     k_conv = vco["r_ssl"] / f_vco ** 2 * (vco["vex"] / 5 - vdd) / r_out ** 2    # dI/df
+    if light_load(plan, f_vco):
+        k_conv += plan["bleed_max"] / plan["bleed_start"]
     g_out = 1 / r_out + float(ring["current"].derivative()(vdd))
-    delay = 1 / (2 * f_vco)
+    delay = 1 / (2 * plan["sections"] * f_vco)
 
     return (k_ring * comp["gain"] / (1 + s * comp["tau"]) * filter_impedance(filt, s) * k_vco * k_conv
             / (s * C_DOMAIN + g_out) * np.exp(-s * (delay + comp["dead"])))
@@ -213,27 +269,52 @@ def phase_margin(blocks, point):
 
 # CYCLE BY CYCLE
 
-def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0):
-    """The loop one converter cycle at a time: each VCO period delivers one packet of charge into the
-    domain, the load and the ring draw between packets, and the comparator's bounded net current, settling
-    with its own lag, charges CP through the period while P carries its Rz step. Returns time, VDD, VP and replica frequency."""
-    ring, comp, filt, vco = blocks["ring"], blocks["comp"][range_name], blocks["filter"], blocks["vco"]
-    z_top = blocks["clamp"]
+def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0, load=None):
+    """The loop one packet at a time: each VCO period delivers one packet of charge from each of the S
+    interleaved sections into the domain, and the load, the ring and any bleed draw between packets. The
+    comparator sees the ring's rate averaged over the sawtooth between packets, its dead time earlier, and its
+    bounded net current settles with its own lag. It charges CP while P carries its Rz step. Below the VCO
+    bench's lowest rate the VCO slows along its last measured slope. A light-load CP joins z through a switch
+    and keeps its charge while apart. While the replica runs slower than the balance by the droop margin, the
+    droop path sinks a set current from z and pulls P down by a set step. load(t), when given, replaces iload. Returns time, VDD after the packet, VP,
+    the replica's rate over the step and the packet's VDD step."""
+    ring, comp, vco = blocks["ring"], blocks["comp"][range_name], blocks["vco"]
+    plan = plan_of(blocks)
+    sections = plan["sections"]
+    z_top = clamp_vp(blocks)
+    filt, light_filt = filter_of(blocks), filter_of(blocks, True)
+    cp, cp_extra = filt["cp"], light_filt["cp"] - filt["cp"]
     z = z_top if z0 is None else z0
+    z_extra = z
     t, vdd = en_at, vdd0
     i_net = 0.0
+    seen_t, seen_f = [t - comp["dead"] - 1.0], [0.0]
     out = []
     while t < t_stop:
-        f_ring = float(ring_frequency(ring, vdd))
-        settled = 1 - np.exp(-1 / (float(vco_frequency(vco, z + i_net * filt["rz"])) * comp["tau"]))
-        i_net += (float(comparator_current(comp, f_ring)) - i_net) * settled
-        vp = z + i_net * filt["rz"]
-        f_vco = float(vco_frequency(vco, vp))
-        period = 1 / f_vco
-        packet = float(converter_current(vco, f_vco, vdd)) * period
-        drawn = (iload + float(ring["current"](max(vdd, ring["vdd"][0])))) * period
-        vdd = max(vdd + (packet - drawn) / C_DOMAIN, 0.0)
-        z = min(z + i_net * period / filt["cp"], z_top)
-        t += period
-        out.append((t, vdd, vp, f_ring))
+        f_seen = float(np.interp(t - comp["dead"], seen_t, seen_f))
+        droop = plan["droop_margin"] is not None and f_seen < (1 - plan["droop_margin"]) * comp["f_bal"]
+        f_before = float(vco_frequency(vco, z + i_net * filt["rz"], True))
+        settled = 1 - np.exp(-1 / (sections * f_before * comp["tau"]))
+        i_net += (float(comparator_current(comp, f_seen)) - i_net) * settled
+        vp = z + i_net * filt["rz"] - (plan["droop_vp"] if droop else 0.0)
+        f_vco = float(vco_frequency(vco, vp, True))
+        step = 1 / (sections * f_vco)
+        packet = float(converter_current(vco, f_vco, vdd)) * step / C_DOMAIN
+        i_load = iload if load is None else load(t)
+        top = vdd + packet
+        drawn = (i_load + float(ring["current"](max(top, ring["vdd"][0]))) + bleed_current(plan, f_vco)) * step
+        vdd = max(top - drawn / C_DOMAIN, 0.0)
+        f_ring = float(np.mean(ring_frequency(ring, np.linspace(top, vdd, 5))))
+
+        i_z = i_net - (plan["droop_current"] if droop else 0.0)
+        if cp_extra > 0 and light_load(plan, f_vco):
+            z = (z * cp + z_extra * cp_extra) / (cp + cp_extra)
+            z = min(z + i_z * step / (cp + cp_extra), z_top)
+            z_extra = z
+        else:
+            z = min(z + i_z * step / cp, z_top)
+        out.append((t, top, vp, f_ring, packet))
+        t += step
+        seen_t.append(t)
+        seen_f.append(f_ring)
     return np.array(out)

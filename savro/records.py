@@ -45,11 +45,13 @@ def load(build):
 
 
 def averaged(run, cycles=AVERAGED_CYCLES):
-    """Replica frequency averaged over runs of whole converter cycles, as the wake measure takes it."""
+    """Replica frequency averaged over runs of whole converter steps, as the wake measure takes it. Each row
+    of a run holds the rate over the step that starts at its time."""
     t, f_ring = run[:, 0], run[:, 3]
-    period = np.diff(np.concatenate([[t[0] - (t[1] - t[0])], t]))
+    period = np.diff(np.append(t, 2 * t[-1] - t[-2]))
+    ends = t + period
     phase = np.cumsum(f_ring * period)
-    return t[cycles:], (phase[cycles:] - phase[:-cycles]) / (t[cycles:] - t[:-cycles])
+    return ends[cycles:], (phase[cycles:] - phase[:-cycles]) / (ends[cycles:] - ends[:-cycles])
 
 
 def wake(blocks, range_name, iload, vdd0=0.0):
@@ -59,11 +61,8 @@ def wake(blocks, range_name, iload, vdd0=0.0):
     f_ref = blocks["comp"][range_name]["f_ref"]
     ends, average = averaged(run)
     t_wake = m.settle_time(ends, average, f_ref, BAND, 0.0)
-    packets = np.array([float(model.converter_current(blocks["vco"], model.vco_frequency(blocks["vco"], vp), vdd))
-                        for vdd, vp in run[:, 1:3]])
-    period = np.diff(np.concatenate([[0.0], run[:, 0]]))
     before = run[:, 0] <= t_wake
-    charge_vex = np.sum(packets[before] * period[before]) / 5
+    charge_vex = np.sum(run[before, 4]) * model.C_DOMAIN / 5
     return t_wake, charge_vex, run
 
 

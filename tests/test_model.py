@@ -110,4 +110,31 @@ def test_cycle_model_locks_near_the_operating_point():
     point = model.lock(blocks, "fast", 100e-6)
     run = model.simulate(blocks, "fast", 100e-6, 200e-6, vdd0=point["vdd"], z0=point["vp"])
     late = run[run[:, 0] > 150e-6]
-    assert np.mean(late[:, 1]) == pytest.approx(point["vdd"], abs=0.01)
+    middle = late[:, 1] - late[:, 4] / 2
+    assert np.mean(middle) == pytest.approx(point["vdd"], abs=0.01)
+
+
+def test_sections_split_the_packet_and_keep_the_lock():
+    blocks = synthetic_blocks()
+    point = model.lock(blocks, "fast", 100e-6)
+    packets = []
+    for sections in (1, 5):
+        planned = {**blocks, "plan": {"sections": sections}}
+        run = model.simulate(planned, "fast", 100e-6, 100e-6, vdd0=point["vdd"], z0=point["vp"])
+        late = run[run[:, 0] > 60e-6]
+        packets.append(np.mean(late[:, 4]))
+        assert np.mean(late[:, 1] - late[:, 4] / 2) == pytest.approx(point["vdd"], abs=0.01)
+    # the single section's sawtooth dips further, so each of its packets starts from a lower VDD
+    assert packets[1] == pytest.approx(packets[0] / 5, rel=0.15)
+
+
+def test_bleed_and_a_lower_clamp_give_a_lock_at_no_load():
+    blocks = synthetic_blocks()
+    assert not model.lock(blocks, "fast", 0.0)["locked"]
+    planned = {**blocks, "plan": {"clamp_f": 0.05e6, "bleed_start": 0.3e6, "bleed_max": 30e-6}}
+    point = model.lock(planned, "fast", 0.0)
+    assert point["locked"] and point["light"]
+    delivered = model.converter_current(blocks["vco"], point["f_vco"], point["vdd"])
+    ring = float(blocks["ring"]["current"](point["vdd"]))
+    assert delivered == pytest.approx(point["bleed"] + ring, rel=1e-4)
+    assert point["vp"] < model.clamp_vp(planned)
