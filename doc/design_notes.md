@@ -1096,22 +1096,26 @@ mean VDD taken over the last 5 µs):
 
 ### Records on the model
 
-`make records BUILD=...` runs the model on a build's model.json files (savro/records.py). From the CI run of
-cd612fa, with its 30 balance samples:
+`make records BUILD=...` runs the model on a build's model.json files (savro/records.py). The figures below are
+from the block data of the CI run of 2bdd9ca with its 30 balance samples, rerun in the seventh cut once the
+cycle model saw the ring's rate averaged between packets and the comparator's dead time (the sixth cut's run of
+the same records, without either, gave wakes of 18 to 32 µs and no limit cycle):
 
-- Lock error: the model's mean replica rate equals the comparator's balance at every load where it locks,
+- Lock error: where the loop holds still, the model's mean replica rate equals the comparator's balance,
   because the comparator is linear inside its bound and the integrator holds its mean current at zero. With the
-  balance samples' spread added, the worst case is +6.0 % (typical), +6.3 % (slow) and +5.9 % (fast) in the fast
-  range, and +8.4 %, +7.8 % and +10.2 % in economy, where the economy offset and the spread add up. Below 20 to
-  70 µA there is no lock (K4), and at slow in economy the 20 µA point limit-cycles (+35 %).
-- Wakes at 100 µA from a discharged rail with P preset near the clamp: 21.3 and 25.5 µs at typical (fast range,
-  economy), 32.2 and 18.0 µs at slow, 24.8 µs at fast in the fast range, 1.5 to 2.3 nJ from VEX each. At fast in
-  economy the replica has not held within 5 % by 60 µs (the 20 degree margin). The transistor wakes at typical
-  take 32.4 and 49.6 µs, because the model's comparator and VCO start at once (comp_start, T6).
-- Duty-cycled, with the domain leaking 1 µA while EN is low, a wake after 20 µs off still takes 16.8 µs at
-  typical in the fast range (22.1 µs in economy), because the preset puts P near the clamp and the loaded rail
-  first falls until the integrator has slewed back. A preset to the last lock point would save most of it.
-- Ripple at 200 µA, fast range: 39 mV at typical (34 mV on transistors), 19 mV at slow and 58 mV at fast, with
+  balance samples' spread added, the worst case is +6.0 % (typical), +6.4 % (slow) and +5.9 % (fast) in the fast
+  range, and +8.5 %, +7.8 % and +10.5 % in economy, where the economy offset and the spread add up. Below 20 to
+  70 µA there is no lock (K4). At slow in economy the 20 µA point sits at the clamp (+45 %), since the clamp
+  lies below the VP where the converter would deliver 20 µA, and at fast in economy the 100 µA point
+  limit-cycles about a mean of +0.4 %.
+- Wakes at 100 µA from a discharged rail with P preset near the clamp: 19.2 and 41.9 µs at typical (fast range,
+  economy), 28.3 and 18.3 µs at slow, 49.0 and 59.8 µs at fast, 1.6 to 4.3 nJ from VEX each. The transistor
+  wakes at typical take 32.4 and 49.6 µs.
+- Duty-cycled, with the domain leaking 1 µA while EN is low, a wake after 20 µs off takes about as long as one
+  from a discharged rail (21.0 µs at typical in the fast range, 45.1 µs in economy), because the preset puts P
+  near the clamp and the loaded rail first falls until the integrator has slewed back. A preset to the last
+  lock point would save most of it.
+- Ripple at 200 µA, fast range: 43 mV at typical (34 mV on transistors), 21 mV at slow and 63 mV at fast, with
   the largest line at the converter clock (doc/model_ripple.png).
 
 ### Failures on the way
