@@ -20,7 +20,8 @@ class ModelError(ValueError):
 # path. Rates below the VCO bench's lowest are extrapolated in log f along the last measured slope.
 
 BUILT = {"sections": 1, "clamp_f": None, "bleed_max": 0.0, "bleed_start": 0.0, "rz_scale": 1.0, "cp_scale": 1.0,
-         "cp_light": 1.0, "droop_margin": None, "droop_current": 0.0, "droop_vp": 0.0}
+         "cp_light": 1.0, "droop_margin": None, "droop_current": 0.0, "droop_vp": 0.0, "start_fast": 0.0,
+         "start_slow": 0.0, "preset_f": None, "window": None, "window_current": 0.0}
 
 
 def plan_of(blocks):
@@ -44,6 +45,15 @@ def clamp_vp(blocks):
     if plan["clamp_f"] is None:
         return blocks["clamp"]
     return brentq(lambda v: np.log(vco_frequency(vco, v, extrapolate=True) / plan["clamp_f"]),
+                  vco["vp"][0], vco["vp"][-1] + 3.0, xtol=1e-6)
+
+
+def preset_vp(blocks):
+    """VP that P is preset to while EN is low: the clamp, or the VP of the planned preset rate."""
+    plan, vco = plan_of(blocks), blocks["vco"]
+    if plan["preset_f"] is None:
+        return clamp_vp(blocks)
+    return brentq(lambda v: np.log(vco_frequency(vco, v, extrapolate=True) / plan["preset_f"]),
                   vco["vp"][0], vco["vp"][-1] + 3.0, xtol=1e-6)
 
 
@@ -276,7 +286,11 @@ def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0, lo
     bounded net current settles with its own lag. It charges CP while P carries its Rz step. Below the VCO
     bench's lowest rate the VCO slows along its last measured slope. A light-load CP joins z through a switch
     and keeps its charge while apart. While the replica runs slower than the balance by the droop margin, the
-    droop path sinks a set current from z and pulls P down by a set step. load(t), when given, replaces iload. Returns time, VDD after the packet, VP,
+    droop path sinks a set current from z and pulls P down by a set step. Outside a window about the balance
+    (a ratio), a second current moves z towards it. A run that starts with z at the clamp
+    starts with the soft start: z is pulled down by start_fast until the replica first reaches half the balance
+    rate, then by start_slow until it first reaches the balance, and the loop alone from then on. load(t), when
+    given, replaces iload. Returns time, VDD after the packet, VP,
     the replica's rate over the step and the packet's VDD step."""
     ring, comp, vco = blocks["ring"], blocks["comp"][range_name], blocks["vco"]
     plan = plan_of(blocks)
@@ -284,15 +298,18 @@ def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0, lo
     z_top = clamp_vp(blocks)
     filt, light_filt = filter_of(blocks), filter_of(blocks, True)
     cp, cp_extra = filt["cp"], light_filt["cp"] - filt["cp"]
-    z = z_top if z0 is None else z0
+    z = preset_vp(blocks) if z0 is None else z0
     z_extra = z
     t, vdd = en_at, vdd0
     i_net = 0.0
     seen_t, seen_f = [t - comp["dead"] - 1.0], [0.0]
+    start = 1 if z0 is None and plan["start_fast"] > 0 else 0
+    z = min(z, z_top)
     out = []
     while t < t_stop:
         f_seen = float(np.interp(t - comp["dead"], seen_t, seen_f))
-        droop = plan["droop_margin"] is not None and f_seen < (1 - plan["droop_margin"]) * comp["f_bal"]
+        droop = (plan["droop_margin"] is not None and not start
+                 and f_seen < (1 - plan["droop_margin"]) * comp["f_bal"])
         f_before = float(vco_frequency(vco, z + i_net * filt["rz"], True))
         settled = 1 - np.exp(-1 / (sections * f_before * comp["tau"]))
         i_net += (float(comparator_current(comp, f_seen)) - i_net) * settled
@@ -307,6 +324,17 @@ def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0, lo
         f_ring = float(np.mean(ring_frequency(ring, np.linspace(top, vdd, 5))))
 
         i_z = i_net - (plan["droop_current"] if droop else 0.0)
+        if plan["window"] is not None:
+            if f_seen < comp["f_bal"] / plan["window"]:
+                i_z -= plan["window_current"]
+            elif f_seen > comp["f_bal"] * plan["window"]:
+                i_z += plan["window_current"]
+        if start == 1 and f_seen >= comp["f_bal"] / 2:
+            start = 2
+        if start == 2 and f_seen >= comp["f_bal"]:
+            start = 0
+        if start:
+            i_z -= plan["start_fast"] if start == 1 else plan["start_slow"]
         if cp_extra > 0 and light_load(plan, f_vco):
             z = (z * cp + z_extra * cp_extra) / (cp + cp_extra)
             z = min(z + i_z * step / (cp + cp_extra), z_top)

@@ -16,7 +16,8 @@ SECTIONS = {"sections": 5}
 LIGHT = {**SECTIONS, "clamp_f": 0.1e6, "bleed_start": 0.4e6, "bleed_max": 20e-6}
 FILTER = {**LIGHT, "rz_scale": 0.85, "cp_scale": 5.0}
 DROOP = {**FILTER, "droop_margin": 0.5, "droop_vp": 0.5}
-PLANS = {"built": {}, "sections": SECTIONS, "light": LIGHT, "filter": FILTER, "droop": DROOP}
+WINDOW = {**DROOP, "window": 2.0, "window_current": 2e-6}
+PLANS = {"built": {}, "sections": SECTIONS, "light": LIGHT, "filter": FILTER, "droop": DROOP, "window": WINDOW}
 
 LOAD_POINTS = (0.0, 20e-6, 100e-6, 200e-6)
 RUN = 60e-6
@@ -118,7 +119,7 @@ def main(argv):
     print("| plan | corner | undershoot (mV) | lowest VDD (mV) | settle within 30 mV (us) |")
     print("|---|---|---|---|---|")
     steps = {}
-    for name in ("filter", "droop"):
+    for name in ("filter", "droop", "window"):
         for corner, blocks in fitted.items():
             result = load_step(with_plan(blocks, PLANS[name]))
             steps[name, corner] = result
@@ -131,7 +132,7 @@ def main(argv):
     print()
     print("| plan | corner | range | wake at 100 uA (us) | VEX charge to lock (nC) |")
     print("|---|---|---|---|---|")
-    for name in ("built", "sections", "filter", "droop"):
+    for name in ("built", "sections", "filter", "window"):
         for corner, blocks in fitted.items():
             for range_name in model.RANGES:
                 try:
@@ -156,7 +157,7 @@ def main(argv):
     axes[0].set_xlabel("time (us)")
     axes[0].set_ylabel("VDD (mV)")
     axes[0].legend(fontsize=7)
-    for name in ("filter", "droop"):
+    for name in ("filter", "droop", "window"):
         result = steps[name, "fast"]
         if result is not None:
             axes[1].plot(result["run"][:, 0] * 1e6, result["run"][:, 1] * 1e3, linewidth=0.7, label=name)
