@@ -201,7 +201,135 @@ def front(folder):
     return figures
 
 
-BENCHES = {"regulate": regulate, "relock": relock, "loadstep": loadstep, "shutdown": shutdown, "front": front}
+BLEED_SETTLE = 1.5e-6   # a VP step or an en_i edge is counted from this long after it
+BLEED_HOLDS = ["a", "b", "c"]   # the three bleeds, with VDD held at 0.2, 0.35 and 0.5 V
+BLEED_ZERO = 50e-9      # the bleed counts as off below this
+VP_PAST_STOP = 0.3      # I_max is read this far in VP past the 0.1 MHz point
+F_LOW = 0.1e6
+
+
+def vp_steps(t, source, least=2e-6):
+    """Start, end and level of each plateau of the VP staircase source, in time order."""
+    moving = np.abs(np.diff(source)) > 1e-3
+    bounds = np.concatenate([[0], np.nonzero(moving)[0] + 1, [len(t) - 1]])
+    steps = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if t[last] - t[first] >= least:
+            steps.append((t[first], t[last], float(np.median(source[first:last + 1]))))
+    if len(steps) < 3:
+        raise m.MeasureError(f"{len(steps)} VP steps found, at least 3 needed")
+    return steps
+
+
+def bleed_start(rates, currents, top):
+    """f_start of I = I_max*(1 - f/f_start), fitted where the bleed lies between 10 and 90 % of top."""
+    inside = (rates > 0) & (currents > 0.1 * top) & (currents < 0.9 * top)
+    if np.count_nonzero(inside) < 2:
+        raise m.MeasureError(f"{np.count_nonzero(inside)} running steps in the bleed's linear range, 2 needed")
+    slope, offset = np.polyfit(rates[inside], currents[inside], 1)
+    if slope >= 0:
+        raise m.MeasureError("the bleed does not fall as the VCO speeds up")
+    return -offset / slope
+
+
+def bleed(folder):
+    """I_bleed against VP and against the VCO's rate, up and down the staircase, and with en_i low."""
+    vex = parameter("vdd")
+    names = ["v(vclk)", "v(vp)", "v(vps)", "v(en_i)"]
+    names += [f"i(vvex{h})" for h in BLEED_HOLDS] + [f"i(vdd{h})" for h in BLEED_HOLDS]
+    w = waveforms(folder, "bleed_vp", names)
+    t = w["time"]
+    enabled = w["v(en_i)"] > vex / 2
+    falls = m.rising_edges(t, -w["v(en_i)"], -vex / 2)
+    rises = m.rising_edges(t, w["v(en_i)"], vex / 2)
+    if len(falls) != 1 or len(rises) != 2:
+        raise m.MeasureError(f"en_i rises {len(rises)} and falls {len(falls)} times, 2 and 1 expected")
+    off_start, on_again = falls[0], rises[1]
+    edges = m.rising_edges(t, w["v(vclk)"], vex / 2)
+
+    # STEPS, SPLIT AROUND THE en_i TOGGLE
+    rows = []
+    for start, stop, level in vp_steps(t, w["v(vps)"]):
+        start, stop = start + BLEED_SETTLE, stop - 0.1e-6
+        if start < off_start < stop:
+            stop = off_start
+        if start < on_again < stop:
+            continue
+        if stop - start < 1e-6 or not enabled[(t >= start) & (t <= stop)].all():
+            continue
+        inside = edges[(edges >= start) & (edges <= stop)]
+        rate = (len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) >= 2 else 0.0
+        # Currents come from the step's second half. Near the knee the bleed takes 2 to 4 us to start
+        # from zero, and a whole-step average would read that delay as hysteresis.
+        half = (start + stop) / 2
+        bleeds = [-m.mean(t, w[f"i(vdd{h})"], half, stop) for h in BLEED_HOLDS]
+        bias = [-m.mean(t, w[f"i(vvex{h})"], half, stop) for h in BLEED_HOLDS]
+        rows.append((start, m.mean(t, w["v(vp)"], start, stop), rate, bleeds, max(bias)))
+    far = int(np.argmax([row[1] for row in rows]))
+    up, down = rows[:far + 1], rows[far + 1:]
+    if len(up) < 3 or len(down) < 3:
+        raise m.MeasureError(f"{len(up)} steps up and {len(down)} down, 3 each needed")
+
+    figures = {}
+    vp_up = np.array([row[1] for row in up])
+    rate_up = np.array([row[2] for row in up])
+    for number, (_, vp, rate, bleeds, _) in enumerate(up):
+        figures[f"step{number:02d}_vp_v"] = vp
+        figures[f"step{number:02d}_f_khz"] = rate * 1e-3
+        for h, current in zip(BLEED_HOLDS, bleeds):
+            figures[f"step{number:02d}_ib{h}_ua"] = current * 1e6
+
+    # THE LOW-RATE POINT, FROM log f BETWEEN THE STEPS ON EITHER SIDE
+    running = rate_up > 0
+    below = np.nonzero(running & (rate_up < F_LOW))[0]
+    above = np.nonzero(running & (rate_up >= F_LOW))[0]
+    if len(above) == 0:
+        raise m.MeasureError("the VCO never runs at 0.1 MHz or above")
+    if len(below):
+        k = below[0]
+        j = above[above < k][-1]
+    else:
+        j = above[-1]
+        k = j + 1
+        if k >= len(up):
+            raise m.MeasureError("no step past the VCO's last running one")
+    if len(below):
+        share = np.log(F_LOW / rate_up[j]) / np.log(rate_up[k] / rate_up[j])
+    else:
+        share = 0.5     # the VCO stops between the steps: take the middle
+    vp_low = vp_up[j] + share * (vp_up[k] - vp_up[j])
+    figures["vp_0p1mhz_v"] = vp_low
+    if vp_low + VP_PAST_STOP > vp_up[-1]:
+        raise m.MeasureError("the staircase ends less than 0.3 V past the 0.1 MHz point")
+
+    for column, h in enumerate(BLEED_HOLDS):
+        up_bleed = np.array([row[3][column] for row in up])
+        top = np.interp(vp_low + VP_PAST_STOP, vp_up, up_bleed)
+        f_start = bleed_start(rate_up, up_bleed, top)
+        figures[f"imax{h}_ua"] = top * 1e6
+        figures[f"fstart{h}_khz"] = f_start * 1e-3
+        faster = running & (rate_up > f_start)
+        figures[f"ib_above_fstart{h}_na"] = max(up_bleed[faster].max() if faster.any() else 0.0, 0.0) * 1e9
+        figures[f"fall_up{h}_na"] = max(0.0, -np.diff(up_bleed).min()) * 1e9
+        gap = 0.0
+        for _, vp, _, bleeds, _ in down:
+            twin = int(np.argmin(np.abs(vp_up - vp)))
+            if abs(vp_up[twin] - vp) < 0.01:
+                gap = max(gap, abs(bleeds[column] - up_bleed[twin]))
+        figures[f"hysteresis{h}_na"] = gap * 1e9
+
+    figures["ivex_bias_max_na"] = max(row[4] for row in rows) * 1e9
+
+    # en_i LOW: 3 us ENDING WELL BEFORE en_i RISES AGAIN, SO ITS EDGE IS NOT COUNTED
+    offs = [-m.mean(t, w[f"i(vvex{h})"], on_again - 3.5e-6, on_again - 0.5e-6) for h in BLEED_HOLDS]
+    from_vdd = [-m.mean(t, w[f"i(vdd{h})"], on_again - 3.5e-6, on_again - 0.5e-6) for h in BLEED_HOLDS]
+    figures["ioff_vex_na"] = max(offs) * 1e9
+    figures["ioff_vdd_na"] = max(from_vdd) * 1e9
+    return figures
+
+
+BENCHES = {"regulate": regulate, "relock": relock, "loadstep": loadstep, "shutdown": shutdown, "front": front,
+           "bleed": bleed}
 
 
 def main(argv):

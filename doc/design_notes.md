@@ -1303,3 +1303,112 @@ doc/datasheet.md takes its tables from a CI run (savro/datasheet.py) and its plo
   balance samples at typical the spread of 1/(R·C) is 0.20 % (sigma), from -0.35 % to +0.40 % about the mean.
 - The tables and plots were then regenerated from the CI run of cd612fa, with the ring and VCO plots from its
   model.json files and the ripple spectrum from `make records`.
+
+## Seventh cut: packets and light load
+
+### Light-load bleed
+
+blocks/bleed.spice sinks a current from VDD that grows as the VCO slows, so the loop stays linear at no load.
+It follows I_bleed = I_max·(1 − f/f_start) below f_start and is zero above it. It is a current subtraction on
+node x:
+
+- A chain of four sg13_hv_pmos segments (0.3/100 µm) with the full VEX on their gates gives 2·I_ref, and a
+  2:1 nMOS mirror (XMNs) sinks I_ref from x.
+- Two twins of the VCO's XMPb (0.3/36 µm, gate on VP) source 2·I_XMPb into x. The twins are repeated
+  instances, so they draw their own mismatch.
+- The pMOS diode XMPd takes the difference. Once the twins carry all of I_ref, x rises to VEX and the
+  difference is zero, so the twins can never draw more than I_ref however fast the VCO runs.
+- XMPo copies three times the difference into the nMOS diode y, which carries a leak of I_ref/6. y drives
+  an sg13_hv_nmos sink on VDD (60/0.5 µm, 200 times the diode) that runs in weak inversion from VDD 0.15 V.
+  No thin oxide is used, so no gate sees more than VDD on the VDD side.
+
+| port | direction | use |
+|---|---|---|
+| vex | supply | the cell, for the reference and mirrors |
+| vdd | input | the rail to bleed |
+| vss | supply | ground |
+| vp | input | the VCO's control node, shared with vco |
+| en_i | input | enable at VEX level; low cuts the chain at its top and clamps x to VEX and y and vr to vss |
+
+Because the VCO's rate is close to proportional to XMPb's current, the subtraction gives the linear law with
+f_start where I_XMPb = I_ref/2. I_max is the sink's copy of y's current with the twins off (3·I_ref less the
+leak). The chain carries 67.1, 57.6 and 72.9 nA at typical, slow and fast (a DC sweep of the cell alone), so
+I_ref spreads from −14 % to +9 % about typical, and the measured f_start from −9 % to +8 %.
+
+The bench is bleed_vp: today's vco (with a drv input as its load) and three bleeds share VP, fed through
+100 kΩ. VDD is held at 0.2, 0.35 and 0.5 V through 10 Ω. VP climbs in steps from VEX − 1.25 V to VEX − 0.4 V
+and comes back on the same steps. At the far end en_i falls for 20 µs and rises again. The rate is taken from
+the vclk edges of each step after 1.5 µs, and the currents from the second half of each step. The deck is
+written by benches/make_bleed_vp.py and its figures come from `savro.post bleed` (tests/test_bleed.py).
+
+Final runs (bleed_vp, schematic, `signoff sim benches/design.toml bleed_vp` at each corner):
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| f_start, fitted on the up sweep (VDD 0.2 / 0.35 / 0.5 V) | 375 / 376 / 376 kHz | 404 / 405 / 406 kHz | 342 / 342 / 342 kHz |
+| VP at 0.1 MHz | 2.300 V | 2.044 V | 2.565 V |
+| I_max, 0.3 V past the 0.1 MHz point (VDD 0.2 / 0.35 / 0.5 V) | 12.5 / 13.5 / 14.4 µA | 14.3 / 15.4 / 16.6 µA | 10.3 / 11.0 / 11.7 µA |
+| largest bleed above f_start | 0.04 nA | 0.05 nA | 0.11 nA |
+| largest fall between rising steps | 0.04 nA | 0.05 nA | 0.05 nA |
+| up against down, same VP | 0.9 nA | 1,829 nA (see below) | 0.5 nA |
+| VEX current of the bias, largest | 203 nA | 171 nA | 226 nA |
+| VEX current, en_i low | 3.0 nA | 2.7 nA | 3.4 nA |
+| VDD current, en_i low | 0.002 nA | 0.001 nA | 0.06 nA |
+| CPU | 68 s | 59 s | 77 s |
+
+I_bleed at VDD 0.35 V against VEX − VP and against the VCO's rate on the up sweep ("stopped" means fewer
+than two vclk edges in the step):
+
+| VEX − VP (V) | typical kHz | typical µA | slow kHz | slow µA | fast kHz | fast µA |
+|---|---|---|---|---|---|---|
+| 1.25 | 1244 | 0.00 | 1246 | 0.00 | 1215 | 0.00 |
+| 1.15 | 843 | 0.00 | 797 | 0.00 | 871 | 0.00 |
+| 1.05 | 542 | 0.00 | 469 | 0.00 | 603 | 0.00 |
+| 1.00 | 419 | 0.00 | 343 | 0.00 | 490 | 0.00 |
+| 0.95 | 314 | 2.19 | 240 | 6.32 | 389 | 0.00 |
+| 0.90 | 226 | 5.43 | 157 | 9.55 | 302 | 1.30 |
+| 0.85 | 155 | 7.98 | 95 | 11.89 | 227 | 3.64 |
+| 0.80 | 100 | 9.95 | stopped | 13.51 | 165 | 5.63 |
+| 0.75 | stopped | 11.41 | stopped | 14.54 | 114 | 7.27 |
+| 0.70 | stopped | 12.41 | stopped | 15.10 | 74 | 8.57 |
+| 0.65 | stopped | 13.02 | stopped | 15.34 | stopped | 9.55 |
+| 0.60 | stopped | 13.34 | stopped | 15.42 | stopped | 10.24 |
+| 0.50 | stopped | 13.51 | stopped | 15.45 | stopped | 10.91 |
+| 0.40 | stopped | 13.53 | stopped | 15.45 | stopped | 11.06 |
+
+- I_max falls from slow to fast, while the delivered current that the bleed must take rises from slow to fast
+  (3.8 µA slow, fast range, to 14 µA fast, economy). At the fast corner I_max is 0.8 times the wanted 1.3 times
+  14 µA. The sink's width sets the scale. A reference that rises at the fast corner would fit better and is not
+  built.
+- I_max rises 15 % from VDD 0.2 to 0.5 V, the short sink's drain-induced barrier lowering.
+- At slow the up sweep's step at VEX − VP = 1.00 V (343 kHz) read 0.003 µA and the down sweep 1.83 µA. The
+  bleed was still starting at the end of the 8 µs step: from the off state x must fall from VEX and y rise from
+  vss on the few nA that the difference leaves near the knee. Every other step agrees within 1 nA up and down,
+  so this is a start-up delay near the knee, not hysteresis. Shorter mirrors on x (1 µm) and a smaller y leak
+  did not shorten it in a cut-down run.
+- After en_i rises the bleed needs about 5 µs (typical) to start, since the chain's channels charge from
+  vss. After en_i falls VEX supplies the chain's n-well charge for several µs (19 nA at 0.5 µs, 3 nA at 17 µs,
+  typical), so the off current is read from 16.5 to 19.5 µs after en_i falls.
+- The bleed has no mismatch run. XMNy is 0.3/0.5 µm, so in weak inversion the sink's ratio will spread by tens
+  of percent.
+
+Failures on the way:
+
+- A DC sweep of the cell with eight chain segments and one twin put f_start near 0.75 MHz at typical. Fix: two
+  twins of XMPb, so the subtraction ends at half of I_ref.
+- bleed_vp stopped the solver ("timestep too small", named node en_i) when en_i rose again at typical. Cut down
+  to the three bleeds alone, the stop stayed. With the chain's gates on enb, the segment nodes floated while
+  the bleed was off. Fix: the chain's gates on vss and a switch at one end, so every node has a defined level.
+- With the switch at the chain's foot the segments rested at VEX, and an eight-segment chain (800 µm of
+  channel) then overshot to 33 to 47 µA of bleed for more than 10 µs after enable, because the channel charge
+  of a long device moves as on an RC line. Fix: four segments with a 2:1 mirror, for about 16 times less
+  settling time, and the switch at the chain's top, so the bleed starts from zero.
+- In the first full run the bleed's tail after the twins took over fell as 1/t, because y was left to its own
+  diode on the 320 µm² gate of a 160/2 µm sink: 113 nA was still flowing 20 µs after VP had fallen past the
+  knee at typical. Fix: a leak of I_ref/6 on y, a 60/0.5 µm sink and 2 µm mirrors on x. The tail now ends
+  within one step.
+- Whole-step averages read the bleed's start near the knee as 2.8 to 4.6 µA of hysteresis. The currents are now
+  taken from each step's second half.
+- A scratch deck with ten VCOs on one en_i, used to read the VCO's rate against VP before the bleed existed,
+  stopped the solver at en_i's rise at slow, and at fast until its step limit was cut from 20 to 10 ns. Only
+  its typical and fast runs were used, and the final rates come from bleed_vp.
