@@ -1478,3 +1478,142 @@ Failures on the way:
 - A scratch deck with ten VCOs on one en_i, used to read the VCO's rate against VP before the bleed existed,
   stopped the solver at en_i's rise at slow, and at fast until its step limit was cut from 20 to 10 ns. Only
   its typical and fast runs were used, and the final rates come from bleed_vp.
+
+### Converter sections
+
+These blocks are on branch sections (commit 097c828) and in the integration branch integ, not in the product's
+top: blocks/conv.spice and blocks/drv.spice here are still the single converter that the loop runs.
+
+On that branch the converter is five equal sections of the 5:1 series-parallel stage. Each section has the old topology and
+gate map with a fifth of the flying capacitance (5 × 13.6 pF, cap_cmim 95.2 µm square) and a fifth of every
+switch width, and its own drv. The five drv cells take five clock phases 72° apart, so one packet moves a fifth
+of the charge of the old single converter. The top (five drv and five conv instances, never `m=`) is not yet in
+blocks/savro.spice; benches/sections.spice holds it for the testbenches.
+
+The planned floorplan puts the five sections side by side. Each section has its capacitors in a row at a 102 µm
+pitch, its switches in a strip along their lower edge and its drv under C3, so the gate routes are 5 to 41 fF
+and each bottom plate carries 90 fF. drv keeps its logic and dead-time feedback. Its predrivers and finals were
+scaled to the section's gate loads (13 to 85 fF with routes), and the nMOS finals of the small phase 2
+switches stay at the 0.3 µm minimum, so those gates fall ahead of g6, which the dead-time feedback reads.
+
+Results of the sections testbench (five sections on the 2 nF domain at 100 µA, clocks through 1 kΩ with 3 ns
+edges, 1 MHz and then 10 MHz) and of convout (10 MHz, 200 µA, VEX at 2.9 V, the row converter_drive). All are
+schematic runs of drv and conv. The packet is the largest rise of VDD in the interval after one section enters phase 2. Ripple is
+peak-to-peak over the window and includes the drift listed.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| VDD at 1 MHz | 325.2 mV | 310.4 mV | 335.0 mV |
+| packet at 1 MHz | 7.2 mV | 6.4 mV | 8.1 mV |
+| ripple at 1 MHz (drift) | 9.1 mV (1.6 mV) | 8.9 mV (2.2 mV) | 8.8 mV (0.4 mV) |
+| drv VEX current at 1 MHz | 12.7 µA | 11.3 µA | 14.1 µA |
+| conv VEX current at 1 MHz | 22.1 µA | 22.1 µA | 22.0 µA |
+| VDD at 10 MHz | 591.5 mV | 553.5 mV | 628.7 mV |
+| packet at 10 MHz | 0.08 mV | 0.05 mV | 0.11 mV |
+| ripple at 10 MHz (drift) | 2.7 mV (2.5 mV) | 2.5 mV (2.4 mV) | 3.0 mV (2.7 mV) |
+| drv VEX current at 10 MHz | 125.8 µA | 112.6 µA | 140.8 µA |
+| conv VEX current at 10 MHz | 43.7 µA | 42.4 µA | 45.0 µA |
+| dead time, phase 2 to 1 / 1 to 2, 1 MHz | 3.05 / 3.08 ns | 3.35 / 3.30 ns | 2.98 / 3.07 ns |
+| dead time, phase 2 to 1 / 1 to 2, 10 MHz | 3.05 / 3.07 ns | 3.35 / 3.28 ns | 2.97 / 3.06 ns |
+| slowest gate edge (10 to 90 %) | 1.76 ns | 2.12 ns | 1.58 ns |
+| convout, VDD at 200 µA from 2.9 V | 521.9 mV | 526.7 mV | 515.6 mV |
+
+- The packet scales with VEX/5 - VDD. At 1 MHz the rail sits near 0.31 to 0.34 V, and at the lowest lock in
+  the review (0.21 V at fast) the same section would give about 11 mV, so the 20 mV bound holds with margin.
+  At 10 MHz two or three sections are in phase 2 at any time and the rail is fed almost continuously.
+- Dead times stay between 2.97 and 3.35 ns with no overlap at any corner, and phase 2 is still held while en_i
+  is low, since the phase gates are unchanged.
+- Gate drive rose, and this is the open failure of this cut. drv takes 12.7 µA at 1 MHz at typical and 14.1 µA
+  at fast, against 7.8 and 8.7 µA for the single converter. Five rows of switches at a 102 µm pitch need about
+  1.6 mm of gate route each (0.32 pF a section, 1.6 pF in all, against 0.7 pF before), and the phase logic and
+  long-channel feedback are now built five times. A likely fix is to place each final beside its switch and run
+  only the three predriver nets (a1, a3 and a6) along the strip, which would cut the routes of a section by
+  about half. It was not tried.
+- A run costs far more. sections took 893 to 935 s (25 µs), and convout, which took 46 to 72 s with one
+  converter, took 917 to 1,020 s, most likely because every section's edges force short steps and each step solves
+  five times the devices.
+
+### Five-phase VCO
+
+This VCO is on branch vco5 (commit c08435d) and in the integration branch integ, not in the product's top:
+blocks/vco.spice here is still the single-output VCO that the loop runs.
+
+The converter is to run as five interleaved sections, so this VCO gives five phases (vclk1 to
+vclk5) a fifth of a period apart. They come from the five-stage starved ring itself. In an inverting ring
+of five, n(k+3) switches two stage delays before nk at both edges, and the rising edges of n1, n3, n5, n2
+and n4 follow one another by two stage delays, a fifth of the period, whatever the ratio of rise to fall
+delay. XMPb (0.3/36 µm from the enabled supply) still sets the rate.
+
+- Each ring node feeds a C-element with its partner n(k+3). The output switches only when nk arrives,
+  through a stack whose other device has been on for two stage delays, and the pull-up and pull-down
+  stacks are never on together. A slow ring edge thus gives a faster edge with no crowbar current.
+- Three C-element stages are in series (x, y and the outputs), each pairing node k with node k+3 of the
+  stage before. The outputs drive one drv input and 20 fF of route each.
+- Every C-element output floats for a fifth of a period after each of its edges. Nothing leaks off it
+  fast enough to matter at the rates the loop uses.
+- The ring mirrors are eight times the bias diodes (0.3/1 µm), so the top rate holds with three gates
+  on every ring node.
+- There is no stop detector and no kick. With en_i low the mirrors are cut and park devices hold the ring
+  just after n1 has fallen. The x, y and output nodes are held at the values they have just before that
+  edge, and enb in x1's pull-up keeps x1 low. When en_i rises, x1 rises at once and vclk1 follows within
+  about 2 ns, so the converter's first cycle does not wait for the mirrors to bias. Every node rests at a
+  rail, and no park or hold device fights a stack.
+
+| figure (vco5_rate, vco5_start, schematic) | typical | slow | fast |
+|---|---|---|---|
+| rate at vp = 0.6 V (MHz) | 16.42 | 15.59 | 16.34 |
+| rate near 1 MHz (MHz, at vp in V) | 1.076 (2.0) | 1.081 (1.8) | 1.058 (2.2) |
+| VEX current scaled to 1 MHz (µA) | 1.20 | 1.05 | 1.36 |
+| vp for 0.1 MHz (V) | 2.344 | 2.103 | 2.600 |
+| XMPb current at 0.1 MHz (nA) | 2.66 | 1.76 | 3.70 |
+| worst phase error, 0.05 to 16 MHz (°) | 0.12 | 0.94 | 1.01 |
+| worst rise / fall, 0.6 V (ns) | 0.79 / 0.55 | 0.94 / 0.59 | 0.73 / 0.55 |
+| worst rise / fall, near 1 MHz (ns) | 1.52 / 1.22 | 1.37 / 1.10 | 1.74 / 1.65 |
+| worst rise / fall, upper bracket (ns) | 5.06 / 4.41 | 2.83 / 3.59 | 7.33 / 4.69 |
+| worst rise / fall, lower bracket (ns) | 10.11 / 10.21 | 7.74 / 8.73 | 13.30 / 9.45 |
+| rates of the brackets (MHz) | 0.166 / 0.053 | 0.196 / 0.055 | 0.160 / 0.062 |
+| vclk1 period 0.3 V above the 0.1 MHz point | none in 96 µs | none in 96 µs | none in 96 µs |
+| first vclk1 rise after en_i, vp at preset / 0.6 V (ns) | 2.11 / 2.10 | 2.54 / 2.53 | 1.83 / 1.82 |
+| second vclk1 rise after en_i at 0.6 V (ns) | 252 | 309 | 214 |
+| first edge after the second enable, preset / 0.6 V (ns) | 2.04 / 2.03 | 2.43 / 2.42 | 1.84 / 1.82 |
+| VEX current with en_i low, before / after the toggle (nA) | 1.00 / 1.81 | 0.93 / 1.62 | 1.20 / 2.09 |
+| second vclk1 rise after en_i at the preset | none in 15 µs | none in 15 µs | none in 15 µs |
+
+Rates and edges are for vclk1 to vclk5, each loaded with a drv input copy and 20 fF. The current is the
+VCO's own VEX current with its five outputs, taken as charge a cycle at the level near 1 MHz. The
+phase error is the worst of the five steps against 72°.
+
+#### Failures on the way
+
+- With two C-element stages the outputs rose in 11 ns at 0.31 MHz and 50 ns at 0.05 MHz (typical). The
+  sharpening a stage gives falls once its input is slow, so a third stage was added. It costs about
+  0.1 pC a cycle.
+- With the first ring mirrors (four times the diodes, 2 µm long) and three gates on every ring node the
+  top rate was 7.5 MHz at typical. The mirrors went to eight times, 1 µm long, for 16.4 MHz.
+- With a 20 ns step cap the solver stopped ("timestep too small") at 13.04 µs and 6.39 µs of vco5_rate at
+  typical, both in the quiet time about 20 ns after an output edge, while the steps grew to 6 ns. 1 GΩ
+  from every floating C-element node to ground, or no rshunt at all, moved the stop by less than 0.1 µs.
+  With a 2 ns cap, which the other VCO decks already have in effect, every run went through. The cause
+  is not found, and a loop deck with longer steps may meet it.
+
+#### Not met
+
+- Current at 1 MHz, fast corner: 1.36 µA against about 0.5 µA. The five outputs alone take about
+  0.4 pC a cycle at 3.3 V (5 × 25 fF), and the ring with its crowbar and the bias about 0.6 pC more.
+- Edges at the lowest rates: an output edge passes 5 ns below about 0.17 MHz (7.3 ns at 0.16 MHz,
+  fast) and takes 8 to 13 ns near 0.05 MHz. A stage's sharpening falls once its input is slow, so a
+  fourth stage or wider output stacks would be the next step, each at some current.
+- Below the 0.1 MHz point XMPb is in weak inversion and the rate falls about tenfold for 0.2 V. 0.3 V
+  above the 0.1 MHz point no vclk1 period was completed within 96 µs at any corner, so the rate there
+  is below about 0.01 MHz. A floor current would need a reference of its own.
+- After the prompt first edge the ring waits for its mirrors to bias, because vbn starts at vss and
+  XMPb's 2 to 4 nA must charge about 75 fF of mirror gates. At the preset the second vclk1 rise had not
+  come within 15 µs of en_i at any corner, while at 0.6 V it came 0.21 to 0.31 µs after en_i.
+- blocks/savro.spice, the model bench (benches/model/vco.sp) and the loop decks still use the old
+  single-output ports. vcof (benches/make_vcof.py) now takes vclk1 into drv and loads the other four
+  like the design benches. At typical it gives fmax 22.1 MHz at vp = 0.3 V, 2.17 MHz at 1.8 V and vclk
+  edges of 0.16 to 0.44 ns (schematic). It was not run at slow or fast.
+- A sweep of vp from 0 to VEX while en_i toggles (a third VCO in vco5_start) was still running after
+  19 minutes of CPU at typical and was stopped. It was taken out of the deck, so the whole range is
+  covered only in steps: vcof (0, 0.3 and 1.8 V) and vco5_rate (0.6 V up to about VEX - 0.4 V).
+
