@@ -53,7 +53,7 @@ corner's ring starts late and its wakes are cut at 12 µs, and the wake, efficie
 open. doc/design_notes.md gives the runs behind these figures and the run table.
 
 <!-- results: written by savro/results.py -->
-Figures of `CI run of cd612fa`. Worst means least margin over every corner, range, load and sample that the row names.
+Figures of `CI run of 415fd7a`. Worst means least margin over every corner, range, load and sample that the row names.
 
 signoff/comp.toml: PASS
 
@@ -107,13 +107,22 @@ signoff/pending, with its reason.
 
 ## Planned work
 
-- Converter sections or width-limited packets, so that one cycle moves VDD by at most 20 mV at every corner, and
-  switch slices enabled from the loop (DR8, DR13).
-- Light-load regulation down to 0 µA with a small bleed and a switched loop filter (no-load lock, idle current,
-  and the model's margin at 0 µA).
-- A two-slope soft start, a replica held in a defined disabled state, a VCO that gives its first edge within
-  1 µs, and a comparator that settles sooner after enable (relock after enable).
-- A droop path or a loop shown fast enough for the 20 to 200 µA load step.
+The packet and light-load plan is chosen on the model (`make plan BUILD=build`, savro/plan.py, with
+doc/model_plan.png): five interleaved converter sections on five VCO phases, the clamp moved to about
+0.1 MHz, a bleed from VDD that grows as the VCO slows, Rz at 0.85 and CP at five times today's, and a droop
+path on z and P outside half to twice the balance rate. On the model this locks at every load from 0 to
+200 µA with at least 50.7 degrees of margin at every corner. The bleed (blocks/bleed.spice, design bench
+bleed_vp), the sections and the five-phase VCO (branches sections, vco5 and integ) have first cuts on their
+design benches. What is still to come:
+
+- The sections and the five-phase VCO in the loop, at a CPU cost that CI can carry (over 3.6 times today's
+  loop in a first try), and switch slices enabled from the loop (DR8, DR13).
+- The bleed, the lower clamp and the larger CP in the loop (no-load lock, idle current, the model's margin at
+  0 µA).
+- A two-slope soft start that hands the loop a z near its lock, a replica held in a defined disabled state,
+  and a comparator that settles sooner after enable (relock after enable). On the model, no wake with the
+  larger CP comes within 60 µs without it.
+- The droop path in comp for the 20 to 200 µA load step.
 - The planted circuit fault that moves a figure of the model, once a model row passes at every corner.
 
 Every change to the loop is first shown on the model (savro/model.py) at the three corners.
@@ -137,7 +146,7 @@ yet (signoff/pending, fault_circuit_model).
 
 `make mismatch` runs regulate on four fixed-seed mismatch samples (typical, fast range, 100 µA) for the lock
 error's spread. Block design benches (replica_f, ctrl_t, comp_sign, balance_comp, balance_eco, div_follow,
-drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt, ls_current, comp_noise, rppd_noise) carry no row and run
+drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt, ls_current, comp_noise, rppd_noise, bleed_vp) carry no row and run
 with `make design BENCH=name CORNER=typical` from benches/design.toml (comp_sign still steps its phases at
 replica rates and has not been rescaled for the divided clock). comp_noise gives the lock jitter estimate
 (an estimate from `.noise` of the comparator, with the SC's kT/C added by savro/jitter.py). `make runtable` prints each simulation's length

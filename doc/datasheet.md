@@ -53,7 +53,7 @@ takes 25 to 35 degrees at the 50 to 85 kHz crossover.
 | slow | 93 / 103 deg | 52 / 74 deg |
 | fast | 28 / 43 deg | 20 / 33 deg |
 
-These are model figures from the CI run of cd612fa. Where the margin is near 30 degrees or below, the transistor
+These are model figures from the CI run of 415fd7a (the same as in the CI run of cd612fa). Where the margin is near 30 degrees or below, the transistor
 loop rings (economy at typical) or limit-cycles (the fast corner). At 0 µA there is no operating point in either
 range, so the margin there is not defined.
 
@@ -90,7 +90,7 @@ the shutdown_current row (fast corner, 70 C, rail discharged).
 ## Figures
 
 <!-- datasheet: written by savro/datasheet.py -->
-Figures of `CI run of cd612fa`. A figure that signoff judged comes from its values.csv; a run in a row that signoff could not judge whole gives the figure it printed in its own log. "from" names what the run simulated.
+Figures of `CI run of 415fd7a`. A figure that signoff judged comes from its values.csv; a run in a row that signoff could not judge whole gives the figure it printed in its own log. "from" names what the run simulated.
 
 signoff/savro.toml
 
@@ -167,15 +167,15 @@ Rows of signoff/savro.toml that are not met, with their reason from signoff/pend
 
 | row | pending reason |
 |---|---|
-| lock_error | not met: typical locks in both ranges at 100 uA (+0.2% fast range, +3.9% economy) and at 200 uA in the fast range (+1.5%), but economy at 200 uA rings with a 10 us period (+12.2% between the halves of its 16 us run's last 8 us; the model gives economy 30 to 41 deg of margin at typical, economy_ringing); the no-load runs race (no light-load mode, K4) and stop once VDD is 60 mV above lock (+97% to +333% where a figure came out); at slow the 12 us wakes end before the ring runs (replica_start), the fast range at 200 uA reads +12.3% after 10 us (its window passes the settling check, but the model's 22 kHz crossover is too slow for a 5 us window to see the drift) and economy at 200 uA has not settled; at the fast corner the loop limit-cycles (one converter cycle is too large a packet, K3, and the model's margin is 20 to 43 deg): +458% at 100 uA in the fast range, and the other runs end unsettled or stopped (CI run of cd612fa) |
-| relock_enable | not met: the typical wakes take 32.4 us (fast range) and 49.6 us (economy); the slow and fast wakes are cut at 12 us and end before they lock (CI run of cd612fa). The VCO's first edge comes about 4 us after EN (T6), the comparator settles about 8 us after EN (comp_start), the ring starts late at slow (replica_start), and no soft start is built (K5). The model, whose comparator and VCO start at once, wakes in 21 to 32 us at 100 uA and not within 60 us at fast in economy |
+| lock_error | not met: typical locks in both ranges at 100 uA (+0.2% fast range, +3.9% economy) and at 200 uA in the fast range (+1.5%), but economy at 200 uA rings with a 10 us period (+12.2% between the halves of its 16 us run's last 8 us; the model gives economy 30 to 41 deg of margin at typical, economy_ringing); the no-load runs race (no light-load mode, K4) and stop once VDD is 60 mV above lock (+97% to +333% where a figure came out); at slow the 12 us wakes end before the ring runs (replica_start), the fast range at 200 uA reads +12.3% after 10 us: its window passes the settling check, but the waveform shows VDD still falling from 488 mV at 2 us to 482.3 mV at 9 us with VP still rising, a drift slower than a 5 us window sees (the model's crossover there is 22 kHz) and economy at 200 uA has not settled; at the fast corner the loop limit-cycles (one converter cycle is too large a packet, K3, and the model's margin is 20 to 43 deg): +458% at 100 uA in the fast range, and the other runs end unsettled or stopped (CI run of cd612fa) |
+| relock_enable | not met: the typical wakes take 32.4 us (fast range) and 49.6 us (economy); the slow and fast wakes are cut at 12 us and end before they lock (CI run of cd612fa). The VCO's first edge comes about 4 us after EN (T6), the comparator settles about 8 us after EN (comp_start), the ring starts late at slow (replica_start), and no soft start is built (K5). The model, whose comparator and VCO start at once, wakes in 18.3 to 49.0 us at 100 uA and in 59.8 us at fast in economy (make records, with the comparator's dead time that the cycle model holds since the seventh cut, block data of the CI run of 2bdd9ca) |
 | relock_range | not met: 12.6 us at typical (+0.2% after); at slow and fast the runs are cut at 12 us, because the model's 33 kHz crossover (slow) and 28 deg margin (fast) do not let them relock within a run that CI can afford, and their windows have not settled (replica +50.8% and -38.7% between the halves of the last 8 us; CI run of cd612fa) |
 | ripple | not met: 34 mV at typical and 14 mV at slow (a window that passed its settling check at +12.3% lock error); at fast the 10 us run at 200 uA has not settled (replica +52.4%, VDD +24.6 mV between the halves), the limit cycle of K3 (CI run of cd612fa) |
 | efficiency | not met: 31.4% at typical and 14.5% at fast, where the replica races after the wake; no figure at slow (the 12 us wake ends before the ring runs). At the fast corner the block benches sum to about 16 uA of overhead against the 8.3 uA that 30% leaves, mostly gate drive (DR13), and ls with scclk take 3.1 uA against their 1.5 uA budget (CI run of cd612fa) |
 | idle_current | not met: 27.4 uA; the typical no-load economy run races (no light-load mode, K4) and stops 2.5 us in, once VDD is 60 mV above lock. The model finds no operating point at 0 uA: the converter at the VCO's lowest rate delivers 42 uA at typical in economy (CI run of cd612fa) |
 | load_step | not met: at typical the rail collapses after the 20 to 200 uA step, because at 20 uA the VCO sits near its clamp and the loop cannot speed the converter up before the replica stops (review P5), so the final window holds no replica edge; at fast the load itself collapses below 0.1 V, and at slow the solver stops at the step (loadstep_stop; CI run of cd612fa) |
 | headroom | not met: at slow the 100 uA wake ends before the ring runs (12 us) and gives no figure; the 200 uA run reads 482.9 mV at +12.3% lock error and the no-load run races to 511 mV (CI run of cd612fa); the model puts the fast range's lock at 479.8 mV |
-| loop_stability | not met: at 0 uA neither range has an operating point at any corner, because the converter at the VCO's lowest measured rate delivers 13 to 82 uA into the rail (no light-load mode, K4), so the margin at the worst load is not defined and pm_deg is not printed. Where the loop locks, the comparator's own lag (0.3 to 0.6 us dead time, 0.9 to 1.2 us time constant) leaves 29.9 deg at typical and 20.2 deg at fast (both economy, 100 uA) and 52.0 deg at slow (pm_locked_deg, CI run of cd612fa) |
+| loop_stability | not met: at 0 uA neither range has an operating point at any corner, because the converter at the VCO's lowest measured rate delivers 13 to 82 uA into the rail (no light-load mode, K4), so the margin at the worst load is not defined and pm_deg is not printed. Where the loop locks, the comparator's own lag (0.3 to 0.6 us dead time, 0.9 to 1.2 us time constant) leaves 29.9 deg at typical and 20.2 deg at fast (both economy, 100 uA) and 52.0 deg at slow (pm_locked_deg, CI run of cd612fa). On the model, the plan of the seventh cut (five sections, clamp at 0.1 MHz, the bleed, Rz x0.85 and CP x5) locks at every load and gives at least 50.7 deg at every load, range and corner (make plan, block data of the CI run of 2bdd9ca), but none of it is in the loop yet |
 
 signoff/comp.toml
 

@@ -1633,3 +1633,12 @@ VCO phase) and run in `regulate` with the extracted comp and replica:
   level. Those runs need the model bench's table remade with the new blocks and a start with EN low.
 - With CI at 10,772 to 11,586 s of its 12,000 s, the converter cannot move into the loop until its runs are
   cheaper or fewer (pending sections_cpu). convout alone would take about 3,000 s at three corners.
+
+### CI run of the seventh cut
+
+.ci/run on a clean clone of 415fd7a with an empty HOME passed in 32.7 minutes with 11,789 s of CPU (user plus
+sys): comp and replica SIGNOFF PASS, savro SIGNOFF OPEN, faults 2 of 2. The loop's circuits did not change in
+this cut, and every figure in values.csv and every model figure equals the CI run of 2bdd9ca. ngspice's own
+analysis times add up to 11,479 s over the same 78 runs as the run table of the sixth cut, each within 3 to 12 %
+of it (`make runtable`), so only 211 s of the 12,000 s remain. Any change that makes the loop's runs dearer
+must first free CPU elsewhere. The README results, the datasheet and its plots come from this run.
