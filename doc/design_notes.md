@@ -1639,6 +1639,6 @@ VCO phase) and run in `regulate` with the extracted comp and replica:
 .ci/run on a clean clone of 415fd7a with an empty HOME passed in 32.7 minutes with 11,789 s of CPU (user plus
 sys): comp and replica SIGNOFF PASS, savro SIGNOFF OPEN, faults 2 of 2. The loop's circuits did not change in
 this cut, and every figure in values.csv and every model figure equals the CI run of 2bdd9ca. ngspice's own
-analysis times add up to 11,479 s over the same 78 runs as the run table of the sixth cut, each within 3 to 12 %
+analysis times add up to 11,479 s over the same 78 runs as the run table of the sixth cut, each run over 20 s within -16 to +20 %
 of it (`make runtable`), so only 211 s of the 12,000 s remain. Any change that makes the loop's runs dearer
 must first free CPU elsewhere. The README results, the datasheet and its plots come from this run.
