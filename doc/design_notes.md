@@ -1642,3 +1642,6 @@ this cut, and every figure in values.csv and every model figure equals the CI ru
 analysis times add up to 11,479 s over the same 78 runs as the run table of the sixth cut, each run over 20 s within -16 to +20 %
 of it (`make runtable`), so only 211 s of the 12,000 s remain. Any change that makes the loop's runs dearer
 must first free CPU elsewhere. The README results, the datasheet and its plots come from this run.
+
+A rerun on a clean clone of 82aeb4c (docs, generated results and one pending reason's text since 415fd7a) passed
+in 33.3 minutes with 11,487 s of CPU, with the same verdicts and the same values.csv.
