@@ -1617,7 +1617,6 @@ phase error is the worst of the five steps against 72°.
   19 minutes of CPU at typical and was stopped. It was taken out of the deck, so the whole range is
   covered only in steps: vcof (0, 0.3 and 1.8 V) and vco5_rate (0.6 V up to about VEX - 0.4 V).
 
-
 ### The sections in the loop (not landed)
 
 Both first cuts were put into the top on branch integ (five drv and five conv instances, each drv on its own
@@ -1631,7 +1630,7 @@ VCO phase) and run in `regulate` with the extracted comp and replica:
   VCO, which no longer fits: the fast range's operating point failed ("timestep too small" in the transient
   op, since the new VCO's C-element nodes have no DC path while EN is high), and economy raced past its stop
   level. Those runs need the model bench's table remade with the new blocks and a start with EN low.
-- With CI at 10,772 to 11,586 s of its 12,000 s, the converter cannot move into the loop until its runs are
+- With CI at 10,772 to 11,789 s of its 12,000 s (the last four CI runs), the converter cannot move into the loop until its runs are
   cheaper or fewer (pending sections_cpu). convout alone would take about 3,000 s at three corners.
 
 ### CI run of the seventh cut
