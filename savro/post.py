@@ -116,6 +116,44 @@ def regulate(folder):
     return figures
 
 
+RACE_WINDOW = 1e-6      # a run stopped racing is read over its last microsecond
+
+
+def powerup(folder):
+    """The cell comes up with EN strapped high: lock error from a settled window, or the race's rate."""
+    w = waveforms(folder, "powerup", LOOP_NODES + ["race_level"])
+    t, vdd = w["time"], w["v(vdd)"]
+    stop = t[-1]
+    f_ref, r, c = reference_frequency(w, eco=False)
+
+    # A race stop leaves no settled window, and the rate it stopped at is the figure. Any other run is
+    # held to the settling check, whatever its length.
+    raced = vdd[-1] > w["race_level"][-1]
+    if raced:
+        start = stop - RACE_WINDOW
+        print(f"note: stopped racing at {stop * 1e6:.2f} us, VDD {vdd[-1] * 1e3:.0f} mV; "
+              f"the figures are those of its last {RACE_WINDOW * 1e6:g} us")
+        f_change = v_change = float("nan")
+    else:
+        start = stop - min(NEAR_WINDOW, stop / 2)
+        f_change, v_change = check_settled(w, start, stop, "powerup")
+
+    f_replica = m.frequency(replica_edges(w), start, stop)
+    figures = {
+        "lock_err_pct": (f_replica / f_ref - 1) * 100,
+        "vdd_mv": m.mean(t, vdd, start, stop) * 1e3,
+        "vp_v": m.mean(t, w["v(xdut.vp)"], start, stop),
+        "fref_mhz": f_ref * 1e-6,
+        "freplica_mhz": f_replica * 1e-6,
+        "raced": int(raced),
+        "end_us": stop * 1e6,
+    }
+    if not raced:
+        figures["settle_pct"] = f_change * 100
+        figures["drift_mv"] = v_change * 1e3
+    return figures
+
+
 def relock(folder):
     vex = parameter("vdd")
     w = waveforms(folder, "relock", LOOP_NODES + ["v(eco)"])
@@ -328,8 +366,8 @@ def bleed(folder):
     return figures
 
 
-BENCHES = {"regulate": regulate, "relock": relock, "loadstep": loadstep, "shutdown": shutdown, "front": front,
-           "bleed": bleed}
+BENCHES = {"regulate": regulate, "powerup": powerup, "relock": relock, "loadstep": loadstep, "shutdown": shutdown,
+           "front": front, "bleed": bleed}
 
 
 def main(argv):
