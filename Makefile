@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results runtable lock design layout mismatch plots datasheet records plan
+.PHONY: run test pytest signoff cases results runtable lock design layout mismatch plots datasheet records plan powerup
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -47,6 +47,10 @@ records:
 # load step and wakes for each step of the plan (doc/model_plan.png)
 plan:
 	python3 -m savro.plan $(BUILD) doc
+
+# The cell coming up with EN strapped high, on the model with the block data of a signoff build
+powerup:
+	python3 -m savro.powerup $(BUILD)
 
 # Each simulation's length and CPU time in the last signoff runs, for the design notes' run table
 runtable:

@@ -2,7 +2,6 @@
 .include benches/domain.spice
 .param iload=100u
 .include benches/locked.spice
-.param vl={vlock}
 
 * SUPPLIES AND PINS
 * The shifter and scclk have their own VEX sources, so their currents can be read apart.
@@ -50,7 +49,7 @@ Cwvp vp 0 10f
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(rclk) v(dclk) v(dclk_hv) v(phi1) v(phi2) i(vp) i(vvexl) i(vvexs) i(vvex)
-.tran 1n 8u 0 5n
+.tran 1n {tfront} 0 5n
 .control
 set num_threads=1
 set wr_singlescale

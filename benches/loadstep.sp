@@ -12,7 +12,9 @@ Bload load 0 I=(20u+180u*v(step))*min(max(v(load)/0.1,0),1)
 .ic v(vdd)={vlock} v(xdut.vp)={vplock} v(xdut.xcomp.z)={vplock}
 .ic v(xdut.xvco.n1)={vdd} v(xdut.xreplica.n1)=0 v(xdut.xcomp.nd)={vnd}
 
-.tran 1n 12u 0 5n
+* The run ends 4 us after the step. Until the droop path is built the rail collapses after the step at
+* every corner, and a longer run gives no figure either.
+.tran 1n 8u 0 5n
 .save v(vdd) v(xdut.rclk) v(xdut.vp) i(vload)
 * The run stops once VDD is 100 mV above the fast range's lock, where the replica races at about eight
 * times f_ref and costs several times the CPU of a locked loop. Its figures then come from what ran.

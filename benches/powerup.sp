@@ -21,10 +21,11 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 .ic v(vdd)=0
 
 * RUN LENGTH
-* At typical the loop still rings 40 us after the cell comes up, so the run is 60 us and its figure
-* comes from the last 8 us. The slow and fast wakes do not settle yet, so those runs are cut at 12 us
-* as regulate's are.
-.param tstop={vdd > 3.0 && vdd < 3.2 ? 60u : 12u}
+* At typical the loop still rings 40 us after the cell comes up, so the run is 48 us and its figure
+* comes from the last 8 us. The slow and fast wakes do not settle yet, so those runs are cut at 12 us.
+* A design run sets tlong for a longer run at any corner.
+.param tlong=0
+.param tstop={tlong > 0 ? tlong : (vdd > 3.0 && vdd < 3.2 ? 48u : 12u)}
 .tran 1n {tstop} 0 5n
 .save v(vdd) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 

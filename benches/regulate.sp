@@ -12,14 +12,15 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 * Only the 100 uA runs wake from a discharged rail. The others start locked from the corner's table with
 * EN high, so the figures come from a short window once the loop has settled. Economy rings for longer
 * than the fast range after either start, so its wake is longer. At the slow and fast corners the wake
-* is cut at 12 us, because the loop does not yet settle there after a wake (the soft start is not built)
+* is cut at 8 us, because the loop does not yet settle there after a wake (the soft start is not built)
 * and a racing replica costs several times the CPU of a locked one. For the same reason the 200 uA runs
 * at slow and fast stop at 10 us: the model gives them 20 to 40 deg of margin at fast and a crossover
-* near 25 kHz at slow, so neither settles within a run that CI can afford. ngspice reads every .param before it
-* takes a branch, so the run length is chosen by expression.
+* near 25 kHz at slow, so neither settles within a run that CI can afford. The no-load runs there have
+* no operating point to settle to (no light-load mode) and stop at 6 us. ngspice reads every .param
+* before it takes a branch, so the run length is chosen by expression.
 .param wake={iload > 50u && iload < 150u ? 1 : 0}
 .param typical={vdd > 3.0 && vdd < 3.2 ? 1 : 0}
-.param tstop={wake > 0.5 ? (typical > 0.5 ? (eco > 0.5 ? 60u : 40u) : 12u) : (iload > 0 ? (typical > 0.5 ? 16u : 10u) : 10u)}
+.param tstop={wake > 0.5 ? (typical > 0.5 ? (eco > 0.5 ? 60u : 40u) : 8u) : (iload > 0 ? (typical > 0.5 ? 16u : 10u) : (typical > 0.5 ? 10u : 6u))}
 .if (wake > 0.5)
 Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
 .ic v(vdd)=0

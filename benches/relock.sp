@@ -12,9 +12,9 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 .ic v(vdd)={vlock} v(xdut.vp)={vplock} v(xdut.xcomp.z)={vplock}
 .ic v(xdut.xvco.n1)={vdd} v(xdut.xreplica.n1)=0 v(xdut.xcomp.nd)={vnd}
 
-* The slow and fast corners stop at 12 us. The model gives them a crossover near 25 kHz (slow) and 20 to
+* The slow and fast corners stop at 8 us. The model gives them a crossover near 25 kHz (slow) and 20 to
 * 40 deg of margin (fast), so neither relocks within a run that CI can afford; typical relocks in 13 us.
-.param tstop={vdd > 3.0 && vdd < 3.2 ? 20u : 12u}
+.param tstop={vdd > 3.0 && vdd < 3.2 ? 20u : 8u}
 .tran 1n {tstop} 0 5n
 .save v(vdd) v(eco) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)
 * The run stops once VDD is 100 mV above the fast range's lock, where the replica races at about eight

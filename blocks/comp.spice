@@ -136,6 +136,9 @@ XMC4 vss cg z vex sg13_hv_pmos w=10u l=1u ng=2    ; 20 times XMC2, sinks the bou
 * Both are set for I_R = 0.6 uA. Rz 1.02 Mohm puts the crossover near 70 kHz at 100 uA, where the VCO
 * gives about 3 MHz/V, and keeps the bounded step I_R/4*Rz at 0.15 V. CP 4.2 pF puts the zero at 37 kHz
 * and lets I_R/4 slew P by 36 mV/us.
+* CP returns to VEX, the source of the VCO's input device, so VEX - VP holds through a VEX edge. When
+* the cell comes up with EN already high, z rises with VEX and the VCO starts from its slow end, as it
+* does from the preset. Returned to vss, P started at 0 V, the VCO at full speed.
 XRZ1 vp z1 vss rppd w=0.5u l=196u b=0
 XRZ2 z1 z2 vss rppd w=0.5u l=196u b=0
 XRZ3 z2 z3 vss rppd w=0.5u l=196u b=0
@@ -146,5 +149,5 @@ XRZ7 z6 z7 vss rppd w=0.5u l=196u b=0
 XRZ8 z7 z8 vss rppd w=0.5u l=196u b=0
 XRZ9 z8 z9 vss rppd w=0.5u l=196u b=0
 XRZ10 z9 z vss rppd w=0.5u l=196u b=0
-XCP z vss cap_cmim w=52.9u l=52.9u
+XCP z vex cap_cmim w=52.9u l=52.9u
 .ends comp

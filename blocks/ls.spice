@@ -6,14 +6,17 @@
 * takes both inputs to half of VDD cannot flip it. At each flip the new side turns on before the
 * old one turns off, and the new side wins through its mirror gain. Buffers between the latch and
 * the inputs avoided that overlap but doubled the delay (52 against 21 ns at 0.4 V, typical).
+* The overlap lasts until the old side's two-high stack has pulled it down, so those stacks are 2 um:
+* at 1 um a mismatch sample at VDD 0.4 V held both inputs on long enough for the two mirrors to give
+* two or three output edges for one input edge.
 XLP1 q dclkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XLP2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XLN1 q dclkb lq vss sg13_lv_nmos w=1u l=0.13u ng=1
-XLN2 lq qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XLN1 q dclkb lq vss sg13_lv_nmos w=2u l=0.13u ng=1
+XLN2 lq qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XLP3 qb dclk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XLP4 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XLN3 qb dclk lqb vss sg13_lv_nmos w=1u l=0.13u ng=1
-XLN4 lqb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XLN3 qb dclk lqb vss sg13_lv_nmos w=2u l=0.13u ng=1
+XLN4 lqb q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * ENABLE
 XMEP enb en_i vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1

@@ -446,3 +446,9 @@ that model.
      - serious
      - A droop path or a loop shown fast enough, on the model.
      - Not built: row ``load_step``.
+   * - E1
+     - Cell up with EN strapped high: P starts at 0 V, VDD races to VEX/5, and scclk's runt phases make the
+       comparator read the racing replica as slow.
+     - serious
+     - CP returned to VEX, and a turn latch in scclk.
+     - Row ``lock_error_powerup``.

@@ -448,7 +448,7 @@ res_array $band $y $res_right $res_bars
 set row_top [expr {$y + [llength $res_bars] * $bar_pitch}]
 set y [close_band $band [expr {$row_top + 1.0}]]
 
-set big_nets {vt nd z vss}
+set big_nets {vt nd z vss vex}
 set last [llength $mos_rows]
 # The drivers start to the right of the SC switches, whose risers drop into their band.
 set x_drivers [expr {$x_rows + 68.0}]
@@ -579,12 +579,11 @@ via 3 $cx(0,0) $yt
 riser $big_band vss $cx(0,0) $yt stack
 
 # LARGE CAPACITORS
-# Their bottom plates share one vss sheet of Metal5. Top plates come down on TopMetal1
-# to a via stack on their track in the band under them.
+# XCT and XCN have their bottom plates on one vss sheet of Metal5, and CP has a sheet of its own
+# on vex. Top plates come down on TopMetal1 to a via stack on their track in the band under them.
 
 set x [expr {max($cx($top,$top) + $tab_reach, $x_switch_end) + 5.0}]
 set y_sheet [expr {$y_big_base + 3.0}]
-set x_sheet $x
 set y_big [expr {$y_sheet + 1.5}]
 set x [expr {$x + 1.5}]
 set cap_stacks {}
@@ -592,11 +591,21 @@ foreach {inst net size} {XCT vt 45 XCN nd 45 XCP z 52.9} {
     set def [device cap_cmim w $size l $size lmax 70 wmax 70]
     lassign [place $inst $def $x $y_big] x1 y1 x2 y2
     lappend cap_stacks [list $net [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    set capbox($inst) [list $x1 $y1 $x2 $y2]
     set x [expr {$x2 + 3.0}]
-    set y_caps_top $y2
 }
-set x_caps_end [expr {$x - 3.0}]
-rect m5 $x_sheet $y_sheet [expr {$x_caps_end + 1.5}] [expr {$y_caps_top + 1.5}]
+
+foreach {net first last} {vss XCT XCN vex XCP XCP} {
+    set x1 [expr {[lindex $capbox($first) 0] - 1.5}]
+    set x2 [expr {[lindex $capbox($last) 2] + 1.0}]
+    rect m5 $x1 $y_sheet $x2 [expr {[lindex $capbox($last) 3] + 1.5}]
+    set xd [expr {$x2 - 5.0}]
+    set yt $track_y($big_band,$net)
+    vwire m5 $xd $y_sheet $yt 2.0
+    via 4 $xd $yt
+    via 3 $xd $yt
+    riser $big_band $net $xd $yt stack
+}
 
 foreach st $cap_stacks {
     lassign $st net x yc
@@ -607,13 +616,6 @@ foreach st $cap_stacks {
     via 3 $x $yt
     riser $big_band $net $x $yt stack
 }
-
-set x_vss [expr {$x_caps_end - 5.0}]
-set yt $track_y($big_band,vss)
-vwire m5 $x_vss $y_sheet $yt 2.0
-via 4 $x_vss $yt
-via 3 $x_vss $yt
-riser $big_band vss $x_vss $yt stack
 
 # WIRING
 # Two risers of different nets in one band must not come closer than a via pad allows.

@@ -21,7 +21,7 @@ class ModelError(ValueError):
 
 BUILT = {"sections": 1, "clamp_f": None, "bleed_max": 0.0, "bleed_start": 0.0, "rz_scale": 1.0, "cp_scale": 1.0,
          "cp_light": 1.0, "droop_margin": None, "droop_current": 0.0, "droop_vp": 0.0, "start_fast": 0.0,
-         "start_slow": 0.0, "preset_f": None, "window": None, "window_current": 0.0}
+         "start_slow": 0.0, "preset_f": None, "window": None, "window_current": 0.0, "chain_top": None}
 
 
 def plan_of(blocks):
@@ -141,7 +141,11 @@ def fit_lag(step, before, cycle):
             float(before + fit.x[3] * scale))
 
 
-def comparator_current(comp, f_replica):
+def comparator_current(comp, f_replica, chain_top=None):
+    """Bounded net current into P. Above chain_top times the balance rate a front chain that cannot follow
+    the replica passes no SC charge, and the comparator reads it as a stopped replica."""
+    if chain_top is not None and f_replica > chain_top * comp["f_bal"]:
+        return -comp["bound"]
     return np.clip(comp["gain"] * (f_replica - comp["f_bal"]), -comp["bound"], comp["bound"])
 
 
@@ -291,7 +295,7 @@ def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0, lo
     starts with the soft start: z is pulled down by start_fast until the replica first reaches half the balance
     rate, then by start_slow until it first reaches the balance, and the loop alone from then on. load(t), when
     given, replaces iload. Returns time, VDD after the packet, VP,
-    the replica's rate over the step and the packet's VDD step."""
+    the replica's rate over the step and the packet's VDD step. z and P stay between ground and the clamp."""
     ring, comp, vco = blocks["ring"], blocks["comp"][range_name], blocks["vco"]
     plan = plan_of(blocks)
     sections = plan["sections"]
@@ -312,8 +316,8 @@ def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0, lo
                  and f_seen < (1 - plan["droop_margin"]) * comp["f_bal"])
         f_before = float(vco_frequency(vco, z + i_net * filt["rz"], True))
         settled = 1 - np.exp(-1 / (sections * f_before * comp["tau"]))
-        i_net += (float(comparator_current(comp, f_seen)) - i_net) * settled
-        vp = z + i_net * filt["rz"] - (plan["droop_vp"] if droop else 0.0)
+        i_net += (float(comparator_current(comp, f_seen, plan["chain_top"])) - i_net) * settled
+        vp = max(z + i_net * filt["rz"] - (plan["droop_vp"] if droop else 0.0), 0.0)
         f_vco = float(vco_frequency(vco, vp, True))
         step = 1 / (sections * f_vco)
         packet = float(converter_current(vco, f_vco, vdd)) * step / C_DOMAIN
@@ -337,10 +341,10 @@ def simulate(blocks, range_name, iload, t_stop, vdd0=0.0, z0=None, en_at=0.0, lo
             i_z -= plan["start_fast"] if start == 1 else plan["start_slow"]
         if cp_extra > 0 and light_load(plan, f_vco):
             z = (z * cp + z_extra * cp_extra) / (cp + cp_extra)
-            z = min(z + i_z * step / (cp + cp_extra), z_top)
+            z = min(max(z + i_z * step / (cp + cp_extra), 0.0), z_top)
             z_extra = z
         else:
-            z = min(z + i_z * step / cp, z_top)
+            z = min(max(z + i_z * step / cp, 0.0), z_top)
         out.append((t, top, vp, f_ring, packet))
         t += step
         seen_t.append(t)

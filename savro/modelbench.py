@@ -15,9 +15,9 @@ from savro import model
 
 ROOT = Path.cwd()
 DECKS = ROOT / "benches" / "model"
-RING_STEPS = np.round(np.arange(0.52, 0.175, -0.02), 3)
+RING_STEPS = np.round(np.arange(0.66, 0.175, -0.02), 3)    # from VEX/5 at the fast corner, where a racing rail ends
 RING_EDGES = 8
-VP_LOW = (0.6, 1.0, 1.4, 1.7, 1.9)
+VP_LOW = (0.0, 0.3, 0.6, 1.0, 1.4, 1.7, 1.9)    # from P at 0 V, where a racing loop ends
 VCO_EDGES = 6
 FILTER_VP = 1.4         # P held below every corner's clamp, where the loop sits at 100 uA and more
 LOOP_STOP = 10e-6

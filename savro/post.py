@@ -117,6 +117,7 @@ def regulate(folder):
 
 
 RACE_WINDOW = 1e-6      # a run stopped racing is read over its last microsecond
+VEX_UP = 1e-6           # the power-up bench's VEX reaches its level here
 
 
 def powerup(folder):
@@ -151,6 +152,10 @@ def powerup(folder):
     if not raced:
         figures["settle_pct"] = f_change * 100
         figures["drift_mv"] = v_change * 1e3
+        try:
+            figures["wake_us"] = relock_time(w, parameter("vdd"), f_ref, VEX_UP) * 1e6
+        except m.MeasureError as error:
+            print(f"note: no wake time: {error}")
     return figures
 
 

@@ -138,3 +138,12 @@ def test_bleed_and_a_lower_clamp_give_a_lock_at_no_load():
     ring = float(blocks["ring"]["current"](point["vdd"]))
     assert delivered == pytest.approx(point["bleed"] + ring, rel=1e-4)
     assert point["vp"] < model.clamp_vp(planned)
+
+
+def test_a_front_chain_that_reads_a_racing_replica_as_slow_holds_the_loop_at_full_speed():
+    blocks = synthetic_blocks()
+    held = model.simulate({**blocks, "plan": {"chain_top": 10.0}}, "fast", 100e-6, 20e-6, vdd0=0.0, z0=0.0)
+    freed = model.simulate(blocks, "fast", 100e-6, 20e-6, vdd0=0.0, z0=0.0)
+    assert held[-1, 3] > 10 * 16e6
+    assert held[-1, 2] < 0.1
+    assert freed[-1, 2] > held[-1, 2] + 0.5

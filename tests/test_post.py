@@ -24,7 +24,8 @@ def powerup_file(folder, f_replica, stop, vdd_end=0.4, race_level=0.55):
     (folder / "powerup.txt").write_text(" ".join(columns) + "\n" + body + "\n")
 
 
-def test_a_settled_lock_reads_its_error(tmp_path):
+def test_a_settled_lock_reads_its_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.1")
     powerup_file(tmp_path, lambda t: np.full_like(t, 16.8e6), 20e-6)
     figures = post.powerup(tmp_path)
     assert figures["raced"] == 0
@@ -40,7 +41,8 @@ def test_a_race_stop_reads_the_last_microsecond(tmp_path):
     assert figures["lock_err_pct"] == pytest.approx(300, abs=5)
 
 
-def test_a_drifting_window_fails(tmp_path):
+def test_a_drifting_window_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.1")
     powerup_file(tmp_path, lambda t: 16e6 * (1 + 0.02 * t / 1e-6), 20e-6)
     with pytest.raises(m.MeasureError):
         post.powerup(tmp_path)

@@ -1644,3 +1644,114 @@ must first free CPU elsewhere. The README results, the datasheet and its plots c
 
 A rerun on a clean clone of 82aeb4c (docs, generated results and one pending reason's text since 415fd7a) passed
 in 33.3 minutes with 11,487 s of CPU, with the same verdicts and the same values.csv.
+
+## Eighth cut: the cell coming up with EN strapped high
+
+The datasheet lets EN be strapped to the cell, so EN can be high while VEX comes up. The powerup bench
+(row lock_error_powerup, in signoff/savro.toml) raises VEX from 0 in 1 µs through 1 Ω with EN tied to it
+and ECO low, each through 1 kΩ, and starts VDD at 0 V with the domain's 2 nF and 100 µA. Its figure comes
+from a settled 8 µs window at the end of the run, or, where VDD crosses 150 mV above lock, from the last
+microsecond before that race stop.
+
+### The fault
+
+On the circuit before this cut (commit 32aca1c, schematic loop with extracted comp and replica) the row
+failed at every corner. At typical and fast the runs stopped racing at 1.90 and 1.47 µs (+174 % and +178 %
+over the last microsecond). At slow the race level lies above VEX/5, and the run held itself for 12 µs at
+VDD 560 mV and VP 0.26 V, +504 % over a window that passed the settling check.
+
+Two faults add:
+
+- P is preset only while EN is low (XMPS is gated by en_i). CP returned to vss, so P started at 0 V with
+  it, the VCO at full speed, and VDD ran towards VEX/5.
+- There the front chain gave the comparator no true rate. The design bench front_race holds VDD with the
+  real ring, divider, ls, scclk and comp (VP held at 2.0 V in these runs):
+
+| corner | VDD | ring | what reached the SC | net current into P |
+|---|---|---|---|---|
+| typical | 0.58 V | 334 MHz | every edge, but phi2 a 1 ns runt to 2.0 V | -88 nA |
+| typical | 0.62 V | 480 MHz | phi1 on every dclk_hv edge, no phi2 | -123 nA |
+| fast | 0.66 V | 1,228 MHz | dclk_hv whole at 307 MHz, phi1 peaks 0.5 V, phi2 2.3 V | -130 nA |
+
+  ls follows the divided clock to 307 MHz. scclk is the block that fails: phi1 waits for e2 and phi2 for
+  e1, about 3 ns at typical after the other phase has fallen, so once dclk_hv's half period is shorter
+  than that the phase that is owed is cut short, and the SC passes almost no charge. A racing replica then
+  reads as a stopped one, and the loop holds itself at full speed. At slow, front_race at 0.58 V read
+  -13 nA and never settled, but VP held at 2.0 V leaves the output mirrors without headroom from a 2.9 V
+  cell there, so the bench now holds VP at 1.0 V, where a racing loop leaves it.
+
+### The mend
+
+- CP returns to VEX instead of vss. VEX is the source of the VCO's input device, so z and P now come up
+  with VEX and the VCO starts from its slow end, as from the preset. The clamp then takes z down to its
+  level. At a steady VEX nothing else changes. comp is redrawn with CP on a Metal5 sheet of its own, tied
+  to vex (layout/comp.tcl). comp.toml passes DRC and LVS, and the extracted balance reads 0.422 %, as
+  before.
+- scclk gets a turn latch. t follows ck only once the phase now on has been high for a while (d1 or d2,
+  slow-rise copies of the phases built like e1 and e2, with a 4 µm pMOS), so the phases alternate whole at
+  any input rate. Clocked faster than it can follow, scclk runs at its own pace with whole phases, about
+  80 MHz at typical and 100 MHz at fast, and the SC still passes far more than I_R. At the loop's own rates
+  t follows ck after one latch delay, the same on both edges.
+- ls's input latch gets 2 µm pull-down stacks in place of 1 µm, so that q and qb overlap for less time
+  at each flip (see the failures below).
+
+front_race with the turn latch, VP held at 1.0 V (schematic):
+
+| corner | VDD | ring | phases | net current into P |
+|---|---|---|---|---|
+| typical | 0.62 V | 480 MHz | 80 MHz, whole | +142 nA |
+| slow | 0.58 V | 110 MHz | 25 MHz, whole | +140 nA |
+| fast | 0.66 V | 1,228 MHz | 103 MHz, whole | +153 nA |
+
+The design bench chain_rate drives the divider with a clean clock at VEX/5 and VP at 1.0 V, in steps of
+24, 480 and 1,230 MHz (the last two are the ring at VEX/5 at typical and fast). With the turn latch it read
++50, +149 and +146 nA at typical, +87, +155 and +140 nA at slow (first step 8 µs long, for the comparator
+to settle there), and +33, +159 and +153 nA at fast. The net current is bounded at I_R/4, so every step
+above f_ref reads at or near the bound.
+
+### On the model
+
+The model gains a front-chain ceiling (plan key chain_top): above that multiple of the balance rate the
+comparator reads a stopped replica. Its ring bench now starts at 0.66 V and its VCO sweep at VP = 0, so a
+racing rail is on the model's curves, and z and P cannot go below ground. `make powerup` runs the start on
+the model with the ceiling that front_race and the slow power-up run found for scclk without the turn latch
+(21, 6 and 64 times f_ref at typical, slow and fast). With the block data of the CI run of this cut the
+model holds typical at full speed at 600 mV (+2,416 %) and slow at 567 mV (+566 %), close to the transistor
+runs, and no longer does so with the turn latch, where P climbs at I_R/4 and locks after 72 and 75 µs. With
+CP returned to VEX the start is a normal wake from the clamp: within 5 % after 19.1, 29.2 and 50.3 µs. At
+fast the model's rail never reaches 64 times f_ref, so it shows no latch there either way.
+
+### Failures on the way
+
+- A handshake in ls (a set waits for phi2 and a reset for phi1) made the same phases whole, but the
+  operating point failed at fast: with phi2 low y kept no path to vss and the keepers' pair floated. Not
+  kept.
+- With the turn latch and ls as it was, balance sample 18 read -11.9 % and sample 29's operating point
+  failed. In sample 18 ls gave two or three output edges for one input edge: near 0.4 V the input latch's
+  1 µm two-high pull-down stacks leave q and qb both high for tens of ns at each flip, and the two mirrors
+  fight over x and y for that long. Fix: 2 µm stacks, which end the overlap sooner. Over the 30 samples
+  balance then read -6.54 to +2.88 % (schematic, run before CI).
+- Gating each shifter input by its own clock, or by the latch's settled state (an nMOS in series with
+  each input, driven from dclk or from the other side's inverted output), ended the overlap, but the
+  series device halved the input's pull, and in five to nine of the 30 balance samples the shifter stopped
+  following (-521 to +196 %). Not kept. A gate capacitor on vb (it kicks by up to 0.14 V at each edge)
+  moved the slow model-bench stop from 3.12 to 9.17 µs. Not kept.
+- The solver stops in ls that model_loop_stop records come from the same overlap: near 0.31 to 0.35 V a
+  slow divider edge or a converter packet leaves q and qb both high for 40 to 60 ns, and "timestep too
+  small" comes as the winning mirror flips x and y. Of the latch sizings run (pull-down stacks of 1, 2 and
+  3 µm, and 2 µm with 2 µm pull-ups), each stopped one typical wake: economy at 30.7, 11.6 and 35.9 µs
+  for 1 µm, 2 µm and 2 µm with wider pull-ups, the fast range at 35.9 µs for 3 µm (where its economy wake
+  ran through at +8.5 % over a window whose halves differ by 14 %). Which run stops is fixed by the netlist
+  and its start, so a CI run repeats it, but any change to the loop can move a stop onto another run. The
+  2 µm stacks are kept, since they pass balance and the fast-range wake; the economy wake's stop is in
+  pending (lock_error_typical, model_loop_stop). Of four 10 µs runs of the slow model-bench loop from
+  477, 479, 480 and 481 mV with 1 µm stacks, the 480 and 479 mV runs stopped (at 3.12 and 9.76 µs).
+
+### Run lengths
+
+The new bench costs about 1,000 s of CPU: 929 s for the 48 µs typical run, whose window from 40 to 48 µs
+has settled (the loop still rings at 40 µs), and 21 and 48 s at slow and fast, cut at 12 µs. To keep CI
+within 12,000 s we cut runs whose rows are pending and which cannot settle in their length: regulate's
+wakes at slow and fast from 12 to 8 µs and its no-load runs there from 10 to 6 µs, relock at slow and fast
+from 12 to 8 µs, and loadstep from 12 to 8 µs. The model bench's longer ring and VCO sweeps add about
+35 s a corner.
