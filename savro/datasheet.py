@@ -173,7 +173,7 @@ def rows_table(name, build, reasons):
              "| row | limit | corner | condition | figure | verdict | from | run |",
              "|---|---|---|---|---|---|---|---|"]
     open_rows = []
-    for spec in lock["spec"]:
+    for spec in results.config_rows(name):
         label = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         limit = f"{results.limit_text(spec)} {unit_text(spec)}".strip()
         row_open = False

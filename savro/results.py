@@ -30,6 +30,12 @@ def limits(name):
     return tomllib.loads(Path(f"signoff/{name}.limits.toml").read_text())
 
 
+def config_rows(name):
+    """The rows that configuration `name` judges: the locked limits' rows, then the project's own."""
+    own = tomllib.loads(Path(f"signoff/{name}.toml").read_text()).get("spec", [])
+    return limits(name)["spec"] + own
+
+
 def statuses(report_path):
     report = json.loads(Path(report_path).read_text())
     return report, {item["name"]: item for item in report["checks"]["spec"]["items"]}
@@ -119,7 +125,7 @@ def table(report_path):
     report_path = Path(report_path)
     name = report_path.parent.name
     report, items = statuses(report_path)
-    specs = limits(name)["spec"]
+    specs = config_rows(name)
     status = {key: item["status"] for key, item in items.items()}
     values_by_row = values(report_path.parent / "spec")
 

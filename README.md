@@ -38,22 +38,24 @@ four units of the reference capacitor (sixteen in economy), so the loop still lo
 comp and replica are drawn in Magic from the kit's generators (layout/comp.tcl, layout/replica.tcl, built by
 `make layout`), pass DRC and LVS, and are simulated from their extracted netlists (capacitance only) inside the
 loop. The other blocks, div among them, are schematics. The tables below give, for each configuration, the worst
-figure of each row and what it came from: the schematic, the extracted layout, or the model. Lock error at
-typical, the comparator's balance, converter drive, VCO reach, shutdown current, the model's agreement with the
-transistors (within 3.1 mV at every corner) and the drawn replica's reach are met. At typical the loop locks at
-+0.2 % (fast range) and +3.9 % (economy) at 100 µA and at +1.5 % in the fast range at 200 µA, and relocks from
-economy to the fast range in 12.6 µs. Only the six 100 µA runs wake from a discharged rail; the others start
-near lock from a per-corner table and give no figure unless their window has settled.
+figure of each row and what it came from: the schematic, the extracted layout, or the model. The comparator's
+balance, converter drive, VCO reach, shutdown current, the model's agreement with the transistors (within 3.6 mV
+at every corner) and the drawn replica's reach are met. At typical the loop locks at +0.4 % in the fast range at
+100 µA, locks at +0.2 % when the cell comes up with EN strapped high (lock_error_powerup), and relocks from
+economy to the fast range in 10.8 µs. The typical economy wake and the fast range at 200 µA stop the solver in
+the shifter (signoff/pending, model_loop_stop), so lock error at typical is open. Only the six 100 µA runs and
+the power-up runs start from a discharged rail; the others start near lock from a per-corner table and give no
+figure unless their window has settled.
 
 What is not met stands in signoff/pending with its reason. The model shows why most of it fails: the
 comparator's own step response (0.3 to 0.6 µs dead time, about 1 µs lag) leaves the loop 20 to 30 degrees of
 phase margin at the fast corner and in economy at typical, where the transistor loop limit-cycles or rings, and
 at 0 µA no operating point exists (no light-load mode), so the loop_stability row has no figure. The slow
-corner's ring starts late and its wakes are cut at 12 µs, and the wake, efficiency at fast and load steps are
+corner's ring starts late and its wakes are cut at 8 µs, and the wake, efficiency at fast and load steps are
 open. doc/design_notes.md gives the runs behind these figures and the run table.
 
 <!-- results: written by savro/results.py -->
-Figures of `CI run of 415fd7a`. Worst means least margin over every corner, range, load and sample that the row names.
+Figures of `CI run of e7c6cf6`. Worst means least margin over every corner, range, load and sample that the row names.
 
 signoff/comp.toml: PASS
 
@@ -72,23 +74,24 @@ signoff/savro.toml: OPEN
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | lock_error | -6 to 6 | not measured | % |  |  | error |
-| lock_error_typical | -6 to 6 | 3.889 | % | typical eco=1 iload=0.0001 | extracted comp and replica | pass |
-| balance | -10 to 10 | -5.999 | % | typical sample 18 | extracted comp | pass |
+| lock_error_typical | -6 to 6 | not measured | % |  |  | error |
+| balance | -10 to 10 | -6.537 | % | typical sample 18 | extracted comp | pass |
 | relock_enable | <= 25 | not measured | us |  |  | fail |
 | relock_range | <= 25 | not measured | us |  |  | error |
 | relock_enable_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
 | relock_range_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
 | ripple | <= 60 | not measured | mV |  |  | error |
 | efficiency | >= 30 | not measured | % |  |  | error |
-| efficiency_stretch | >= 40 | 31.44 | % | typical eco=0 iload=0.0001 | extracted comp and replica | not run (stretch) |
-| idle_current | <= 12 | 27.43 | uA | typical eco=1 iload=0 | extracted comp and replica | fail |
-| shutdown_current | <= 200 | 54.56 | nA | fast | extracted comp and replica | pass |
+| efficiency_stretch | >= 40 | 31.18 | % | typical eco=0 iload=0.0001 | extracted comp and replica | not run (stretch) |
+| idle_current | <= 12 | 27.69 | uA | typical eco=1 iload=0 | extracted comp and replica | fail |
+| shutdown_current | <= 200 | 57.1 | nA | fast | extracted comp and replica | pass |
 | load_step | <= 25 | not measured | us |  |  | error |
 | headroom | <= 500 | not measured | mV |  |  | error |
 | converter_drive | >= 500 | 512.2 | mV | fast vdd=2.9 | schematic | pass |
 | vco_reach | >= 10 | 16.42 | MHz | fast | schematic | pass |
-| model_agreement | <= 15 | 3.106 | mV | fast | model, loop run extracted comp and replica | pass |
+| model_agreement | <= 15 | 3.514 | mV | fast | model, loop run extracted comp and replica | pass |
 | loop_stability | >= 45 | not measured | deg |  |  | fail |
+| lock_error_powerup | -6 to 6 | not measured | % |  |  | error |
 <!-- end of results -->
 
 ## Use
@@ -133,7 +136,9 @@ The model bench (`model` in signoff/savro.toml, savro/modelbench.py) simulates t
 filter and the VCO with the converter at the corner, fits savro/model.py to them, and compares the model's
 locked VDD with one whole-loop run at 100 µA. It prints vdd_err_mv and pm_deg with the margin and crossover at
 every load and range. `make records BUILD=build` runs the model's longer records (lock error over load, range
-and mismatch, wakes and their energy, the ripple spectrum) on a signoff build.
+and mismatch, wakes and their energy, the ripple spectrum) on a signoff build. `make powerup BUILD=build` runs the
+start with EN strapped high on the model, with and without the front chain's ceiling that scclk had before its
+turn latch.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -146,7 +151,7 @@ yet (signoff/pending, fault_circuit_model).
 
 `make mismatch` runs regulate on four fixed-seed mismatch samples (typical, fast range, 100 µA) for the lock
 error's spread. Block design benches (replica_f, ctrl_t, comp_sign, balance_comp, balance_eco, div_follow,
-drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt, ls_current, comp_noise, rppd_noise, bleed_vp) carry no row and run
+drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt, front_race, chain_rate, ls_current, comp_noise, rppd_noise, bleed_vp) carry no row and run
 with `make design BENCH=name CORNER=typical` from benches/design.toml (comp_sign still steps its phases at
 replica rates and has not been rescaled for the divided clock). comp_noise gives the lock jitter estimate
 (an estimate from `.noise` of the comparator, with the SC's kT/C added by savro/jitter.py). `make runtable` prints each simulation's length

@@ -1715,11 +1715,12 @@ The model gains a front-chain ceiling (plan key chain_top): above that multiple 
 comparator reads a stopped replica. Its ring bench now starts at 0.66 V and its VCO sweep at VP = 0, so a
 racing rail is on the model's curves, and z and P cannot go below ground. `make powerup` runs the start on
 the model with the ceiling that front_race and the slow power-up run found for scclk without the turn latch
-(21, 6 and 64 times f_ref at typical, slow and fast). With the block data of the CI run of this cut the
+(21, 6 and 64 times f_ref at typical, slow and fast). With the block data of the CI run of e7c6cf6 the
 model holds typical at full speed at 600 mV (+2,416 %) and slow at 567 mV (+566 %), close to the transistor
-runs, and no longer does so with the turn latch, where P climbs at I_R/4 and locks after 72 and 75 µs. With
-CP returned to VEX the start is a normal wake from the clamp: within 5 % after 19.1, 29.2 and 50.3 µs. At
-fast the model's rail never reaches 64 times f_ref, so it shows no latch there either way.
+runs, and no longer does so with the turn latch, where P climbs at I_R/4 and is within 5 % after 71.7 and
+73.5 µs. With CP returned to VEX the start is a normal wake from the clamp: within 5 % after 19.1, 28.6 and
+49.0 µs at typical, slow and fast, with or without the ceiling. At fast the model's rail never reaches 64
+times f_ref, so it shows no latch there either way.
 
 ### Failures on the way
 
@@ -1747,11 +1748,44 @@ fast the model's rail never reaches 64 times f_ref, so it shows no latch there e
   pending (lock_error_typical, model_loop_stop). Of four 10 µs runs of the slow model-bench loop from
   477, 479, 480 and 481 mV with 1 µm stacks, the 480 and 479 mV runs stopped (at 3.12 and 9.76 µs).
 
+### The mended circuit in the loop
+
+CI run of e7c6cf6 (schematic loop with extracted comp and replica):
+
+- powerup at typical: +0.16 % over the settled window 40 to 48 µs (the halves differ by 0.63 % and
+  0.37 mV), VDD 386.7 mV, within ±5 % of f_ref 35.6 µs after VEX began to rise. The slow and fast runs
+  are cut at 12 µs and give no figure: at slow the ring has not started, at fast two edges fall in the
+  window.
+- Rows unchanged in kind: balance -6.54 to +2.88 % over the 30 samples, the fast-range wake at typical
+  +0.36 % (32.4 µs), efficiency 31.2 % there, relock at typical 10.8 µs, model_agreement 1.74, 0.89 and
+  3.51 mV, shutdown_current 57.1 nA, converter_drive and vco_reach as before.
+- Lost to solver stops in ls (model_loop_stop): the typical economy wake at 11.6 µs (lock_error_typical,
+  met before at +3.89 % over an unsettled window) and the typical fast range at 200 µA at 15.2 µs
+  (ripple, 34 mV before). relock at slow and fast now stops at 7.84 and 3.39 µs, and loadstep at slow no
+  longer stops.
+
+Design runs before CI, the same circuit, 60 µs (schematic loop with extracted comp and replica):
+
+| corner | figure | VDD | within ±5 % after VEX | CPU |
+|---|---|---|---|---|
+| slow | +2.22 %, settled (halves -0.45 %, -0.23 mV) | 479.4 mV | 44.4 µs | 1,610 s |
+| fast | +4.9 % over 52 to 60 µs, not settled (halves -5.1 %, -2.5 mV) | 280 mV | 37.8 µs | 1,564 s |
+
+So the start locks at slow, and at fast it reaches the lock and limit-cycles about it, as the fast
+corner's wakes do (K3). Neither run fits CI's CPU.
+
 ### Run lengths
 
-The new bench costs about 1,000 s of CPU: 929 s for the 48 µs typical run, whose window from 40 to 48 µs
-has settled (the loop still rings at 40 µs), and 21 and 48 s at slow and fast, cut at 12 µs. To keep CI
-within 12,000 s we cut runs whose rows are pending and which cannot settle in their length: regulate's
+The new bench costs about 1,065 s of CPU in the CI run of e7c6cf6: 985 s for the 48 µs typical run, whose
+window from 40 to 48 µs has settled (the loop still rings at 40 µs), and 29 and 51 s at slow and fast, cut
+at 12 µs. To keep CI
+within 12,000 s, runs whose rows are pending and which cannot settle in their length are cut: regulate's
 wakes at slow and fast from 12 to 8 µs and its no-load runs there from 10 to 6 µs, relock at slow and fast
 from 12 to 8 µs, and loadstep from 12 to 8 µs. The model bench's longer ring and VCO sweeps add about
 35 s a corner.
+
+.ci/run on a clean clone of e7c6cf6 with an empty HOME: exit 0 in 38.8 minutes, 11,321 s of CPU (user plus
+sys); comp.toml and replica.toml SIGNOFF PASS, savro.toml SIGNOFF OPEN, faults 2 of 2. Four of its runs end
+early at a solver stop (the typical economy wake at 11.6 of 60 µs, the typical 200 µA run at 15.2 of
+16 µs, and relock at slow and fast at 7.84 and 3.39 of 8 µs). Run through, the economy wake took 757 s in the sixth cut's run table, so CI would come to about
+12,000 s.
