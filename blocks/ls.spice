@@ -31,18 +31,13 @@ XMB3 vb vb vbn vss sg13_hv_nmos w=0.3u l=8u ng=1
 XMB4 vbn vbn vss vss sg13_hv_nmos w=0.3u l=8u ng=1
 
 * INPUTS
-* Each side's hold (XCS1, XCR1) has an input device of its own. On a shared one, the node the other side
-* lifts at a flip dragged the source of this side's mirror path up with it while q and qb were both high,
-* and the loop's runs stopped the solver there ("timestep too small").
-XMS a1 q vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; mirror path, sets the pull at low VDD
+XMS a1 q vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMR a2 qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMSH a1h q vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; hold only, the cascode limits it
-XMRH a2h qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * SET SIDE
 * q pulls ds down and the pMOS mirror charges x. Once y has fallen the cut opens, so no
 * current flows while q stays high.
-XCS1 y vb a1h vss sg13_hv_nmos w=0.6u l=0.45u ng=1    ; holds y low
+XCS1 y vb a1 vss sg13_hv_nmos w=0.6u l=0.45u ng=1    ; holds y low
 XCS2 ks vb a1 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 XKS ds y ks vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; cut
 XDS ds ds vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
@@ -54,7 +49,7 @@ XPS x ds vex vex sg13_hv_pmos w=1.5u l=0.45u ng=1    ; gain of 5
 * clamped while x is low, because the diode alone leaves it near threshold for microseconds and
 * the set mirror would have to fight it. XNY holds the discharge off until y has released the
 * keeper on x.
-XCR1 x vb a2h vss sg13_hv_nmos w=0.6u l=0.45u ng=1    ; holds x low
+XCR1 x vb a2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1    ; holds x low
 XCR2 kr vb a2 vss sg13_hv_nmos w=0.6u l=0.45u ng=1
 XKR dr x kr vss sg13_hv_nmos w=0.3u l=0.45u ng=1    ; cut
 XDR dr dr vex vex sg13_hv_pmos w=0.3u l=0.45u ng=1
@@ -94,8 +89,6 @@ Cwvb vb vss 3f    ; runs to all four cascodes
 Cwvbn vbn vss 1.5f
 Cwa1 a1 vss 1.5f
 Cwa2 a2 vss 1.5f
-Cwa1h a1h vss 0.5f    ; hold stack nodes, about 3 um each
-Cwa2h a2h vss 0.5f
 Cwks ks vss 1.5f
 Cwkr kr vss 1.5f
 Cwds ds vss 1.5f
