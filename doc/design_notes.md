@@ -1747,6 +1747,20 @@ times f_ref, so it shows no latch there either way.
   2 µm stacks are kept, since they pass balance and the fast-range wake; the economy wake's stop is in
   pending (lock_error_typical, model_loop_stop). Of four 10 µs runs of the slow model-bench loop from
   477, 479, 480 and 481 mV with 1 µm stacks, the 480 and 479 mV runs stopped (at 3.12 and 9.76 µs).
+- Cut open after the CI run of e7c6cf6, the stops of the economy wake (11.6 µs), the typical 200 µA run
+  (15.2 µs) and relock at slow (7.84 µs) looked alike: qb rising for 30 to 50 ns with q still high, then y
+  rising within a few ns while a1, the source of the set side's hold and of its mirror path, rose with it
+  to about 0.46 V. Rerun in full with one change each: without the holds XCS1 and XCR1, relock at slow ran
+  through and the economy wake stopped at 29.1 µs instead; with method=trap, relock at slow ran through and
+  the economy wake stopped at 17.3 µs; with reltol=1e-3 both stopped sooner (1.13 and 5.20 µs). With each
+  hold on a 1 µm input device of its own (a1h, a2h), both ran through.
+- That split went through CI (CI run of 0706cca, 37.2 minutes, 11,957 s of CPU): no run stopped, the
+  typical 200 µA run read +1.36 % with 33.5 mV of ripple, the economy wake ran its 60 µs (+9.18 % over a
+  window whose halves differ by 4.31 %, within ±5 % after 57.7 µs), the fast-range wake +1.61 %, and
+  balance -7.87 to +5.88 %. But the slow model bench found no fit of the comparator's step within 5 %
+  (worst 0.17), so model_agreement had no figure there and failed, relock at typical did not settle in
+  20 µs (-7.89 % between the halves of its last 8 µs), and the CPU left 43 s of the 12,000 s. Not kept; the
+  circuit is that of e7c6cf6 again.
 
 ### The mended circuit in the loop
 
