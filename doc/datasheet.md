@@ -183,7 +183,7 @@ Rows of signoff/savro.toml that are not met, with their reason from signoff/pend
 | row | pending reason |
 |---|---|
 | lock_error | not met: at typical the fast range locks at 100 uA (+0.36 %), but the 200 uA run stops the solver at 15.2 us (in ls, see lock_error_typical) and the economy wake at 11.6 us; economy at 200 uA rings (+8.8 % between the halves of its 16 us run's last 8 us; the model gives economy 29 to 40 deg of margin at typical, economy_ringing); the no-load runs race (no light-load mode, K4) and stop once VDD is 60 mV above lock (+97 % and +158 %); at slow the 8 us wakes end before the ring runs (replica_start), the fast range at 200 uA reads +12.3 % after 10 us, a window that passes the settling check while VDD still drifts slower than a 5 us window sees (the model's crossover there is 22 kHz), economy at 200 uA has not settled, and the no-load runs race (+81 % and +242 %); at the fast corner the loop limit-cycles (one converter cycle is too large a packet, K3, and the model's margin is 20 to 43 deg): +96.6 % at 100 uA in the fast range, and the other runs end unsettled or without a ring edge (CI run of e7c6cf6) |
-| lock_error_typical | not met: the fast range at 100 uA locks (+0.36 %, CI run of e7c6cf6), but the economy wake stops with "timestep too small" at 11.6 us, in ls at VDD 0.35 V: at a flip the input latch holds q and qb both high for 40 to 60 ns, and as the reset side lifts y, the set side's cut closes again while q is still high, so the two mirrors fight over x and y (model_loop_stop). Four sizings of the input latch were run (pull-down stacks of 1, 2 and 3 um, and 2 um with 2 um pull-ups) and two gatings of the inputs: each one stopped a typical wake (economy at 30.7, 11.6 and 35.9 us, or the fast range at 35.9 us) or failed balance. The economy figure met before this cut (+3.89 %) came from a window whose halves differed by 5.75 % |
+| lock_error_typical | not met: the fast range at 100 uA locks (+0.36 %, CI run of e7c6cf6), but the economy wake stops with "timestep too small" at 11.6 us, in ls at VDD 0.35 V: at a flip the input latch holds q and qb both high for 40 to 60 ns, and as the reset side lifts y, the set side's cut closes again while q is still high, so the two mirrors fight over x and y (model_loop_stop). Four sizings of the input latch were run (pull-down stacks of 1, 2 and 3 um, and 2 um with 2 um pull-ups) and two gatings of the inputs: each one stopped a typical wake (economy at 30.7, 11.6 and 35.9 us, or the fast range at 35.9 us) or failed balance. A fifth try, each side's hold on an input device of its own, ran the economy wake through at +9.18 % (a window whose halves differ by 4.31 %) but lost model_agreement at slow and the typical relock's settling (CI run of 0706cca), and was not kept. The economy figure met before this cut (+3.89 %) came from a window whose halves differed by 5.75 % |
 | relock_enable | not met: the typical fast-range wake takes 32.4 us and the economy wake stops the solver at 11.6 us (lock_error_typical); the slow and fast wakes are cut at 8 us and end before they lock (CI run of e7c6cf6). The VCO's first edge comes about 4 us after EN (T6), the comparator settles about 8 us after EN (comp_start), the ring starts late at slow (replica_start), and no soft start is built (K5). The model, whose comparator and VCO start at once, wakes in 18.3 to 49.0 us at 100 uA and in 59.8 us at fast in economy (make records, with the comparator's dead time that the cycle model holds since the seventh cut, block data of the CI run of 2bdd9ca) |
 | relock_range | not met: 10.8 us at typical (-0.2 % after); at slow and fast the 8 us runs stop the solver at 7.84 and 3.39 us (at slow in ls, as in lock_error_typical; model_loop_stop), and were cut at 8 us because the model's 33 kHz crossover (slow) and 28 deg margin (fast) do not let them relock within a run that CI can afford (CI run of e7c6cf6) |
 | ripple | not met: 13.6 mV at slow (a window that passed its settling check at +12.3 % lock error); at typical the 200 uA run stops the solver at 15.2 us, in ls as in lock_error_typical, where the CI run of cd612fa read 34 mV; at fast the 10 us run at 200 uA has not settled (replica +52.3 %, VDD +24.9 mV between the halves), the limit cycle of K3 (CI run of e7c6cf6) |
@@ -192,7 +192,7 @@ Rows of signoff/savro.toml that are not met, with their reason from signoff/pend
 | load_step | not met: at typical the rail collapses after the 20 to 200 uA step, because at 20 uA the VCO sits near its clamp and the loop cannot speed the converter up before the replica stops (review P5), so the 8 us window has not settled (replica -55 %, VDD -114 mV between its halves); at slow and fast the rail falls the same way (-83 % and -56 %; CI run of e7c6cf6) |
 | headroom | not met: at slow the 100 uA wake ends before the ring runs (8 us) and gives no figure; the 200 uA run reads 482.9 mV at +12.3 % lock error and the no-load run races to 502 mV (CI run of e7c6cf6); the model puts the fast range's lock at 479.9 mV |
 | loop_stability | not met: at 0 uA neither range has an operating point at any corner, because the converter at the VCO's lowest measured rate delivers 13 to 82 uA into the rail (no light-load mode, K4), so the margin at the worst load is not defined and pm_deg is not printed. Where the loop locks, the comparator's own lag (0.3 to 0.6 us dead time, 0.9 to 1.2 us time constant) leaves 29.2 deg at typical and 20.3 deg at fast (both economy, 100 uA) and 52.3 deg at slow (pm_locked_deg, CI run of e7c6cf6). On the model, the plan of the seventh cut (five sections, clamp at 0.1 MHz, the bleed, Rz x0.85 and CP x5) locks at every load and gives at least 50.7 deg at every load, range and corner (make plan, block data of the CI run of 2bdd9ca), but none of it is in the loop yet |
-| lock_error_powerup | not met at slow and fast: with CP returned to VEX and the turn latch in scclk, the typical start locks (+0.16 % over the settled window 40 to 48 us, schematic loop with extracted comp and replica, run before CI), but the slow and fast runs are cut at 12 us, before the ring runs at slow and before the loop has settled at fast, and give no figure: a 60 us run at fast had not finished after 30 minutes of CPU, more than CI can afford. On the model (make powerup) the start is a normal wake from the clamp at every corner |
+| lock_error_powerup | not met at slow and fast: with CP returned to VEX and the turn latch in scclk the typical start locks (+0.16 % over the settled window 40 to 48 us, CI run of e7c6cf6), but the slow and fast runs are cut at 12 us, before the ring runs at slow and before the loop has settled at fast, and give no figure. 60 us runs of the same circuit before CI locked at slow (+2.22 %, settled) and reached the band at fast after 37.8 us, where the loop then limit-cycles (+4.9 % over 52 to 60 us, not settled, K3); they took 1,610 and 1,564 s of CPU, more than CI can afford. On the model (make powerup) the start is a normal wake from the clamp at every corner |
 
 signoff/comp.toml
 

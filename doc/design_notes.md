@@ -1737,7 +1737,7 @@ times f_ref, so it shows no latch there either way.
   series device halved the input's pull, and in five to nine of the 30 balance samples the shifter stopped
   following (-521 to +196 %). Not kept. A gate capacitor on vb (it kicks by up to 0.14 V at each edge)
   moved the slow model-bench stop from 3.12 to 9.17 µs. Not kept.
-- The solver stops in ls that model_loop_stop records come from the same overlap: near 0.31 to 0.35 V a
+- The solver stops in ls that model_loop_stop records come from the same overlap: near 0.31 to 0.47 V a
   slow divider edge or a converter packet leaves q and qb both high for 40 to 60 ns, and "timestep too
   small" comes as the winning mirror flips x and y. Of the latch sizings run (pull-down stacks of 1, 2 and
   3 µm, and 2 µm with 2 µm pull-ups), each stopped one typical wake: economy at 30.7, 11.6 and 35.9 µs
@@ -1790,10 +1790,10 @@ corner's wakes do (K3). Neither run fits CI's CPU.
 
 ### Run lengths
 
-The new bench costs about 1,065 s of CPU in the CI run of e7c6cf6: 985 s for the 48 µs typical run, whose
-window from 40 to 48 µs has settled (the loop still rings at 40 µs), and 29 and 51 s at slow and fast, cut
-at 12 µs. To keep CI
-within 12,000 s, runs whose rows are pending and which cannot settle in their length are cut: regulate's
+The new bench costs about 1,000 s of CPU in the CI rerun of 10b7faf below: 928 s for the 48 µs typical run,
+whose window from 40 to 48 µs has settled (the loop still rings at 40 µs), and 26 and 46 s at slow and fast,
+cut at 12 µs. To keep CI within 12,000 s, runs whose rows are pending and which cannot settle in their
+length are cut: regulate's
 wakes at slow and fast from 12 to 8 µs and its no-load runs there from 10 to 6 µs, relock at slow and fast
 from 12 to 8 µs, and loadstep from 12 to 8 µs. The model bench's longer ring and VCO sweeps add about
 35 s a corner.
@@ -1803,3 +1803,94 @@ sys); comp.toml and replica.toml SIGNOFF PASS, savro.toml SIGNOFF OPEN, faults 2
 early at a solver stop (the typical economy wake at 11.6 of 60 µs, the typical 200 µA run at 15.2 of
 16 µs, and relock at slow and fast at 7.84 and 3.39 of 8 µs). Run through, the economy wake took 757 s in the sixth cut's run table, so CI would come to about
 12,000 s.
+
+A rerun on a clean clone of 10b7faf (the same blocks and benches as e7c6cf6; since then the docs, the
+generated results, the split-hold attempt in ls and its revert) passed in 33.9 minutes with 10,223 s of CPU,
+with the same verdicts and the same values.csv for all three configurations. The CI run of e7c6cf6 shared
+the machine with design runs outside CI for part of its time and this rerun did not, so the run table comes
+from the rerun (ngspice's own analysis times, `make runtable`):
+
+| configuration | bench | run | length | CPU |
+|---|---|---|---|---|
+| comp | balance | typical |  | 45 s |
+| replica | ring | slow |  | 67 s |
+| savro | balance | typical_sample_1 |  | 71 s |
+| savro | balance | typical_sample_10 |  | 70 s |
+| savro | balance | typical_sample_11 |  | 69 s |
+| savro | balance | typical_sample_12 |  | 73 s |
+| savro | balance | typical_sample_13 |  | 70 s |
+| savro | balance | typical_sample_14 |  | 70 s |
+| savro | balance | typical_sample_15 |  | 69 s |
+| savro | balance | typical_sample_16 |  | 69 s |
+| savro | balance | typical_sample_17 |  | 69 s |
+| savro | balance | typical_sample_18 |  | 77 s |
+| savro | balance | typical_sample_19 |  | 67 s |
+| savro | balance | typical_sample_2 |  | 67 s |
+| savro | balance | typical_sample_20 |  | 63 s |
+| savro | balance | typical_sample_21 |  | 65 s |
+| savro | balance | typical_sample_22 |  | 66 s |
+| savro | balance | typical_sample_23 |  | 61 s |
+| savro | balance | typical_sample_24 |  | 64 s |
+| savro | balance | typical_sample_25 |  | 65 s |
+| savro | balance | typical_sample_26 |  | 66 s |
+| savro | balance | typical_sample_27 |  | 65 s |
+| savro | balance | typical_sample_28 |  | 70 s |
+| savro | balance | typical_sample_29 |  | 71 s |
+| savro | balance | typical_sample_3 |  | 65 s |
+| savro | balance | typical_sample_30 |  | 69 s |
+| savro | balance | typical_sample_4 |  | 65 s |
+| savro | balance | typical_sample_5 |  | 67 s |
+| savro | balance | typical_sample_6 |  | 65 s |
+| savro | balance | typical_sample_7 |  | 63 s |
+| savro | balance | typical_sample_8 |  | 69 s |
+| savro | balance | typical_sample_9 |  | 68 s |
+| savro | convout | fast_vdd_2.9 |  | 44 s |
+| savro | convout | slow_vdd_2.9 |  | 50 s |
+| savro | convout | typical_vdd_2.9 |  | 52 s |
+| savro | loadstep | fast | 8.0 µs | 242 s |
+| savro | loadstep | slow | 8.0 µs | 102 s |
+| savro | loadstep | typical | 8.0 µs | 157 s |
+| savro | powerup | fast | 12.0 µs | 46 s |
+| savro | powerup | slow | 12.0 µs | 26 s |
+| savro | powerup | typical | 48.0 µs | 928 s |
+| savro | regulate | fast_eco_0_iload_0 | 2.3 µs | 108 s |
+| savro | regulate | fast_eco_0_iload_0.0001 | 8.0 µs | 164 s |
+| savro | regulate | fast_eco_0_iload_0.0002 | 10.0 µs | 203 s |
+| savro | regulate | fast_eco_1_iload_0 | 1.0 µs | 12 s |
+| savro | regulate | fast_eco_1_iload_0.0001 | 6.8 µs | 67 s |
+| savro | regulate | fast_eco_1_iload_0.0002 | 10.0 µs | 119 s |
+| savro | regulate | slow_eco_0_iload_0 | 6.0 µs | 181 s |
+| savro | regulate | slow_eco_0_iload_0.0001 | 8.0 µs | 13 s |
+| savro | regulate | slow_eco_0_iload_0.0002 | 10.0 µs | 468 s |
+| savro | regulate | slow_eco_1_iload_0 | 6.0 µs | 83 s |
+| savro | regulate | slow_eco_1_iload_0.0001 | 8.0 µs | 12 s |
+| savro | regulate | slow_eco_1_iload_0.0002 | 10.0 µs | 270 s |
+| savro | regulate | typical_eco_0_iload_0 | 2.5 µs | 89 s |
+| savro | regulate | typical_eco_0_iload_0.0001 | 40.0 µs | 915 s |
+| savro | regulate | typical_eco_0_iload_0.0002 | 15.2 µs | 477 s |
+| savro | regulate | typical_eco_1_iload_0 | 2.5 µs | 33 s |
+| savro | regulate | typical_eco_1_iload_0.0001 | 11.6 µs | 102 s |
+| savro | regulate | typical_eco_1_iload_0.0002 | 16.0 µs | 282 s |
+| savro | relock | fast | 3.4 µs | 48 s |
+| savro | relock | slow | 7.8 µs | 137 s |
+| savro | relock | typical | 20.0 µs | 404 s |
+| savro | shutdown | fast | 20.0 µs | 12 s |
+| savro | vcof | fast |  | 118 s |
+| savro | vcof | slow |  | 109 s |
+| savro | vcof | typical |  | 114 s |
+| savro | model | fast ring |  | 58 s |
+| savro | model | fast comp_fast |  | 46 s |
+| savro | model | fast comp_economy |  | 65 s |
+| savro | model | fast vco |  | 94 s |
+| savro | model | fast loop |  | 251 s |
+| savro | model | slow ring |  | 54 s |
+| savro | model | slow comp_fast |  | 59 s |
+| savro | model | slow comp_economy |  | 88 s |
+| savro | model | slow vco |  | 75 s |
+| savro | model | slow loop |  | 310 s |
+| savro | model | typical ring |  | 57 s |
+| savro | model | typical comp_fast |  | 58 s |
+| savro | model | typical comp_economy |  | 73 s |
+| savro | model | typical vco |  | 88 s |
+| savro | model | typical loop |  | 249 s |
+| total | | 81 runs | | 9950 s |
