@@ -50,10 +50,9 @@ def held(blocks, range_name, iload, t_stop=RUN, kick=0.0):
     f_ref = blocks["comp"][range_name]["f_ref"]
     ends, average = records.averaged(run, AVERAGED_CYCLES)
     late = ends > t_stop / 2
-    t, f_ring, vdd = run[:, 0], run[:, 3], run[:, 1]
+    t, vdd = run[:, 0], run[:, 1]
     half = t > t_stop / 2
-    period = np.diff(t[half])
-    mean_f = np.sum(f_ring[half][:-1] * period) / (t[half][-1] - t[half][0])
+    mean_f = records.mean_rate(run, t_stop / 2)
     try:
         settle = m.settle_time(ends, average, blocks["comp"][range_name]["f_bal"], 0.02, 0.0)
     except m.MeasureError:

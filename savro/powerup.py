@@ -29,10 +29,9 @@ def powerup(blocks, z0, chain_top):
     """Replica rate and VDD over the run's last 10 us, and the time after which the averaged replica stays
     within 5 % of f_ref, or None."""
     run = model.simulate({**blocks, "plan": {"chain_top": chain_top}}, "fast", LOAD, RUN, vdd0=0.0, z0=z0)
-    t, f_ring, vdd = run[:, 0], run[:, 3], run[:, 1]
+    t, vdd = run[:, 0], run[:, 1]
     late = t > RUN - LATE
-    period = np.diff(t[late])
-    mean_f = np.sum(f_ring[late][:-1] * period) / (t[late][-1] - t[late][0])
+    mean_f = records.mean_rate(run, RUN - LATE)
     f_ref = blocks["comp"]["fast"]["f_ref"]
     ends, average = records.averaged(run)
     try:

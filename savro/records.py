@@ -54,6 +54,13 @@ def averaged(run, cycles=AVERAGED_CYCLES):
     return ends[cycles:], (phase[cycles:] - phase[:-cycles]) / (ends[cycles:] - ends[:-cycles])
 
 
+def mean_rate(run, start):
+    """Replica frequency averaged over time from the first row after start to the run's last row."""
+    late = run[:, 0] > start
+    t, f_ring = run[late, 0], run[late, 3]
+    return np.sum(f_ring[:-1] * np.diff(t)) / (t[-1] - t[0])
+
+
 def wake(blocks, range_name, iload, vdd0=0.0):
     """Wake from a rail at vdd0 with P at its preset near the clamp: time until the averaged replica
     frequency stays within 5 % of the reference, and the converter's charge drawn from VEX until then."""
@@ -88,11 +95,7 @@ def lock_error(blocks, range_name, iload, t_stop=80e-6):
     if not point["locked"]:
         return None
     run = model.simulate(blocks, range_name, iload, t_stop, vdd0=point["vdd"], z0=point["vp"])
-    late = run[:, 0] > t_stop / 2
-    t, f_ring = run[late, 0], run[late, 3]
-    period = np.diff(t)
-    mean_f = np.sum(f_ring[:-1] * period) / (t[-1] - t[0])
-    return mean_f / blocks["comp"][range_name]["f_ref"] - 1
+    return mean_rate(run, t_stop / 2) / blocks["comp"][range_name]["f_ref"] - 1
 
 
 def balance_spread(build):
