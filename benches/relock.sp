@@ -13,7 +13,7 @@ Bload load 0 I={iload}*min(max(v(load)/0.1,0),1)
 .ic v(xdut.xvco.n1)={vdd} v(xdut.xreplica.n1)=0 v(xdut.xcomp.nd)={vnd}
 
 * The slow and fast corners stop at 8 us. The model gives them a crossover near 25 kHz (slow) and 20 to
-* 40 deg of margin (fast), so neither relocks within a run that CI can afford; typical relocks in 13 us.
+* 40 deg of margin (fast), so neither relocks within a run that CI can afford; typical relocks in about 11 us.
 .param tstop={vdd > 3.0 && vdd < 3.2 ? 20u : 8u}
 .tran 1n {tstop} 0 5n
 .save v(vdd) v(eco) v(xdut.rclk) v(xdut.vclk) v(xdut.vp) i(vvex) i(vload) v(rref) i(vrref) v(cref) i(vcref)

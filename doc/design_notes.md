@@ -1894,3 +1894,8 @@ from the rerun (ngspice's own analysis times, `make runtable`):
 | savro | model | typical vco |  | 88 s |
 | savro | model | typical loop |  | 249 s |
 | total | | 81 runs | | 9950 s |
+
+.ci/run on a clean clone of 52f976c (design notes, one pending reason and the datasheet's pending table
+since 10b7faf) passed in 35.8 minutes with 11,022 s of CPU, the same verdicts and the same values.csv. The
+same decks took 10,223 and 11,022 s of CPU in two runs on this machine, so the margin under 12,000 s is
+under 1,000 s.
