@@ -5,8 +5,13 @@ switched-capacitor converter steps a 2.9 to 3.3 V lithium cell (VEX) down to a r
 The rail is not regulated to a voltage. A loop moves the converter's clock until a three-stage NAND2 replica ring
 on VDD runs at f_ref = 1/(R·C) of an on-chip rppd and cap_cmim reference, so the domain gets the lowest voltage
 at which its gates reach that speed at the present process, cell voltage and temperature. The domain should
-therefore be timed against f_ref, not against a rail voltage. The lock error is untrimmed and is taken against
-the R·C of the drawn reference at the same corner.
+therefore be timed against f_ref, not against a rail voltage. The lock error is an average over many replica
+cycles, and the converter's ripple moves single replica cycles, and with them the domain's gates, far beyond ±6 %
+of f_ref at lock (in the CI run of e7c6cf6, schematic loop with extracted comp and replica, typical, fast range,
+100 µA, single cycles over the last 7 µs of the wake run from about 11 to 22 MHz, about −33 % to +39 % of f_ref,
+as read off the fast-range wake plot under Plots to about ±3 %), so the domain must meet timing at the ripple's
+low point, not at f_ref alone. The lock error is untrimmed and is taken against the R·C of the drawn reference
+at the same corner.
 
 These notes are for designers who place SAVRO. The figures come from the CI run named in the tables below. We
 state plainly where a mode was not simulated or a row is not met.
