@@ -7,10 +7,10 @@ on VDD runs at f_ref = 1/(R·C) of an on-chip rppd and cap_cmim reference, so th
 at which its gates reach that speed at the present process, cell voltage and temperature. The domain should
 therefore be timed against f_ref, not against a rail voltage. The lock error is an average over many replica
 cycles, and the converter's ripple moves single replica cycles, and with them the domain's gates, far beyond ±6 %
-of f_ref at lock (in the CI run of e7c6cf6, schematic loop with extracted comp and replica, typical, fast range,
-100 µA, single cycles over the last 7 µs of the wake run from about 11 to 22 MHz, about −33 % to +39 % of f_ref,
-as read off the fast-range wake plot under Plots to about ±3 %), so the domain must meet timing at the ripple's
-low point, not at f_ref alone. The lock error is untrimmed and is taken against the R·C of the drawn reference
+of f_ref at lock (in the CI run of 6a3c6a5, schematic loop with extracted comp and replica, typical, fast range,
+100 µA, the single cycles of the wake's last 8 µs run from 10.6 to 22.4 MHz, −33 % to +42 % of f_ref, as traced
+in light grey on the fast-range wake plot under Plots), so the domain must meet timing at the ripple's low point,
+not at f_ref alone. The lock error is untrimmed and is taken against the R·C of the drawn reference
 at the same corner.
 
 These notes are for designers who place SAVRO. The figures come from the CI run named in the tables below. We

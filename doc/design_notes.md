@@ -1899,3 +1899,109 @@ from the rerun (ngspice's own analysis times, `make runtable`):
 since 10b7faf) passed in 35.8 minutes with 11,022 s of CPU, the same verdicts and the same values.csv. The
 same decks took 10,223 and 11,022 s of CPU in two runs on this machine, so the margin under 12,000 s is
 under 1,000 s.
+
+### CI run of 6a3c6a5: the same decks on a slower machine
+
+.ci/run on a clean clone of 6a3c6a5 (the datasheet's first section alone changed since 3e5e7a7) with an empty
+HOME: exit 0 in 48.4 minutes with 14,583 s of CPU (user plus sys of the whole .ci/run); comp.toml and
+replica.toml SIGNOFF PASS, savro.toml SIGNOFF OPEN, faults 2 of 2. Its README results and datasheet tables,
+regenerated from it, are the same as those of the CI run of e7c6cf6. Each of its 81 runs ended at the
+same length as in the rerun of 10b7faf above and took 1.13 to 1.83 times its CPU there (ngspice's analysis
+times, 14,166 s in all against 9,950 s). comp's balance at typical, rerun alone afterwards with nothing else
+running, took 68 s of analysis time, against 58 s in this run and 45 s in the rerun of 10b7faf. The decks did
+not change, so the machine is slower: this session's machine (AMD EPYC at 2.45 GHz, 8 cores) runs the same
+decks about 1.4 times slower than the machine of the eighth cut's CI runs did. On it the CI total misses the
+12,000 s limit by 2,583 s. Nothing was cut to meet it; the margin of under 1,000 s noted above was not
+enough for a change of machine.
+
+Its run table (ngspice's own analysis times, `make runtable`):
+
+| configuration | bench | run | length | CPU |
+|---|---|---|---|---|
+| comp | balance | typical |  | 58 s |
+| replica | ring | slow |  | 82 s |
+| savro | balance | typical_sample_1 |  | 111 s |
+| savro | balance | typical_sample_10 |  | 95 s |
+| savro | balance | typical_sample_11 |  | 97 s |
+| savro | balance | typical_sample_12 |  | 93 s |
+| savro | balance | typical_sample_13 |  | 92 s |
+| savro | balance | typical_sample_14 |  | 90 s |
+| savro | balance | typical_sample_15 |  | 87 s |
+| savro | balance | typical_sample_16 |  | 93 s |
+| savro | balance | typical_sample_17 |  | 91 s |
+| savro | balance | typical_sample_18 |  | 108 s |
+| savro | balance | typical_sample_19 |  | 85 s |
+| savro | balance | typical_sample_2 |  | 113 s |
+| savro | balance | typical_sample_20 |  | 102 s |
+| savro | balance | typical_sample_21 |  | 98 s |
+| savro | balance | typical_sample_22 |  | 109 s |
+| savro | balance | typical_sample_23 |  | 98 s |
+| savro | balance | typical_sample_24 |  | 93 s |
+| savro | balance | typical_sample_25 |  | 99 s |
+| savro | balance | typical_sample_26 |  | 109 s |
+| savro | balance | typical_sample_27 |  | 100 s |
+| savro | balance | typical_sample_28 |  | 103 s |
+| savro | balance | typical_sample_29 |  | 93 s |
+| savro | balance | typical_sample_3 |  | 102 s |
+| savro | balance | typical_sample_30 |  | 96 s |
+| savro | balance | typical_sample_4 |  | 97 s |
+| savro | balance | typical_sample_5 |  | 98 s |
+| savro | balance | typical_sample_6 |  | 96 s |
+| savro | balance | typical_sample_7 |  | 97 s |
+| savro | balance | typical_sample_8 |  | 98 s |
+| savro | balance | typical_sample_9 |  | 92 s |
+| savro | convout | fast_vdd_2.9 |  | 62 s |
+| savro | convout | slow_vdd_2.9 |  | 67 s |
+| savro | convout | typical_vdd_2.9 |  | 61 s |
+| savro | loadstep | fast | 8.0 µs | 363 s |
+| savro | loadstep | slow | 8.0 µs | 135 s |
+| savro | loadstep | typical | 8.0 µs | 225 s |
+| savro | powerup | fast | 12.0 µs | 69 s |
+| savro | powerup | slow | 12.0 µs | 36 s |
+| savro | powerup | typical | 48.0 µs | 1337 s |
+| savro | regulate | fast_eco_0_iload_0 | 2.3 µs | 122 s |
+| savro | regulate | fast_eco_0_iload_0.0001 | 8.0 µs | 229 s |
+| savro | regulate | fast_eco_0_iload_0.0002 | 10.0 µs | 290 s |
+| savro | regulate | fast_eco_1_iload_0 | 1.0 µs | 22 s |
+| savro | regulate | fast_eco_1_iload_0.0001 | 6.8 µs | 116 s |
+| savro | regulate | fast_eco_1_iload_0.0002 | 10.0 µs | 172 s |
+| savro | regulate | slow_eco_0_iload_0 | 6.0 µs | 233 s |
+| savro | regulate | slow_eco_0_iload_0.0001 | 8.0 µs | 19 s |
+| savro | regulate | slow_eco_0_iload_0.0002 | 10.0 µs | 651 s |
+| savro | regulate | slow_eco_1_iload_0 | 6.0 µs | 125 s |
+| savro | regulate | slow_eco_1_iload_0.0001 | 8.0 µs | 17 s |
+| savro | regulate | slow_eco_1_iload_0.0002 | 10.0 µs | 400 s |
+| savro | regulate | typical_eco_0_iload_0 | 2.5 µs | 113 s |
+| savro | regulate | typical_eco_0_iload_0.0001 | 40.0 µs | 1306 s |
+| savro | regulate | typical_eco_0_iload_0.0002 | 15.2 µs | 692 s |
+| savro | regulate | typical_eco_1_iload_0 | 2.5 µs | 38 s |
+| savro | regulate | typical_eco_1_iload_0.0001 | 11.6 µs | 128 s |
+| savro | regulate | typical_eco_1_iload_0.0002 | 16.0 µs | 403 s |
+| savro | relock | fast | 3.4 µs | 55 s |
+| savro | relock | slow | 7.8 µs | 192 s |
+| savro | relock | typical | 20.0 µs | 596 s |
+| savro | shutdown | fast | 20.0 µs | 16 s |
+| savro | vcof | fast |  | 173 s |
+| savro | vcof | slow |  | 173 s |
+| savro | vcof | typical |  | 174 s |
+| savro | model | fast ring |  | 82 s |
+| savro | model | fast comp_fast |  | 84 s |
+| savro | model | fast comp_economy |  | 94 s |
+| savro | model | fast vco |  | 133 s |
+| savro | model | fast loop |  | 304 s |
+| savro | model | slow ring |  | 89 s |
+| savro | model | slow comp_fast |  | 93 s |
+| savro | model | slow comp_economy |  | 135 s |
+| savro | model | slow vco |  | 116 s |
+| savro | model | slow loop |  | 394 s |
+| savro | model | typical ring |  | 79 s |
+| savro | model | typical comp_fast |  | 88 s |
+| savro | model | typical comp_economy |  | 105 s |
+| savro | model | typical vco |  | 129 s |
+| savro | model | typical loop |  | 351 s |
+| total | | 81 runs | | 14166 s |
+
+The datasheet's single-cycle spread comes from this run's typical fast-range 100 µA wake: over its last
+8 µs the 126 replica cycles, rising edge to rising edge, run from 10.64 to 22.40 MHz against f_ref
+15.785 MHz, and VDD moves by 37.2 mV peak to peak. The same trace, read off the pixels of the wake plot of the
+CI run of e7c6cf6 over the last 7 µs, gives 10.6 to 22.1 MHz, as this run does over those 7 µs.
