@@ -2005,3 +2005,10 @@ The datasheet's single-cycle spread comes from this run's typical fast-range 100
 8 µs the 126 replica cycles, rising edge to rising edge, run from 10.64 to 22.40 MHz against f_ref
 15.785 MHz, and VDD moves by 37.2 mV peak to peak. The same trace, read off the pixels of the wake plot of the
 CI run of e7c6cf6 over the last 7 µs, gives 10.6 to 22.1 MHz, as this run does over those 7 µs.
+
+.ci/run on a clean clone of 5de5a4c (the datasheet sentence, these notes and two pending reasons since
+6a3c6a5) with an empty HOME, on the same machine with nothing else running: exit 0 in 60.5 minutes with
+18,559 s of CPU, the same verdicts and the same values.csv for all three configurations. Its 81 runs ended at
+the same lengths and took 1.00 to 1.73 times their CPU in the CI run of 6a3c6a5 (analysis times 18,151 s in
+all). The CPU of the same decks on this machine thus moved by over a quarter between two runs an hour apart,
+so a CPU total in seconds from one run here does not tell what the decks cost.
