@@ -1900,7 +1900,7 @@ since 10b7faf) passed in 35.8 minutes with 11,022 s of CPU, the same verdicts an
 same decks took 10,223 and 11,022 s of CPU in two runs on this machine, so the margin under 12,000 s is
 under 1,000 s.
 
-### CI run of 6a3c6a5: the same decks on a slower machine
+### CI runs of 6a3c6a5 and 5de5a4c: the same decks on a slower machine
 
 .ci/run on a clean clone of 6a3c6a5 (the datasheet's first section alone changed since 3e5e7a7) with an empty
 HOME: exit 0 in 48.4 minutes with 14,583 s of CPU (user plus sys of the whole .ci/run); comp.toml and
@@ -1909,10 +1909,10 @@ regenerated from it, are the same as those of the CI run of e7c6cf6. Each of its
 same length as in the rerun of 10b7faf above and took 1.13 to 1.83 times its CPU there (ngspice's analysis
 times, 14,166 s in all against 9,950 s). comp's balance at typical, rerun alone afterwards with nothing else
 running, took 68 s of analysis time, against 58 s in this run and 45 s in the rerun of 10b7faf. The decks did
-not change, so the machine is slower: this session's machine (AMD EPYC at 2.45 GHz, 8 cores) runs the same
-decks about 1.4 times slower than the machine of the eighth cut's CI runs did. On it the CI total misses the
-12,000 s limit by 2,583 s. Nothing was cut to meet it; the margin of under 1,000 s noted above was not
-enough for a change of machine.
+not change, so this session's machine (AMD EPYC at 2.45 GHz, 8 cores) ran them slower than the machine of
+the eighth cut's CI runs did, 1.42 times in all in this run (and 1.82 times in the next one, below). On it the
+CI total misses the 12,000 s limit by 2,583 s. Nothing was cut to meet it; the margin of under 1,000 s
+noted above was not enough for a change of machine.
 
 Its run table (ngspice's own analysis times, `make runtable`):
 
