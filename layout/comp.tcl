@@ -595,9 +595,16 @@ foreach {inst net size} {XCT vt 45 XCN nd 45 XCP z 52.9} {
     set x [expr {$x2 + 3.0}]
 }
 
+# Both sheets are wider than 10 um and face each other over their whole height, so they keep
+# the wide-line space of 0.6 um (M5.f) with 0.15 um to spare: the vex sheet starts 0.75 um
+# after the vss sheet ends, not 1.5 um before its cap.
+set sheet_space 0.75
+set sheet_end ""
 foreach {net first last} {vss XCT XCN vex XCP XCP} {
     set x1 [expr {[lindex $capbox($first) 0] - 1.5}]
+    if {$sheet_end ne ""} { set x1 [expr {max($x1, $sheet_end + $sheet_space)}] }
     set x2 [expr {[lindex $capbox($last) 2] + 1.0}]
+    set sheet_end $x2
     rect m5 $x1 $y_sheet $x2 [expr {[lindex $capbox($last) 3] + 1.5}]
     set xd [expr {$x2 - 5.0}]
     set yt $track_y($big_band,$net)

@@ -2012,3 +2012,20 @@ CI run of e7c6cf6 over the last 7 µs, gives 10.6 to 22.1 MHz, as this run does 
 the same lengths and took 1.00 to 1.73 times their CPU in the CI run of 6a3c6a5 (analysis times 18,151 s in
 all). The CPU of the same decks on this machine thus moved by over a quarter between two runs an hour apart,
 so a CPU total in seconds from one run here does not tell what the decks cost.
+
+## The Metal5 sheets under comp's large capacitors
+
+XCT and XCN sit on a vss sheet of Metal5 and XCP on a vex sheet. Both sheets are about 50 µm wide and face
+each other over about 49 µm, so the wide-line space of Metal5 applies between them: 0.6 µm where a line is
+wider than 10 µm and the parallel run is over 10 µm (M5.f). Each sheet had been drawn 1.5 µm before its
+first capacitor and 1.0 µm past its last, with the capacitors 3.0 µm apart, which left 0.5 µm between the
+sheets. A KLayout DRC run of commit bc15700 outside this project reported it (comp:drc:comp/M5.f, one
+error at 221.765, 169.72). signoff's drc check of comp passed that layout, and the kit's KLayout deck run
+here by hand on it (run_drc.py, maximal rules, deep and flat modes, no density) reported no error either;
+a plain Metal5 space check at 0.6 µm finds the pair.
+
+Fix (layout/comp.tcl): the vex sheet now starts 0.75 µm after the vss sheet ends (0.6 µm plus 0.15 µm to
+spare), 1.25 µm before XCP instead of 1.5 µm. Nothing else moves; the cell's box and area are unchanged.
+comp.toml's drc, lvs and pex pass, and the extracted balance at typical reads 0.422 %, as before
+(`signoff sim signoff/comp.toml balance --corner typical`). doc/comp_layout.png is redrawn from the new
+layout by layout/picture.py.
