@@ -596,8 +596,8 @@ foreach {inst net size} {XCT vt 45 XCN nd 45 XCP z 52.9} {
 }
 
 # Both sheets are wider than 10 um and face each other over their whole height, so they keep
-# the wide-line space of 0.6 um (M5.f) with 0.15 um to spare: the vex sheet starts 0.75 um
-# after the vss sheet ends, not 1.5 um before its cap.
+# the wide-line space of 0.6 um (M5.f) with 0.15 um to spare: a sheet starts 1.5 um before its
+# first cap, but no nearer than 0.75 um to the end of the sheet before it.
 set sheet_space 0.75
 set sheet_end ""
 foreach {net first last} {vss XCT XCN vex XCP XCP} {

@@ -41,11 +41,12 @@ loop. The other blocks, div among them, are schematics. The tables below give, f
 figure of each row and what it came from: the schematic, the extracted layout, or the model. The comparator's
 balance, converter drive, VCO reach, shutdown current, the model's agreement with the transistors (within 3.6 mV
 at every corner) and the drawn replica's reach are met. At typical the loop locks at +0.4 % in the fast range at
-100 µA, locks at +0.2 % when the cell comes up with EN strapped high (lock_error_powerup), and relocks from
-economy to the fast range in 10.8 µs. The typical economy wake and the fast range at 200 µA stop the solver in
-the shifter (signoff/pending, model_loop_stop), so lock error at typical is open. Only the six 100 µA runs and
-the power-up runs start from a discharged rail; the others start near lock from a per-corner table and give no
-figure unless their window has settled.
+100 µA and relocks from economy to the fast range in 10.8 µs. The typical economy wake runs its 60 µs but ends
+at +11.5 %, still outside the band, so lock error at typical is open. The typical fast range at 200 µA stops the
+solver at 2.3 µs and the typical start with EN strapped high (lock_error_powerup) at 31.9 µs, near its lock
+point but before a figure (signoff/pending, model_loop_stop). Only the six 100 µA runs and the power-up runs
+start from a discharged rail; the others start near lock from a per-corner table and give no figure unless
+their window has settled.
 
 What is not met stands in signoff/pending with its reason. The model shows why most of it fails: the
 comparator's own step response (0.3 to 0.6 µs dead time, about 1 µs lag) leaves the loop 20 to 30 degrees of
@@ -55,7 +56,7 @@ corner's ring starts late and its wakes are cut at 8 µs, and the wake, efficien
 open. doc/design_notes.md gives the runs behind these figures and the run table.
 
 <!-- results: written by savro/results.py -->
-Figures of `CI run of e7c6cf6`. Worst means least margin over every corner, range, load and sample that the row names.
+Figures of `CI run of c80e4aa`. Worst means least margin over every corner, range, load and sample that the row names.
 
 signoff/comp.toml: PASS
 
@@ -74,8 +75,8 @@ signoff/savro.toml: OPEN
 | row | limit | worst | unit | where | from | status |
 |---|---|---|---|---|---|---|
 | lock_error | -6 to 6 | not measured | % |  |  | error |
-| lock_error_typical | -6 to 6 | not measured | % |  |  | error |
-| balance | -10 to 10 | -6.537 | % | typical sample 18 | extracted comp | pass |
+| lock_error_typical | -6 to 6 | 11.5 | % | typical eco=1 iload=0.0001 | extracted comp and replica | fail |
+| balance | -10 to 10 | -6.531 | % | typical sample 18 | extracted comp | pass |
 | relock_enable | <= 25 | not measured | us |  |  | fail |
 | relock_range | <= 25 | not measured | us |  |  | error |
 | relock_enable_stretch | <= 10 | not measured | us |  |  | not run (stretch) |
@@ -89,7 +90,7 @@ signoff/savro.toml: OPEN
 | headroom | <= 500 | not measured | mV |  |  | error |
 | converter_drive | >= 500 | 512.2 | mV | fast vdd=2.9 | schematic | pass |
 | vco_reach | >= 10 | 16.42 | MHz | fast | schematic | pass |
-| model_agreement | <= 15 | 3.514 | mV | fast | model, loop run extracted comp and replica | pass |
+| model_agreement | <= 15 | 3.508 | mV | fast | model, loop run extracted comp and replica | pass |
 | loop_stability | >= 45 | not measured | deg |  |  | fail |
 | lock_error_powerup | -6 to 6 | not measured | % |  |  | error |
 <!-- end of results -->

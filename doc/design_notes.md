@@ -2017,15 +2017,136 @@ so a CPU total in seconds from one run here does not tell what the decks cost.
 
 XCT and XCN sit on a vss sheet of Metal5 and XCP on a vex sheet. Both sheets are about 50 µm wide and face
 each other over about 49 µm, so the wide-line space of Metal5 applies between them: 0.6 µm where a line is
-wider than 10 µm and the parallel run is over 10 µm (M5.f). Each sheet had been drawn 1.5 µm before its
-first capacitor and 1.0 µm past its last, with the capacitors 3.0 µm apart, which left 0.5 µm between the
-sheets. A KLayout DRC run of commit bc15700 outside this project reported it (comp:drc:comp/M5.f, one
-error at 221.765, 169.72). signoff's drc check of comp passed that layout, and the kit's KLayout deck run
-here by hand on it (run_drc.py, maximal rules, deep and flat modes, no density) reported no error either;
-a plain Metal5 space check at 0.6 µm finds the pair.
+wider than 10 µm and the parallel run is over 10 µm (M5.f). layout/comp.tcl starts the vex sheet 0.75 µm after
+the vss sheet ends.
 
-Fix (layout/comp.tcl): the vex sheet now starts 0.75 µm after the vss sheet ends (0.6 µm plus 0.15 µm to
-spare), 1.25 µm before XCP instead of 1.5 µm. Nothing else moves; the cell's box and area are unchanged.
-comp.toml's drc, lvs and pex pass, and the extracted balance at typical reads 0.422 %, as before
-(`signoff sim signoff/comp.toml balance --corner typical`). doc/comp_layout.png is redrawn from the new
-layout by layout/picture.py.
+Failure: the sheets were 0.5 µm apart (each drawn 1.5 µm before its first capacitor and 1.0 µm past its last,
+with the capacitors 3.0 µm apart). Neither signoff's drc check nor the kit's KLayout deck as run here
+(run_drc.py, maximal rules, no density) reported it; a plain Metal5 space check at 0.6 µm finds the pair. Fix:
+the vex sheet's start as above. comp.toml's drc, lvs and pex pass, the cell's box is unchanged, and the
+extracted netlist moves by under 2 fF: vex to vss −1.7 fF, nd to vex −0.08 fF, vex to z −0.1 fF, nd and z to
+vss +0.03 fF. doc/comp_layout.png is redrawn from it by layout/picture.py.
+
+### CI run of c80e4aa
+
+.ci/run on a clean clone of c80e4aa (the Metal5 sheets above; nothing else changed since bc15700) with an empty
+HOME: exit 0 in 27.4 minutes with 9,567 s of CPU (user plus sys of the whole .ci/run); comp.toml and
+replica.toml SIGNOFF PASS, savro.toml SIGNOFF OPEN, faults 2 of 2. The README results, the datasheet's tables
+and plots and the model's margins in the datasheet come from this run.
+
+The figures that signoff judged moved by rounding only (balance's worst sample −6.531 % against −6.537 %,
+model_agreement at fast 3.508 mV against 3.514 mV, the fast-range lock at typical +0.36 % as before), but the
+solver stops did not stay where they were. Against the CI run of e7c6cf6 (the same decks, with comp's vex
+sheet 0.25 µm wider):
+
+| run | CI run of e7c6cf6 | CI run of c80e4aa |
+|---|---|---|
+| regulate typical, economy, 100 µA | stop at 11.6 µs (in ls) | runs 60 µs, ends at +11.5 %, still outside the band |
+| regulate typical, fast range, 200 µA | stop at 15.2 µs | stop at 2.29 µs (ngspice names xdut.xctrl.ena) |
+| regulate slow, economy, 200 µA | 10 µs, not settled | stop at 8.22 µs (en) |
+| relock slow / fast | stop at 7.84 / 3.39 µs | run 8 µs, not settled |
+| powerup typical | locks at +0.16 % (48 µs) | stop at 31.85 µs, VDD 395 mV (vex) |
+
+So a change of under 2 fF between supply nets moves every stop of the loop's runs, takes the one met figure of
+lock_error_powerup away and gives the economy wake a figure (+11.5 %, a miss). The three new stops were not cut
+open; signoff/pending (model_loop_stop and the rows that the stops touch) records them. The economy wake shows
+what the stop had hidden: after a peak of 439 mV 12.4 µs after EN the rail falls to 193 mV, the ring stops for a
+while, and over the last 20 µs the replica's 4 µs averages still swing from −3 % to +19 %, which is the ringing
+that the model's 29 deg of margin for economy at typical leads one to expect (economy_ringing).
+
+The 75 runs that ended at the same length as in the CI run of 6a3c6a5 took 0.41 to 1.07 times their CPU
+there (0.66 on average); comp's balance at typical took 35 s against 68 s. The machine ran the same decks
+faster today. The CPU total is under the 12,000 s limit in this run. The moved stops changed it both ways:
+the typical 200 µA run took 50 s against 692 s and powerup at typical 701 s against 1,337 s, while the typical
+economy wake, which now runs its 60 µs, took 539 s against 128 s. At the average ratio above, these decks would
+take about 14,500 s on the machine of the CI run of 6a3c6a5 (an estimate, not a run), over the limit. The datasheet's single-cycle spread was recomputed
+from this run's typical fast-range 100 µA wake with post.replica_edges: over its last 8 µs the 125 cycles run
+from 10.64 to 22.39 MHz against f_ref 15.785 MHz (−33 % to +42 %), as in the CI run of 6a3c6a5.
+
+Run table of the CI run of c80e4aa (`make runtable` in the clone; length is the simulated time where the run
+ends, CPU the analysis time that ngspice printed):
+
+| configuration | bench | run | length | CPU |
+|---|---|---|---|---|
+| comp | balance | typical |  | 35 s |
+| replica | ring | slow |  | 48 s |
+| savro | balance | typical_sample_1 |  | 54 s |
+| savro | balance | typical_sample_10 |  | 56 s |
+| savro | balance | typical_sample_11 |  | 54 s |
+| savro | balance | typical_sample_12 |  | 55 s |
+| savro | balance | typical_sample_13 |  | 54 s |
+| savro | balance | typical_sample_14 |  | 55 s |
+| savro | balance | typical_sample_15 |  | 57 s |
+| savro | balance | typical_sample_16 |  | 60 s |
+| savro | balance | typical_sample_17 |  | 60 s |
+| savro | balance | typical_sample_18 |  | 66 s |
+| savro | balance | typical_sample_19 |  | 61 s |
+| savro | balance | typical_sample_2 |  | 53 s |
+| savro | balance | typical_sample_20 |  | 55 s |
+| savro | balance | typical_sample_21 |  | 56 s |
+| savro | balance | typical_sample_22 |  | 54 s |
+| savro | balance | typical_sample_23 |  | 54 s |
+| savro | balance | typical_sample_24 |  | 55 s |
+| savro | balance | typical_sample_25 |  | 56 s |
+| savro | balance | typical_sample_26 |  | 55 s |
+| savro | balance | typical_sample_27 |  | 54 s |
+| savro | balance | typical_sample_28 |  | 57 s |
+| savro | balance | typical_sample_29 |  | 54 s |
+| savro | balance | typical_sample_3 |  | 53 s |
+| savro | balance | typical_sample_30 |  | 55 s |
+| savro | balance | typical_sample_4 |  | 53 s |
+| savro | balance | typical_sample_5 |  | 54 s |
+| savro | balance | typical_sample_6 |  | 55 s |
+| savro | balance | typical_sample_7 |  | 55 s |
+| savro | balance | typical_sample_8 |  | 57 s |
+| savro | balance | typical_sample_9 |  | 54 s |
+| savro | convout | fast_vdd_2.9 |  | 50 s |
+| savro | convout | slow_vdd_2.9 |  | 48 s |
+| savro | convout | typical_vdd_2.9 |  | 42 s |
+| savro | loadstep | fast | 8.0 µs | 308 s |
+| savro | loadstep | slow | 8.0 µs | 87 s |
+| savro | loadstep | typical | 8.0 µs | 157 s |
+| savro | powerup | fast | 12.0 µs | 74 s |
+| savro | powerup | slow | 12.0 µs | 34 s |
+| savro | powerup | typical | 31.9 µs | 701 s |
+| savro | regulate | fast_eco_0_iload_0 | 2.3 µs | 71 s |
+| savro | regulate | fast_eco_0_iload_0.0001 | 8.0 µs | 120 s |
+| savro | regulate | fast_eco_0_iload_0.0002 | 10.0 µs | 147 s |
+| savro | regulate | fast_eco_1_iload_0 | 1.0 µs | 9 s |
+| savro | regulate | fast_eco_1_iload_0.0001 | 6.8 µs | 51 s |
+| savro | regulate | fast_eco_1_iload_0.0002 | 10.0 µs | 82 s |
+| savro | regulate | slow_eco_0_iload_0 | 6.0 µs | 118 s |
+| savro | regulate | slow_eco_0_iload_0.0001 | 8.0 µs | 8 s |
+| savro | regulate | slow_eco_0_iload_0.0002 | 10.0 µs | 326 s |
+| savro | regulate | slow_eco_1_iload_0 | 6.0 µs | 59 s |
+| savro | regulate | slow_eco_1_iload_0.0001 | 8.0 µs | 7 s |
+| savro | regulate | slow_eco_1_iload_0.0002 | 8.2 µs | 159 s |
+| savro | regulate | typical_eco_0_iload_0 | 2.5 µs | 55 s |
+| savro | regulate | typical_eco_0_iload_0.0001 | 40.0 µs | 712 s |
+| savro | regulate | typical_eco_0_iload_0.0002 | 2.3 µs | 50 s |
+| savro | regulate | typical_eco_1_iload_0 | 2.5 µs | 23 s |
+| savro | regulate | typical_eco_1_iload_0.0001 | 60.0 µs | 539 s |
+| savro | regulate | typical_eco_1_iload_0.0002 | 16.0 µs | 188 s |
+| savro | relock | fast | 8.0 µs | 191 s |
+| savro | relock | slow | 8.0 µs | 110 s |
+| savro | relock | typical | 20.0 µs | 517 s |
+| savro | shutdown | fast | 20.0 µs | 9 s |
+| savro | vcof | fast |  | 152 s |
+| savro | vcof | slow |  | 135 s |
+| savro | vcof | typical |  | 135 s |
+| savro | model | fast ring |  | 70 s |
+| savro | model | fast comp_fast |  | 72 s |
+| savro | model | fast comp_economy |  | 89 s |
+| savro | model | fast vco |  | 128 s |
+| savro | model | fast loop |  | 282 s |
+| savro | model | slow ring |  | 71 s |
+| savro | model | slow comp_fast |  | 87 s |
+| savro | model | slow comp_economy |  | 118 s |
+| savro | model | slow vco |  | 100 s |
+| savro | model | slow loop |  | 364 s |
+| savro | model | typical ring |  | 66 s |
+| savro | model | typical comp_fast |  | 78 s |
+| savro | model | typical comp_economy |  | 109 s |
+| savro | model | typical vco |  | 121 s |
+| savro | model | typical loop |  | 318 s |
+| total | | 81 runs | | 9299 s |
