@@ -2063,6 +2063,12 @@ take about 14,500 s on the machine of the CI run of 6a3c6a5 (an estimate, not a 
 from this run's typical fast-range 100 µA wake with post.replica_edges: over its last 8 µs the 125 cycles run
 from 10.64 to 22.39 MHz against f_ref 15.785 MHz (−33 % to +42 %), as in the CI run of 6a3c6a5.
 
+.ci/run on a clean clone of a6286d0 (these notes, the README, the datasheet, the plots and the pending reasons
+since c80e4aa) with an empty HOME: exit 0 in 31.6 minutes with 11,149 s of CPU (analysis times 10,831 s), the
+same verdicts and the same values.csv for all three configurations; the README results and datasheet tables
+regenerated from it are identical to those that name the CI run of c80e4aa. The same decks took 1,582 s more
+CPU than an hour before.
+
 Run table of the CI run of c80e4aa (`make runtable` in the clone; length is the simulated time where the run
 ends, CPU the analysis time that ngspice printed):
 
