@@ -70,8 +70,8 @@ until VDD can run it. No soft start is built yet, so at typical in the fast rang
 point by about 85 mV before the loop pulls it back (see the wake plots). At typical the replica is within ±5 % of
 f_ref 32 µs after EN in the fast range, which misses the 25 µs of the specification. The domain must not rely on
 its clock until that time. In economy the typical wake of the CI run of c80e4aa peaks at 439 mV 12.4 µs
-after EN and falls to 193 mV 24.4 µs after EN, where the replica stops for a while, and at the end of its 60 µs run still rings about
-its lock (+11.5 %, VDD 331 mV), so it gives no time; the CI run of cd612fa, before this cut's changes to scclk
+after EN and falls to 193 mV 24.4 µs after EN, where the replica stops for a while, and at the end of its
+60 µs run still rings about its lock (+11.5 %, VDD 331 mV), so it gives no time; the CI run of cd612fa, before this cut's changes to scclk
 and ls, read 50 µs with a 110 mV overshoot. At the slow and fast corners the wakes are cut at 8 µs in CI and
 give no figure.
 

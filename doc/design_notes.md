@@ -2059,9 +2059,11 @@ there (0.66 on average); comp's balance at typical took 35 s against 68 s. The m
 faster today. The CPU total is under the 12,000 s limit in this run. The moved stops changed it both ways:
 the typical 200 µA run took 50 s against 692 s and powerup at typical 701 s against 1,337 s, while the typical
 economy wake, which now runs its 60 µs, took 539 s against 128 s. At the average ratio above, these decks would
-take about 14,500 s on the machine of the CI run of 6a3c6a5 (an estimate, not a run), over the limit. The datasheet's single-cycle spread was recomputed
-from this run's typical fast-range 100 µA wake with post.replica_edges: over its last 8 µs the 125 cycles run
-from 10.64 to 22.39 MHz against f_ref 15.785 MHz (−33 % to +42 %), as in the CI run of 6a3c6a5.
+take about 14,500 s on the machine of the CI run of 6a3c6a5 (an estimate, not a run), over the limit.
+
+The datasheet's single-cycle spread was recomputed from this run's typical fast-range 100 µA wake with
+post.replica_edges: over its last 8 µs the 125 cycles run from 10.64 to 22.39 MHz against f_ref 15.785 MHz
+(−33 % to +42 %), as in the CI run of 6a3c6a5.
 
 .ci/run on a clean clone of a6286d0 (these notes, the README, the datasheet, the plots and the pending reasons
 since c80e4aa) with an empty HOME: exit 0 in 31.6 minutes with 11,149 s of CPU (analysis times 10,831 s), the
