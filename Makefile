@@ -1,7 +1,7 @@
 CONFIG := signoff/savro.toml
 JOBS ?= 8
 
-.PHONY: run test pytest signoff cases results runtable lock design layout mismatch plots datasheet records plan powerup
+.PHONY: run test pytest signoff cases results runtable lock design layout mismatch eco_change plots datasheet records plan powerup
 
 run:
 	signoff sim $(CONFIG) regulate --corner typical --at eco=0 --at iload=1e-4 -j 1
@@ -74,6 +74,12 @@ layout:
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
 	done
+
+# Economy held long, benches/design.toml's lock_error_eco_change: 200 us after a change from the fast range
+# and 150 us after a wake, at 100 and 200 uA, typical, one core each; over an hour of CPU a run
+eco_change: layout
+	signoff sim benches/design.toml eco_change --corner typical --at iload=1e-4,2e-4 --at change=1,0 \
+		-j 4 --out build/eco_change | tee build/eco_change.log
 
 # Lock error under mismatch: the fixed-seed samples of benches/design.toml's lock_error_mismatch row,
 # regulate at typical, fast range, 100 uA, one core each

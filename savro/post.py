@@ -177,6 +177,54 @@ def relock(folder):
     }
 
 
+CHANGE_WINDOW = 20e-6   # economy held long: judged over the run's last 20 us
+
+
+def eco_change(folder):
+    """Economy held long, after a change from the fast range or after a wake: lock error over the last 20 us
+    against f_ref/4, and the ring cycles that each divided clock cycle holds there (four when the divider
+    counts every cycle)."""
+    vex, change = parameter("vdd"), parameter("change") > 0.5
+    w = waveforms(folder, "eco_change", LOOP_NODES + ["v(eco)", "v(xdut.dclk)", "v(xdut.phi1)"])
+    t = w["time"]
+    rises = m.rising_edges(t, w["v(eco)"], vex / 2)
+    if len(rises) != (1 if change else 0):
+        raise m.MeasureError(f"{len(rises)} rises of ECO, {1 if change else 0} expected")
+    f_ref, r, c = reference_frequency(w, eco=True)
+    stop = t[-1]
+    start = stop - CHANGE_WINDOW
+    since = rises[0] if change else EN_RISE
+    if start < since:
+        raise m.MeasureError(f"the run ends {(stop - since) * 1e6:.1f} us after the change or wake, "
+                             f"before its {CHANGE_WINDOW * 1e6:.0f} us window")
+    f_change, v_change = check_settled(w, start, stop, "eco_change", strict=False)
+    ring = replica_edges(w)
+    divided = m.rising_edges(t, w["v(xdut.dclk)"], w["v(vdd)"] / 2)
+    phi1 = m.rising_edges(t, w["v(xdut.phi1)"], vex / 2)
+    inside = divided[(divided >= start) & (divided <= stop)]
+    if len(inside) < 3:
+        raise m.MeasureError(f"{len(inside)} divided clock edges in the window, 3 needed")
+    counts = np.diff(m.cycle_count(ring, inside))
+    f_replica = m.frequency(ring, start, stop)
+    vdd = w["v(vdd)"]
+    mask = m.window(t, start, stop)
+    return {
+        "lock_err_pct": (f_replica / f_ref - 1) * 100,
+        "ring_per_dclk": float(np.mean(counts)),
+        "dclk_long": int(np.count_nonzero(counts > 4.5)),
+        "dclk_cycles": len(counts),
+        "phi1_per_dclk": (m.frequency(phi1, start, stop) / m.frequency(divided, start, stop)),
+        "vdd_mv": m.mean(t, vdd, start, stop) * 1e3,
+        "ripple_mv": (vdd[mask].max() - vdd[mask].min()) * 1e3,
+        "vp_v": m.mean(t, w["v(xdut.vp)"], start, stop),
+        "fref_mhz": f_ref * 1e-6,
+        "freplica_mhz": f_replica * 1e-6,
+        "settle_pct": f_change * 100,
+        "drift_mv": v_change * 1e3,
+        "end_us": stop * 1e6,
+    }
+
+
 def loadstep(folder):
     w = waveforms(folder, "loadstep", ["v(vdd)", "i(vload)", "v(xdut.vp)", "v(xdut.rclk)"])
     t, vdd, load = w["time"], w["v(vdd)"], w["i(vload)"]
@@ -371,8 +419,40 @@ def bleed(folder):
     return figures
 
 
-BENCHES = {"regulate": regulate, "powerup": powerup, "relock": relock, "loadstep": loadstep, "shutdown": shutdown,
-           "front": front, "bleed": bleed}
+RIPPLE_START = 1e-6     # div_ripple: counted from 1 us, after the ring has started
+
+
+def div_ripple(folder):
+    """The divided replica clock under a sawtooth VDD: every rise of rclk must toggle the first stage once,
+    and every dclk period must hold four rclk periods."""
+    w = waveforms(folder, "div_ripple", ["v(vdd)", "v(rclk)", "v(dclk)", "v(xdiv.s1)"])
+    t, vdd = w["time"], w["v(vdd)"]
+    all_ring = m.rising_edges(t, w["v(rclk)"], vdd / 2)
+    ring = all_ring[all_ring > RIPPLE_START]
+    divided = m.rising_edges(t, w["v(dclk)"], vdd / 2)
+    if len(ring) < 8:
+        raise m.MeasureError(f"{len(ring)} ring edges after {RIPPLE_START * 1e6:g} us, 8 needed")
+    divided = divided[(divided > ring[0]) & (divided < ring[-1])]
+    s1 = w["v(xdiv.s1)"]
+    toggles = np.sort(np.concatenate([m.rising_edges(t, s1, vdd / 2), m.rising_edges(t, -s1, -vdd / 2)]))
+    if len(divided) < 3:
+        raise m.MeasureError(f"{len(divided)} divided edges after {RIPPLE_START * 1e6:g} us, 3 needed")
+    spans = np.diff(m.cycle_count(all_ring, divided))
+    per_rise = [np.count_nonzero((toggles > a) & (toggles <= b)) for a, b in zip(ring[:-1], ring[1:])]
+    mask = m.window(t, RIPPLE_START, t[-1])
+    return {
+        "ring_per_dclk": float(np.mean(spans)),
+        "dclk_periods": len(spans),
+        "dclk_not_four": int(np.count_nonzero(np.abs(spans - 4) > 0.5)),
+        "rclk_rises": len(ring) - 1,
+        "s1_missed": int(np.count_nonzero(np.array(per_rise) != 1)),
+        "vdd_min_mv": vdd[mask].min() * 1e3,
+        "vdd_max_mv": vdd[mask].max() * 1e3,
+    }
+
+
+BENCHES = {"regulate": regulate, "powerup": powerup, "relock": relock, "eco_change": eco_change, "loadstep": loadstep,
+           "shutdown": shutdown, "front": front, "bleed": bleed, "div_ripple": div_ripple}
 
 
 def main(argv):
