@@ -201,7 +201,7 @@ def eco_change(folder):
     ring = replica_edges(w)
     divided = m.rising_edges(t, w["v(xdut.dclk)"], w["v(vdd)"] / 2)
     phi1 = m.rising_edges(t, w["v(xdut.phi1)"], vex / 2)
-    inside = divided[(divided >= start) & (divided <= stop)]
+    inside = divided[(divided >= max(start, ring[0])) & (divided <= min(stop, ring[-1]))]
     if len(inside) < 3:
         raise m.MeasureError(f"{len(inside)} divided clock edges in the window, 3 needed")
     counts = np.diff(m.cycle_count(ring, inside))
