@@ -452,3 +452,8 @@ that model.
      - serious
      - CP returned to VEX, and a turn latch in scclk.
      - Row ``lock_error_powerup``.
+   * - D1
+     - Economy at typical settles near +11 %: under VDD's ripple the divider drops ring cycles.
+     - serious
+     - A first stage whose slave writes both nodes at once; tried, not landed.
+     - Rows ``lock_error_eco_change``, ``div_ripple_count`` (design benches), unmet.

@@ -56,7 +56,7 @@ corner's ring starts late and its wakes are cut at 8 µs, and the wake, efficien
 open. doc/design_notes.md gives the runs behind these figures and the run table.
 
 <!-- results: written by savro/results.py -->
-Figures of `CI run of c80e4aa`. Worst means least margin over every corner, range, load and sample that the row names.
+Figures of `CI run of caa266d`. Worst means least margin over every corner, range, load and sample that the row names.
 
 signoff/comp.toml: PASS
 
@@ -151,9 +151,14 @@ SAVRO has no logic, so no fault in logic applies. The fault that must move a fig
 yet (signoff/pending, fault_circuit_model).
 
 `make mismatch` runs regulate on four fixed-seed mismatch samples (typical, fast range, 100 µA) for the lock
-error's spread. Block design benches (replica_f, ctrl_t, comp_sign, balance_comp, balance_eco, div_follow,
-drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt, front_race, chain_rate, ls_current, comp_noise, rppd_noise, bleed_vp) carry no row and run
-with `make design BENCH=name CORNER=typical` from benches/design.toml (comp_sign still steps its phases at
+error's spread. `make eco_change` runs benches/design.toml's row lock_error_eco_change, economy held long at
+typical (200 µs after a change from the fast range and 150 µs after a wake, 100 and 200 µA, over an hour of CPU
+a run), which CI cannot afford. div_ripple counts the divided clock under a sawtooth VDD (rows div_ripple_count
+and div_ripple_toggle there). Today's divider misses all three rows (signoff/pending, eco_change and
+div_ripple). The other block design benches (replica_f, ctrl_t, comp_sign, balance_comp,
+balance_eco, div_follow, drv_conv, vco_alone, vco_start, scclk_edge, front_eco, front_fast, front_runt,
+front_race, chain_rate, ls_current, comp_noise, rppd_noise, bleed_vp) carry no row. Each runs with
+`make design BENCH=name CORNER=typical` from benches/design.toml (comp_sign still steps its phases at
 replica rates and has not been rescaled for the divided clock). comp_noise gives the lock jitter estimate
 (an estimate from `.noise` of the comparator, with the SC's kT/C added by savro/jitter.py). `make runtable` prints each simulation's length
 and CPU time from the last signoff runs. `make plots` and `make datasheet` draw the plots and write the tables of doc/datasheet.md

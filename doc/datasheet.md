@@ -111,7 +111,7 @@ the shutdown_current row (fast corner, 70 C, rail discharged).
 ## Figures
 
 <!-- datasheet: written by savro/datasheet.py -->
-Figures of `CI run of c80e4aa`. A figure that signoff judged comes from its values.csv; a run in a row that signoff could not judge whole gives the figure it printed in its own log. "from" names what the run simulated.
+Figures of `CI run of caa266d`. A figure that signoff judged comes from its values.csv; a run in a row that signoff could not judge whole gives the figure it printed in its own log. "from" names what the run simulated.
 
 signoff/savro.toml
 
@@ -192,7 +192,7 @@ Rows of signoff/savro.toml that are not met, with their reason from signoff/pend
 | row | pending reason |
 |---|---|
 | lock_error | not met: at typical the fast range locks at 100 uA (+0.36 %), but the 200 uA run stops the solver at 2.29 us (model_loop_stop), the economy wake rings and ends its 60 us at +11.5 % (see lock_error_typical), and economy at 200 uA rings (+8.8 % between the halves of its 16 us run's last 8 us; the model gives economy 29 to 41 deg of margin at typical, economy_ringing); the no-load runs race (no light-load mode, K4) and stop once VDD is 60 mV above lock (+97 % and +158 %); at slow the 8 us wakes end before the ring runs (replica_start), the fast range at 200 uA reads +12.3 % after 10 us, a window that passes the settling check while VDD still drifts slower than a 5 us window sees (the model's crossover there is 22 kHz), economy at 200 uA stops the solver at 8.22 us (model_loop_stop), and the no-load runs race (+81 % and +242 %); at the fast corner the loop limit-cycles (one converter cycle is too large a packet, K3, and the model's margin is 20 to 43 deg): +96.6 % at 100 uA in the fast range, and the other runs end unsettled or without a ring edge (CI run of c80e4aa) |
-| lock_error_typical | not met: the fast range at 100 uA locks (+0.36 %), but the economy wake rings about its lock and ends its 60 us at +11.5 %, outside the band, with VDD at 331 mV (CI run of c80e4aa): VDD peaks at 439 mV 12.4 us after EN (the replica at +646 % over 11 to 15 us after EN), then falls to 193 mV 24.4 us after EN, where the ring stops for a while, and over the last 20 us the replica's 4 us averages still swing from -3 % to +19 %, as the model's 29 deg of margin for economy at typical leads one to expect (economy_ringing). In the CI run of e7c6cf6, whose comp differed only in a Metal5 sheet 0.25 um wider (under 2 fF between supply nets), the same wake stopped the solver at 11.6 us in ls (model_loop_stop). Four sizings of the input latch were run (pull-down stacks of 1, 2 and 3 um, and 2 um with 2 um pull-ups) and two gatings of the inputs: each one stopped a typical wake (economy at 30.7, 11.6 and 35.9 us, or the fast range at 35.9 us) or failed balance. A fifth try, each side's hold on an input device of its own, ran the economy wake through at +9.18 % (a window whose halves differ by 4.31 %) but lost model_agreement at slow and the typical relock's settling (CI run of 0706cca), and was not kept. The economy figure met before this cut (+3.89 %) came from a window whose halves differed by 5.75 % |
+| lock_error_typical | not met: the fast range at 100 uA locks (+0.36 %), but the economy wake rings about its lock and ends its 60 us at +11.5 %, outside the band, with VDD at 331 mV (CI run of c80e4aa): VDD peaks at 439 mV 12.4 us after EN (the replica at +646 % over 11 to 15 us after EN), then falls to 193 mV 24.4 us after EN, where the ring stops for a while, and over the last 20 us the replica's 4 us averages still swing from -3 % to +19 %, as the model's 29 deg of margin for economy at typical leads one to expect (economy_ringing). In the CI run of e7c6cf6, whose comp differed only in a Metal5 sheet 0.25 um wider (under 2 fF between supply nets), the same wake stopped the solver at 11.6 us in ls (model_loop_stop). Four sizings of the input latch were run (pull-down stacks of 1, 2 and 3 um, and 2 um with 2 um pull-ups) and two gatings of the inputs: each one stopped a typical wake (economy at 30.7, 11.6 and 35.9 us, or the fast range at 35.9 us) or failed balance. A fifth try, each side's hold on an input device of its own, ran the economy wake through at +9.18 % (a window whose halves differ by 4.31 %) but lost model_agreement at slow and the typical relock's settling (CI run of 0706cca), and was not kept. The economy figure met before this cut (+3.89 %) came from a window whose halves differed by 5.75 %. The long run of lock_error_eco_change shows economy at typical also settling at +11.40 % with the divider losing ring cycles under the ripple (eco_change, div_ripple), so part of what the shorter runs read as ringing may be the loop moving between that state and one near +2 %; more phase margin alone would not remove it |
 | relock_enable | not met: the typical fast-range wake takes 32.4 us and the economy wake is still outside the band at the end of its 60 us run (lock_error_typical); the slow and fast wakes are cut at 8 us and end before they lock (CI run of c80e4aa). The VCO's first edge comes about 4 us after EN (T6), the comparator settles about 8 us after EN (comp_start), the ring starts late at slow (replica_start), and no soft start is built (K5). The model, whose comparator and VCO start at once, wakes in 18.3 to 49.0 us at 100 uA and in 59.8 us at fast in economy (make records, with the comparator's dead time that the cycle model holds since the seventh cut, block data of the CI run of 2bdd9ca) |
 | relock_range | not met: 10.8 us at typical (-0.2 % after); at slow and fast the 8 us runs end unsettled (replica +147 % and +271 %, VDD +31 and +82 mV between the halves, CI run of c80e4aa; in the CI run of e7c6cf6 they stopped the solver at 7.84 and 3.39 us, model_loop_stop). They are cut at 8 us because the model's 33 kHz crossover (slow) and 28 deg margin (fast) do not let them relock within a run that CI can afford |
 | ripple | not met: 13.6 mV at slow (a window that passed its settling check at +12.3 % lock error); at typical the 200 uA run stops the solver at 2.29 us (model_loop_stop), where the CI run of cd612fa read 34 mV; at fast the 10 us run at 200 uA has not settled (replica +52.4 %, VDD +24.7 mV between the halves), the limit cycle of K3 (CI run of c80e4aa) |

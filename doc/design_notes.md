@@ -2158,3 +2158,285 @@ ends, CPU the analysis time that ngspice printed):
 | savro | model | typical vco |  | 121 s |
 | savro | model | typical loop |  | 318 s |
 | total | | 81 runs | | 9299 s |
+
+## The divider under the converter's ripple (mend not landed)
+
+The divider in blocks/div.spice is still the fifth cut's, and it loses ring cycles under VDD's ripple. A mend
+was designed and run (commits 2300df2 and 0b604ba) but not landed, because in both of its CI runs rows that pass
+with today's divider failed. This section holds the fault, its cause, the mend as far as it went, and why it was
+taken out.
+
+### The fault
+
+Economy at typical could sit at about +11 % against ±6 %. Under VDD's ripple, a sawtooth of about 40 mV at the
+converter's clock (in regulate, economy, 200 µA, typical it falls linearly between cycles and comes back in
+about 10 ns, at up to 4.7 mV/ns), the divider lost ring cycles: a divided period then held five ring periods
+instead of four, the comparator, whose phases follow the divided clock one for one, saw the replica about 10 %
+slow, and the loop raised VDD until the replica itself ran about 11 % fast. With VDD held still the same divider
+divides by exactly four (0.29 to 0.36 V, typical), so it is the ripple and not the level that broke the count.
+
+The row that shows it is benches/design.toml's lock_error_eco_change (bench eco_change, `make eco_change`): the
+rail starts discharged, EN rises at 1 µs, and either the fast range locks and ECO rises at 50 µs and the run
+goes on to 250 µs, or ECO is high from the start and the run ends at 150 µs; the figure is the replica's
+frequency over the last 20 µs against f_ref/4, with the ring periods a divided period holds printed beside it.
+On today's divider (a clone of 6ecea7e with these benches; `signoff sim benches/design.toml eco_change --corner
+typical --at iload=1e-4 --at change=1`, 5,696 s of CPU) it reads +11.40 %, 4.316 ring periods a divided period
+over the window (6 of 19 divided periods long), VDD 330.7 mV with 45 mV of ripple, its halves 0.47 % apart: the
+row fails, as it must.
+
+### The cause, cut down
+
+Cut-down runs: the drawn replica (extracted), div (schematic) and ls with VDD from a source, en_l released at
+0.2 µs, at typical unless said.
+
+- Under a 42 mV sawtooth of 480 ns about 0.33 V today's divider lost one or two counts in 20 µs. At a lost
+  count the ring's high half-period had ended early on the ripple's rise (about 60 ns against 100 ns), the
+  slave had pulled s1 only to 0.06 to 0.08 V, the inverter that makes sb1 then took about 150 ns (its pMOS
+  sees 0.27 V instead of 0.33 V, about a tenth of the current below threshold), and the slave's keeper, fed
+  from the old sb1, pulled s1 back while the master's window closed. The step's edge did not matter: rise
+  times of 10 to 200 ns lost the same counts.
+- Today's first stage has no speed to spare. With ideal clocks of 5 ns edges at 0.33 V it divided by four at
+  4.2 MHz (the ring's rate there) and not at 6 MHz; with the ring at 0.33 V and the divider's own supply 5 mV
+  lower it lost counts. Twice its size, local clock inverters, or keepers 0.5 or 1 µm long, did not change
+  that; with no keepers at all it lost counts with its supply 20 mV low.
+- The kit's lv nMOS carries far more current below threshold at longer lengths (0.33 V, typical, per micron):
+  84 nA at 0.13 µm, 314 nA at 0.18 µm, 0.79 µA at 0.25 µm, 1.02 µA at 0.3 µm and 1.56 µA at 0.5 µm. The lv
+  pMOS carries 85 to 96 nA at every length from 0.13 to 0.5 µm.
+
+### The mend that was tried
+
+The divider of 0b604ba keeps two divide-by-two stages and the ports, 62 devices (54 today):
+
+- Master, open while rclk is low: m1 = not s1 through one clocked inverter, and mb1 = not m1 through a plain
+  inverter. Its keeper is a clocked inverter from mb1 of the kit's smallest devices (0.15 µm), on while rclk
+  is high and sharing its clocked nMOS with the reset, which holds m1 low while rclk is high.
+- Slave, open while rclk is high: s1 = not mb1 and sb1 = not m1, written at once by two clocked inverters,
+  held by an unclocked cross-coupled pair of minimum strength (0.3 µm, 0.13 µm long). A window that closes
+  early leaves the pair with its new sign, and the pair finishes the move.
+- The loop s1 → m1 → mb1 → s1 holds three inversions, so it toggles and cannot rest with s1 equal to sb1.
+- Every nMOS in the loop is 0.3 µm long (0.6 µm wide in the first stage, 0.3 µm in the second), the pMOS 0.13
+  µm long and twice as wide, the pMOS clock devices twice again. Second stage as the first at half the width,
+  clocked by kp and kn, inverters from sb1 and s1.
+- Reset: rst holds m1 low while rclk is high and pulls s1 low and sb1 high; in reset the ring rests with rclk
+  high, so the slave's writers agree with it, and the first rise of rclk after en_l makes the first rise of
+  dclk, as before.
+- Outputs: dclkb follows s2 through one inverter and dclk through two, as before, so dclkb always moves one
+  inverter before dclk.
+
+### Failures on the way
+
+On the cut-down benches above, except where a CI run is named.
+
+- Today's stage at twice its size: lost counts under 42 mV and at 10 mV of supply margin.
+- A slave writing s1 and sb1 with clocked keepers, the master's complement from an inverter that its keeper
+  read: behind the ring under 42 mV it divided by eight (1.2 µm clock devices); with 2.4 µm clock devices it
+  kept up with ideal clocks at 4.2 MHz but not at 6 MHz (the master could not finish m1 and mb1 in its
+  window).
+- Fully differential latches (m1 = not s1, mb1 = not sb1, and so on) with clocked keepers, sharing their clock
+  devices: the two sides leaked into each other through the shared node while m1 moved, and at start they came
+  up equal. With own clock devices and clocked keepers they did not divide at 6 MHz with ideal clocks. With
+  own clock devices, a master without keeper and an unclocked pair on the slave they passed 42 mV but at 10
+  MHz settled with s1 and sb1 both low: four inversions around each side's loop let them rest equal for good.
+  Pairs on the master as well made the writes slower (no division by four at 6 MHz).
+- The mend's structure with a slave pair of 0.25 µm nMOS (nine times stronger than at 0.13 µm): passed 42 mV,
+  lost two to three counts in 20 µs at 60 mV. With the pair at 0.13 µm and 0.13 µm writers it passed 80 mV but
+  not 8 MHz with ideal clocks.
+- The first cut of the mend (commit 2300df2) had no keeper on the masters and took dclk and dclkb from s2 and
+  sb2, which the slave writes together. Its CI run failed two rows that had passed. balance: typical mismatch
+  sample 11 read −2,222 % (and samples 6, 17 and 27 −59, −40 and −31 %), while its divider divided by four
+  throughout; dclk and dclkb crossed at once, where the shifter's input latch had always seen dclkb move an
+  inverter first. With the old output order back, sample 11 reads −1.59 %. model_agreement: the slow ring
+  bench stopped the solver at 212 µs (5.7 µs once the outputs were mended, VDD 0.42 V), where the floating m1
+  had been lifted to 0.44 V by the clock's edges; under mismatch, sample 13's operating point failed. An
+  unclocked keeper of 0.15 µm devices ran the ring bench through but lost counts under 80 mV at slow (4 of 16
+  divided periods at 0.43 V); a two-high one lost 2 of 18 and 4 of 71 at 0.43 and 0.48 V and stopped the ring
+  bench at 2.0 µs. The clocked keeper ran the ring bench through 20 µs, read +1.72 % for sample 13 and counted
+  every cycle in the cut-down ripple cases at slow, typical and fast.
+
+### Runs
+
+div_ripple (benches/design.toml, new): the replica, div and ls with the top level's wire loads, VDD a sawtooth
+of amp about each range's lock point from benches/locked.spice (470 ns fall, 10 ns rise), counted over 1 to 20
+µs at 50 % of VDD. Rows div_ripple_count (divided periods that do not hold four ring periods) and
+div_ripple_toggle (rises of rclk that do not toggle s1 exactly once), each 0 at most. Divided periods not of
+four, today's divider (clone of 6ecea7e with these benches) against that of 0b604ba, `signoff sim
+benches/design.toml div_ripple --corner typical,slow,fast --at eco=0,1 --at amp=0.042,0.08`:
+
+| corner, range, amp | VDD | today's divider | divider of 0b604ba |
+|---|---|---|---|
+| typical, fast, 42 mV | 366 to 408 mV | 8 of 74 (4.108 ring periods a divided one) | 0 of 76 (4.000) |
+| typical, economy, 42 mV | 306 to 348 mV | 1 of 17 (4.119) | 0 of 18 (4.000) |
+| typical, fast, 80 mV | 347 to 427 mV | 33 of 74 (4.445) | 0 of 83 (4.000) |
+| typical, economy, 80 mV | 287 to 367 mV | 9 of 17 (4.583) | 0 of 20 (3.998) |
+| slow, fast, 42 mV | 458 to 500 mV | 22 of 61 (4.355) | 0 of 66 (4.000) |
+| slow, economy, 42 mV | 407 to 449 mV | 11 of 13 (4.925) | 0 of 16 (4.011) |
+| slow, fast, 80 mV | 439 to 519 mV | 27 of 66 (4.424) | 0 of 73 (4.000) |
+| slow, economy, 80 mV | 388 to 468 mV | 9 of 15 (4.599) | 0 of 17 (4.003) |
+| fast, fast, 42 mV | 258 to 300 mV | 44 of 84 (4.525) | 0 of 95 (4.000) |
+| fast, economy, 42 mV | 169 to 211 mV | 3 of 16 (4.253) | 0 of 17 (3.996) |
+| fast, fast, 80 mV | 239 to 319 mV | 76 of 79 (5.114) | 0 of 101 (4.000) |
+| fast, economy, 80 mV | 150 to 230 mV | 5 of 23 (3.152) | 1 of 19 (3.798) |
+
+That divider's one miss is at the fast corner in economy under 80 mV, where VDD falls to 150 mV and the ring
+nearly stops: one divided period of 19 holds 3.8 ring periods while the first stage toggles at every rise of
+rclk, so the second stage or the outputs lost it. The first cut of the mend (no keepers on the masters) counted
+that case too. Today's divider also loses counts in the fast range (8 of 74 at typical, 42 mV), so ripple may
+move the fast range's lock too wherever it ripples that much.
+
+Ideal clocks of 5 ns edges at 0.33 V, typical: the divider of 0b604ba divides by four at 8 MHz and not at 12 MHz
+(the ring runs at 4.2 MHz there; the first cut of the mend, without the masters' keepers, reached 12 MHz); at
+0.62 V with 0.1 ns edges the first cut divided up to 700 MHz (not at 1 GHz; the ring runs at 480 MHz, today's
+divider fails at 700 MHz).
+
+div_follow (`signoff sim benches/design.toml div_follow --corner typical,slow,fast`) on the first cut of the
+mend (2300df2: no keepers on the masters, dclk and dclkb from s2 and sb2); it was not rerun on the final
+divider:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| follow, rclk rises / dclk rises | 870 / 218 | 69 / 17 | 2,702 / 675 |
+| follow, lost / span min to max | −0.5 / 3 to 5 | 0.25 / 4 to 4 | 0.5 / 3 to 5 |
+| race, rclk rises / dclk rises | 637 / 159 | 134 / 33 | 1,829 / 457 |
+| race, lost / span min to max | 0.25 / 3 to 5 | 0.5 / 4 to 4 | 0.25 / 4 to 5 |
+| 0.20 and 0.22 V, span min to max | 4 to 4 | 4 to 4 | 4 to 4 |
+| 0.30 V, dclk duty, rise / fall | 55.7 %, 89 / 146 ns | 58.1 %, 2.55 / 4.20 µs | 53.6 %, 7.0 / 10.5 ns |
+| 0.45 V, dclk duty, rise / fall | 53.4 %, 4.4 / 4.7 ns | 60.7 %, 38 / 54 ns | 50.4 %, 1.18 / 1.07 ns |
+| 0.30 V and 0.45 V holds, span min to max | 4 to 4 | 4 to 4 | 4 to 4 |
+
+The holds divide by four at every corner. The spans of 3 and 5 were cut open at typical only, from the same deck
+with the waveforms written: in the race, counted at 50 % of VDD with the ring's phase interpolated, every one of
+the 158 divided periods holds four ring periods; the deck's own count (rises at 70 % of VDD, re-armed below 30
+%) reads 5, 3, 5 near 0.57 V, where the divider's delay from rclk to dclk is about one ring period and a rise of
+dclk falls on either side of a rise of rclk. In the follow ramp (en_l follows VDD from 1 ns, so the divider is
+never reset) one divided period at 0.38 V holds 3.2 ring periods: the second stage had come up with dclkb at
+half of VDD and settled at a rise of kp. That is the start-up hazard of div_start; today's divider has its one
+span of five in the slow corner's follow ramp instead. The fast corner's spans were not cut open.
+
+On the model (`signoff sim signoff/savro.toml model --corner typical`, block data from the first cut): model
+agreement 1.84 mV (1.74 mV in the CI run of c80e4aa), phase margin 47.6 and 66.7 deg in the fast range, 31.0 and
+43.4 deg in economy (100 and 200 µA; 48, 67, 29 and 41 deg before), lock at 388.6 mV in the fast range and 329.1
+mV in economy. The divider does not enter the model's equations, which take N = 4 as exact; its block data do,
+through the ring bench.
+
+lock_error_eco_change on the divider of 0b604ba (`make eco_change`, started on that commit): the economy wake at
+100 µA reads +2.17 % over 130 to 150 µs, 4.000 ring periods a divided period and none long, VDD 326.9 mV with
+50 mV of ripple, its halves 0.60 % apart (3,643 s of CPU; the first cut gave +1.80 %, 4.008). The other three
+cases (the wake at 200 µA and both changes from the fast range) were stopped unfinished when the mend was
+taken out; on today's divider only the change at 100 µA was run (+11.40 %, above).
+
+### Why it was taken out
+
+CI runs on clean clones with an empty HOME (both exit 2, savro SIGNOFF not passed; comp and replica SIGNOFF
+PASS):
+
+- 2300df2 (first cut): 53.4 minutes, 11,406 s of CPU, while four long economy runs shared the machine. balance
+  failed (typical mismatch sample 11 at −2,222 %) and model_agreement had no value at slow (the ring bench
+  stopped the solver at 212 µs). The typical fast-range wake ran into its 30-minute cut-off (712 s of CPU in
+  the CI run of c80e4aa), and the typical 200 µA run lost its operating point. Between the two commits (old
+  output order, no keepers yet) the typical 200 µA run alone settled at +1.19 % (16 µs, ripple 33 mV,
+  efficiency 36.4 %), where today's divider stops the solver at 2.29 µs.
+- 0b604ba (old output order, clocked keepers on the masters): 47.5 minutes, 12,082 s of CPU, with the same
+  long runs beside it. balance had no value for typical samples 6 and 12 (no operating point), model_agreement
+  none at typical (the ring bench stopped the solver at 10 ns), relock at typical lost its operating point,
+  loadstep at typical stopped at 3.06 µs, and the typical fast-range wake again ran into its cut-off.
+
+So the mend counts under ripple on its cut-down benches but its divider is hard for the solver inside the loop's
+decks: operating points that no longer converge and runs that take several times their CPU. Neither cause was
+cut down to a node. commit caa266d puts the divider of 6ecea7e back; the rows that show the fault stay in
+benches/design.toml as listed misses (signoff/pending: eco_change, div_ripple).
+
+### CI run of caa266d
+
+.ci/run on a clean clone of caa266d (today's divider back; the new design benches, which CI does not run) with an
+empty HOME: exit 0 in 39.5 minutes with 13,464 s of CPU (user plus sys of the whole .ci/run); comp.toml and
+replica.toml SIGNOFF PASS, savro.toml SIGNOFF OPEN, faults 2 of 2. Every figure in the README results and the
+datasheet's tables equals that of the CI run of c80e4aa, and every run ended at the same length. The CPU total is
+over the 12,000 s limit: the 64 runs with a time in both took 0.82 to 2.69 times their CPU there (1.84 on
+average). Two long economy runs of the mend (one core each) shared the machine for its first 15 and 21 minutes, and
+the machine's speed varies between days, as in the CI runs of 6a3c6a5 and 5de5a4c. CI was not run again in
+this stop. The README results, the datasheet and its plots come from this run.
+
+| configuration | bench | run | length | CPU |
+|---|---|---|---|---|
+| comp | balance | typical |  | 48 s |
+| replica | ring | slow |  | 67 s |
+| savro | balance | typical_sample_1 |  | 111 s |
+| savro | balance | typical_sample_10 |  | 98 s |
+| savro | balance | typical_sample_11 |  | 97 s |
+| savro | balance | typical_sample_12 |  | 92 s |
+| savro | balance | typical_sample_13 |  | 98 s |
+| savro | balance | typical_sample_14 |  | 97 s |
+| savro | balance | typical_sample_15 |  | 96 s |
+| savro | balance | typical_sample_16 |  | 106 s |
+| savro | balance | typical_sample_17 |  | 107 s |
+| savro | balance | typical_sample_18 |  | 120 s |
+| savro | balance | typical_sample_19 |  | 105 s |
+| savro | balance | typical_sample_2 |  | 109 s |
+| savro | balance | typical_sample_20 |  | 110 s |
+| savro | balance | typical_sample_21 |  | 115 s |
+| savro | balance | typical_sample_22 |  | 117 s |
+| savro | balance | typical_sample_23 |  | 117 s |
+| savro | balance | typical_sample_24 |  | 115 s |
+| savro | balance | typical_sample_25 |  | 115 s |
+| savro | balance | typical_sample_26 |  | 120 s |
+| savro | balance | typical_sample_27 |  | 121 s |
+| savro | balance | typical_sample_28 |  | 102 s |
+| savro | balance | typical_sample_29 |  | 105 s |
+| savro | balance | typical_sample_3 |  | 103 s |
+| savro | balance | typical_sample_30 |  | 109 s |
+| savro | balance | typical_sample_4 |  | 109 s |
+| savro | balance | typical_sample_5 |  | 104 s |
+| savro | balance | typical_sample_6 |  | 125 s |
+| savro | balance | typical_sample_7 |  | 93 s |
+| savro | balance | typical_sample_8 |  | 101 s |
+| savro | balance | typical_sample_9 |  | 93 s |
+| savro | convout | fast_vdd_2.9 |  | 56 s |
+| savro | convout | slow_vdd_2.9 |  | 59 s |
+| savro | convout | typical_vdd_2.9 |  | 57 s |
+| savro | loadstep | fast | 8.0 µs | 342 s |
+| savro | loadstep | slow | 8.0 µs | 138 s |
+| savro | loadstep | typical | 8.0 µs | 234 s |
+| savro | powerup | fast | 12.0 µs | 67 s |
+| savro | powerup | slow | 12.0 µs | 28 s |
+| savro | powerup | typical | 31.9 µs | 678 s |
+| savro | regulate | fast_eco_0_iload_0 | 2.3 µs | 139 s |
+| savro | regulate | fast_eco_0_iload_0.0001 | 8.0 µs | 278 s |
+| savro | regulate | fast_eco_0_iload_0.0002 | 10.0 µs | 367 s |
+| savro | regulate | fast_eco_1_iload_0 | 1.0 µs | 22 s |
+| savro | regulate | fast_eco_1_iload_0.0001 | 6.8 µs | 137 s |
+| savro | regulate | fast_eco_1_iload_0.0002 | 10.0 µs | 194 s |
+| savro | regulate | slow_eco_0_iload_0 | 6.0 µs | 253 s |
+| savro | regulate | slow_eco_0_iload_0.0001 | 8.0 µs | 14 s |
+| savro | regulate | slow_eco_0_iload_0.0002 | 10.0 µs | 788 s |
+| savro | regulate | slow_eco_1_iload_0 | 6.0 µs | 111 s |
+| savro | regulate | slow_eco_1_iload_0.0001 | 8.0 µs | 15 s |
+| savro | regulate | slow_eco_1_iload_0.0002 | 8.2 µs | 370 s |
+| savro | regulate | typical_eco_0_iload_0 | 2.5 µs | 127 s |
+| savro | regulate | typical_eco_0_iload_0.0001 | 40.0 µs | 1415 s |
+| savro | regulate | typical_eco_0_iload_0.0002 | 2.3 µs | 104 s |
+| savro | regulate | typical_eco_1_iload_0 | 2.5 µs | 41 s |
+| savro | regulate | typical_eco_1_iload_0.0001 | 60.0 µs | 1119 s |
+| savro | regulate | typical_eco_1_iload_0.0002 | 16.0 µs | 444 s |
+| savro | relock | fast | 8.0 µs | 292 s |
+| savro | relock | slow | 8.0 µs | 207 s |
+| savro | relock | typical | 20.0 µs | 614 s |
+| savro | shutdown | fast | 20.0 µs | 17 s |
+| savro | vcof | fast |  | 159 s |
+| savro | vcof | slow |  | 167 s |
+| savro | vcof | typical |  | 149 s |
+| savro | model | fast ring |  | 67 s |
+| savro | model | fast comp_fast |  | 56 s |
+| savro | model | fast comp_economy |  | 91 s |
+| savro | model | fast vco |  | 113 s |
+| savro | model | fast loop |  | 305 s |
+| savro | model | slow ring |  | 79 s |
+| savro | model | slow comp_fast |  | 86 s |
+| savro | model | slow comp_economy |  | 103 s |
+| savro | model | slow vco |  | 97 s |
+| savro | model | slow loop |  | 392 s |
+| savro | model | typical ring |  | 74 s |
+| savro | model | typical comp_fast |  | 73 s |
+| savro | model | typical comp_economy |  | 91 s |
+| savro | model | typical vco |  | 104 s |
+| savro | model | typical loop |  | 335 s |
+| total | | 81 runs | | 14597 s |
