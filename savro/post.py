@@ -438,14 +438,14 @@ def div_ripple(folder):
     if len(divided) < 3:
         raise m.MeasureError(f"{len(divided)} divided edges after {RIPPLE_START * 1e6:g} us, 3 needed")
     spans = np.diff(m.cycle_count(all_ring, divided))
-    per_rise = [np.count_nonzero((toggles > a) & (toggles <= b)) for a, b in zip(ring[:-1], ring[1:])]
+    per_rise = np.diff(np.searchsorted(toggles, ring, side="right"))    # toggles after each rise, up to the next
     mask = m.window(t, RIPPLE_START, t[-1])
     return {
         "ring_per_dclk": float(np.mean(spans)),
         "dclk_periods": len(spans),
         "dclk_not_four": int(np.count_nonzero(np.abs(spans - 4) > 0.5)),
         "rclk_rises": len(ring) - 1,
-        "s1_missed": int(np.count_nonzero(np.array(per_rise) != 1)),
+        "s1_missed": int(np.count_nonzero(per_rise != 1)),
         "vdd_min_mv": vdd[mask].min() * 1e3,
         "vdd_max_mv": vdd[mask].max() * 1e3,
     }
